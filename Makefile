@@ -1,0 +1,26 @@
+PDK_ROOT ?= /opt/pdk
+CELLS := bias lo_trim_dac lo_ring lo_buffer mixer_core if_load if_amp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XHOME := $(CURDIR)/build/xhome
+
+.PHONY: all netlists test rf clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem in batch wants a writable ~/.xschem; give it one under build/
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
+	@test -s $@
+
+test: netlists
+	python3 -m pytest -q tests
+
+rf: netlists
+	signoff sim signoff/watnap.toml rf --corner tt
+
+clean:
+	rm -rf build

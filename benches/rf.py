@@ -1,0 +1,95 @@
+"""Gain, match, conversion gain and power of the whole front end at the best code."""
+
+import sys
+
+import numpy as np
+
+from benches.lo_trim import ring_frequency
+from watnap import measure, spice, trim
+
+F_IF = 10e6
+EMF = 0.01
+R_SOURCE = 100.0
+STOP = 700e-9
+START = 300e-9
+
+
+def trim_sources(code, vdd):
+    return "\n".join("vt%d t%d 0 %s" % (bit, bit, vdd if code >> bit & 1 else 0)
+                     for bit in range(6))
+
+
+def whole_circuit(corner, code, f_rf):
+    vdd = corner.vdd
+    body = """vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ibias vdd ibias 20u
+%(trim)s
+* 100 ohm differential source, 22 pF coupling a pin
+vemfp emfp 0 sin(0 %(half)g %(f_rf)g)
+vemfn emfn 0 sin(0 %(minus)g %(f_rf)g)
+rsp emfp srcp 50
+rsn emfn srcn 50
+ccp srcp rfp 22p
+ccn srcn rfn 22p
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn watnap
+* a second load at the corner's resistance, for R_L
+itest 0 testp 100u
+vtap testtap 0 0.25
+xtest 0 testp 0 testtap if_load
+* start the ring from unequal phases
+.ic v(xdut.ring_p)=0 v(xdut.ring_n)={vdd}
+.save v(emfp) v(emfn) v(srcp) v(srcn) v(rfp) v(rfn) v(xdut.mix_p) v(xdut.mix_n)
++ v(ifp) v(ifn) v(xdut.xcore.ga) i(vdd) i(ibias) v(testp)
+.tran 2p %(stop)g 0 5p
+.control
+set num_threads=1
+run
+wrdata rf.txt v(emfp)-v(emfn) v(rfp)-v(rfn) (v(emfp)-v(srcp)-v(emfn)+v(srcn))/100
++ v(xdut.mix_p)-v(xdut.mix_n) v(ifp)-v(ifn) v(xdut.xcore.ga) -i(vdd)
+meas tran r_load_ohm find v(testp) at=%(stop)g
+let r_load_ohm = r_load_ohm / 1e-4
+echo r_load_ohm = $&r_load_ohm
+.endc""" % dict(trim=trim_sources(code, "{vdd}"), half=EMF / 2, minus=-EMF / 2,
+                f_rf=f_rf, stop=STOP)
+    figures = spice.run(corner, "rf_code%d" % code, body, expect=["r_load_ohm"])
+    columns = spice.read_wrdata(corner.directory / "rf.txt")
+    if len(columns) != 14:
+        raise spice.SimulationError("rf.txt has %d columns, not 14" % len(columns))
+    time = np.asarray(columns[0])
+    emf, v_port, i_port, v_load, v_out, gate, supply = (np.asarray(columns[k])
+                                                         for k in range(1, 14, 2))
+    result = measure.rf_figures(time, emf, v_port, i_port, v_load, R_SOURCE,
+                                figures["r_load_ohm"], f_rf, gate, vdd / 2, START, STOP,
+                                v_out=v_out)
+    window = time >= START
+    current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    result["p_active_mw"] = vdd * (current + 20e-6) * 1e3
+    result["r_load_ohm"] = figures["r_load_ohm"]
+    return result
+
+
+def main():
+    corner = spice.Corner()
+    print(corner.describe())
+    code, seen = trim.best_code(lambda code: ring_frequency(corner, code))
+    f_rf = seen[code] + F_IF
+    result = whole_circuit(corner, code, f_rf)
+    print("best_code = %d" % code)
+    print("gt_db = %.3f" % result["gt_db"])
+    print("s11_db = %.3f" % result["s11_db"])
+    print("conv_gain_db = %.3f" % result["conv_gain_db"])
+    print("p_active_mw = %.4f" % result["p_active_mw"])
+    print("f_lo_mhz = %.3f" % (result["f_lo"] / 1e6))
+    print("f_if_mhz = %.4f" % (result["f_if"] / 1e6))
+    print("r_load_ohm = %.2f" % result["r_load_ohm"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        print("rf: %s" % error, file=sys.stderr)
+        sys.exit(1)
