@@ -4,8 +4,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists test rf clean
+.PHONY: all netlists deps test rf clean
 all: netlists
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -16,10 +23,10 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@
 
-test: netlists
+test: deps netlists
 	python3 -m pytest -q tests
 
-rf: netlists
+rf: deps netlists
 	signoff sim signoff/watnap.toml rf --corner tt
 
 clean:

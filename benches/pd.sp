@@ -2,6 +2,8 @@ watnap power-down supply current
 * EN low, bench bias current gated off, trim word at full scale, RF source and
 * its coupling capacitors in place, IF outputs loaded
 
+.include spice/watnap.spice
+
 vdd vdd 0 {vdd}
 ven en 0 0
 ibias vdd ibias 0

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.lo_trim import ring_frequency
+from benches.lo_trim import Oscillator
 from watnap import measure, spice, trim
 
 F_IF = 10e6
@@ -54,7 +54,7 @@ let r_load_ohm = r_load_ohm / 1e-4
 echo r_load_ohm = $&r_load_ohm
 .endc""" % dict(trim=trim_sources(code, "{vdd}"), half=EMF / 2, minus=-EMF / 2,
                 f_rf=f_rf, stop=STOP)
-    figures = spice.run(corner, "rf_code%d" % code, body, expect=["r_load_ohm"])
+    figures = spice.run(corner, "rf_code%d" % code, body, expect=["r_load_ohm"], top=True)
     columns = spice.read_wrdata(corner.directory / "rf.txt")
     if len(columns) != 14:
         raise spice.SimulationError("rf.txt has %d columns, not 14" % len(columns))
@@ -74,7 +74,8 @@ echo r_load_ohm = $&r_load_ohm
 def main():
     corner = spice.Corner()
     print(corner.describe())
-    code, seen = trim.best_code(lambda code: ring_frequency(corner, code))
+    oscillator = Oscillator(corner)
+    code, seen = trim.best_code(lambda code: oscillator(code) * 1e6)
     f_rf = seen[code] + F_IF
     result = whole_circuit(corner, code, f_rf)
     print("best_code = %d" % code)

@@ -2,6 +2,8 @@ watnap wake-up from EN
 * EN and the bench bias current rise at 100 ns, code 0, RF coupling capacitors
 * discharged by the power-down state; the post script reads the waveforms
 
+.include spice/watnap.spice
+
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 100n 0 101n {vdd})
 ibias vdd ibias pwl(0 0 100n 0 101n 20u)
@@ -25,6 +27,7 @@ xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn watnap
 set num_threads=1
 run
 wrdata wake.txt v(xdut.vmcm) v(ifp) v(ifn) v(xdut.xcore.ga)
-echo wake_points = $&length(time)
+let wake_points = length(time)
+echo wake_points = $&wake_points
 .endc
 .end

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+TOP = Path(__file__).resolve().parent.parent / "spice" / "watnap.spice"
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -44,19 +46,22 @@ class Corner:
             self.name, self.vdd, self.temp, self.seed or "none", self.netlist)
 
 
-def run(corner, name, body, expect=(), may_fail=(), timeout=1800):
+def run(corner, name, body, expect=(), may_fail=(), timeout=1800, top=False, netlist=None):
     """Write NAME.sp in the run folder, simulate it and return its printed figures.
 
     body is the deck below the includes; its .control block prints each
     figure as 'name = value'. Every figure in expect must be printed, unless
-    it is also in may_fail; any ngspice error raises.
+    it is also in may_fail; any ngspice error raises. With top, the
+    hand-written top level is included after the cells. netlist replaces
+    the cells that signoff wrote, for a bench that alters a copy of them.
     """
     folder = corner.directory
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / (name + ".sp")
-    deck.write_text("* %s\n.include %s\n.include %s\n%s\n.end\n" % (
-        name, corner.header, corner.netlist, body))
+    includes = [corner.header, str(netlist or corner.netlist)] + ([str(TOP)] if top else [])
+    deck.write_text("* %s\n%s\n%s\n.end\n" % (
+        name, "".join(".include %s\n" % path for path in includes), body))
     log = folder / (name + ".log")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, timeout=timeout,

@@ -1,0 +1,104 @@
+"""Common-mode loop gain of the IF amplifier, broken by Tian's double injection.
+
+The loop is broken in a copy of the cells: the CMFB input device's gate is
+moved from the sense node to a new node, and a zero-volt source joins them.
+The product cell itself has no source in it.
+"""
+
+import re
+import sys
+
+from watnap import spice
+
+BODY = """vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ibias vdd ibias 20u
+xbias vdd 0 en ibias eni enb nbias vmcm vicm vocm bias
+rsourcep vmcm inp 72
+rsourcen vmcm inn 72
+
+xamp vdd 0 eni enb nbias vicm vocm inp inn outp outn if_amp
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+iinject 0 xamp.sense dc 0 ac 0
+
+.save v(xamp.sense) v(xamp.feedback) i(v.xamp.vbreak)
+
+.control
+set num_threads=1
+
+alter @v.xamp.vbreak[acmag]=1
+ac dec 50 10k 3g
+let voltage_ratio = -v(xamp.sense) / v(xamp.feedback)
+
+alter @v.xamp.vbreak[acmag]=0
+alter @iinject[acmag]=1
+ac dec 50 10k 3g
+let current_ratio = 1 / ac2.i(v.xamp.vbreak) - 1
+
+* middlebrook's combination of the two return ratios
+let loop = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+
+let loop_dc_db = loop_db[0]
+if loop_dc_db le 0
+  echo cmfb: no loop gain at low frequency
+  quit 1
+end
+let unity = -999
+meas ac unity when loop_db=0 fall=1
+let phase_at_unity = -999
+meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
+if unity eq -999 or phase_at_unity eq -999
+  echo cmfb: the loop gain does not cross 0 db
+  quit 1
+end
+let pm_deg = 180 + phase_at_unity
+let ugf_mhz = unity / 1e6
+
+echo pm_deg = $&pm_deg
+echo ugf_mhz = $&ugf_mhz
+echo loop_dc_db = $&loop_dc_db
+.endc"""
+
+
+def broken_copy(text, cell="if_amp", sense="SENSE", gate="FEEDBACK"):
+    lines = text.splitlines()
+    begin = next((k for k, line in enumerate(lines)
+                  if re.match(r"(?i)\.subckt\s+%s\s" % cell, line)), None)
+    if begin is None:
+        raise spice.SimulationError("no subcircuit %s in the cells" % cell)
+    end = next(k for k in range(begin, len(lines)) if lines[k].lower().startswith(".ends"))
+    moved = 0
+    for k in range(begin + 1, end):
+        fields = lines[k].split()
+        if fields and fields[0].upper().startswith("XM") and len(fields) > 5 and fields[2] == sense:
+            fields[2] = gate
+            lines[k] = " ".join(fields)
+            moved += 1
+    if moved != 1:
+        raise spice.SimulationError("%d devices have their gate on %s, not one" % (moved, sense))
+    lines.insert(end, "VBREAK %s %s 0" % (sense, gate))
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = spice.Corner()
+    print(corner.describe())
+    copy = corner.directory / "cells_broken.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    with open(corner.netlist) as handle:
+        copy.write_text(broken_copy(handle.read()))
+    figures = spice.run(corner, "cmfb", BODY, expect=["pm_deg", "ugf_mhz", "loop_dc_db"],
+                        netlist=copy)
+    for name in ("pm_deg", "ugf_mhz", "loop_dc_db"):
+        print("%s = %.3f" % (name, figures[name]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print("cmfb: %s" % error, file=sys.stderr)
+        sys.exit(1)
