@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.lo_trim import Oscillator
+from benches.lo_trim import Oscillator, trim_sources
 from watnap import measure, spice, trim
 
 F_IF = 10e6
@@ -12,11 +12,6 @@ EMF = 0.01
 R_SOURCE = 100.0
 STOP = 700e-9
 START = 300e-9
-
-
-def trim_sources(code, vdd):
-    return "\n".join("vt%d t%d 0 %s" % (bit, bit, vdd if code >> bit & 1 else 0)
-                     for bit in range(6))
 
 
 def whole_circuit(corner, code, f_rf):
@@ -36,36 +31,42 @@ cifp ifp 0 0.5p
 cifn ifn 0 0.5p
 xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn watnap
 * a second load at the corner's resistance, for R_L
-itest 0 testp 100u
+itest testn testp 100u
 vtap testtap 0 0.25
-xtest 0 testp 0 testtap if_load
+xtest 0 testp testn testtap if_load
 * start the ring from unequal phases
-.ic v(xdut.ring_p)=0 v(xdut.ring_n)={vdd}
+.ic v(xdut.xlo.ring_p)=0 v(xdut.xlo.ring_n)={vdd}
 .save v(emfp) v(emfn) v(srcp) v(srcn) v(rfp) v(rfn) v(xdut.mix_p) v(xdut.mix_n)
-+ v(ifp) v(ifn) v(xdut.xcore.ga) i(vdd) i(ibias) v(testp)
-.tran 2p %(stop)g 0 5p
++ v(ifp) v(ifn) v(xdut.xcore.ga) i(vdd) v(testp) v(testn)
+.tran 5p %(stop)g %(start)g 5p
 .control
 set num_threads=1
 run
-wrdata rf.txt v(emfp)-v(emfn) v(rfp)-v(rfn) (v(emfp)-v(srcp)-v(emfn)+v(srcn))/100
-+ v(xdut.mix_p)-v(xdut.mix_n) v(ifp)-v(ifn) v(xdut.xcore.ga) -i(vdd)
-meas tran r_load_ohm find v(testp) at=%(stop)g
-let r_load_ohm = r_load_ohm / 1e-4
+linearize
+let emf = v(emfp) - v(emfn)
+let v_port = v(rfp) - v(rfn)
+let i_port = (v(emfp) - v(srcp) - v(emfn) + v(srcn)) / 100
+let v_load = v(xdut.mix_p) - v(xdut.mix_n)
+let v_out = v(ifp) - v(ifn)
+let gate = v(xdut.xcore.ga)
+let supply = -i(vdd)
+set wr_singlescale
+wrdata rf.txt emf v_port i_port v_load v_out gate supply
+meas tran r_test find v(testp,testn) at=%(stop)g
+let r_load_ohm = r_test / 1e-4
 echo r_load_ohm = $&r_load_ohm
-.endc""" % dict(trim=trim_sources(code, "{vdd}"), half=EMF / 2, minus=-EMF / 2,
-                f_rf=f_rf, stop=STOP)
+.endc""" % dict(trim=trim_sources(code, vdd), half=EMF / 2, minus=-EMF / 2,
+                f_rf=f_rf, start=START, stop=STOP)
     figures = spice.run(corner, "rf_code%d" % code, body, expect=["r_load_ohm"], top=True)
     columns = spice.read_wrdata(corner.directory / "rf.txt")
-    if len(columns) != 14:
-        raise spice.SimulationError("rf.txt has %d columns, not 14" % len(columns))
-    time = np.asarray(columns[0])
-    emf, v_port, i_port, v_load, v_out, gate, supply = (np.asarray(columns[k])
-                                                         for k in range(1, 14, 2))
+    if len(columns) != 8:
+        raise spice.SimulationError("rf.txt has %d columns, not 8" % len(columns))
+    time, emf, v_port, i_port, v_load, v_out, gate, supply = (np.asarray(column)
+                                                              for column in columns)
     result = measure.rf_figures(time, emf, v_port, i_port, v_load, R_SOURCE,
                                 figures["r_load_ohm"], f_rf, gate, vdd / 2, START, STOP,
                                 v_out=v_out)
-    window = time >= START
-    current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    current = np.trapezoid(supply, time) / (time[-1] - time[0])
     result["p_active_mw"] = vdd * (current + 20e-6) * 1e3
     result["r_load_ohm"] = figures["r_load_ohm"]
     return result

@@ -1,21 +1,29 @@
 * watnap top level, hand-written: the leaf cells and their estimated wiring
+* wiring is taken at about 0.1 fF/um of metal 2 to 4 over field
+
+* trim DAC, ring and buffer up to the final LO drivers; the trim benches
+* simulate this same level, so that the ring sees the wiring that it has here
+.subckt lo_path VDD VSS ENI ENB NBIAS T0 T1 T2 T3 T4 T5 LOA LOB
+xdac VDD VSS ENI ENB NBIAS T0 T1 T2 T3 T4 T5 idac lo_trim_dac
+xring VDD VSS ENI ENB idac ring_p ring_n lo_ring
+xbuffer VDD VSS ring_p ring_n LOA LOB lo_buffer
+* ring to the buffer's first stage beside it, 10 um a phase
+cwire_ring_p ring_p VSS 1f
+cwire_ring_n ring_n VSS 1f
+* buffer to the final drivers, 60 um a phase
+cwire_lo_a LOA VSS 6f
+cwire_lo_b LOB VSS 6f
+* dac to ring, 100 um
+cwire_idac idac VSS 10f
+.ends lo_path
 
 .subckt watnap VDD VSS EN IBIAS T0 T1 T2 T3 T4 T5 RFP RFN IFP IFN
 xbias VDD VSS EN IBIAS eni enb nbias vmcm vicm vocm bias
-xdac VDD VSS eni enb nbias T0 T1 T2 T3 T4 T5 idac lo_trim_dac
-xring VDD VSS eni enb idac ring_p ring_n lo_ring
-xbuffer VDD VSS ring_p ring_n lo_a lo_b lo_buffer
+xlo VDD VSS eni enb nbias T0 T1 T2 T3 T4 T5 lo_a lo_b lo_path
 xcore VDD VSS lo_a lo_b RFP RFN mix_p mix_n mixer_core
 xload VSS mix_p mix_n vmcm if_load
 xamp VDD VSS eni enb nbias vicm vocm mix_p mix_n IFP IFN if_amp
 
-* wiring, about 0.1 fF/um of metal 2 to 4 over field
-* ring to buffer, 30 um a phase
-cwire_ring_p ring_p VSS 3f
-cwire_ring_n ring_n VSS 3f
-* buffer to the final drivers, 60 um a phase
-cwire_lo_a lo_a VSS 6f
-cwire_lo_b lo_b VSS 6f
 * rf pins to the quad, 100 um of wide metal a side
 cwire_rfp RFP VSS 20f
 cwire_rfn RFN VSS 20f
@@ -27,7 +35,6 @@ cwire_nbias nbias VSS 30f
 cwire_vmcm vmcm VSS 30f
 cwire_vicm vicm VSS 30f
 cwire_vocm vocm VSS 30f
-cwire_idac idac VSS 10f
 cwire_eni eni VSS 30f
 cwire_enb enb VSS 30f
 * outputs to the macro edge

@@ -21,3 +21,27 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 **Common-mode loop phase margin of 26 to 39 degrees.** The CMFB controlled all of the load current, and L = 2 um controlled loads put the load-gate pole at 17 MHz. Each side now has 15 fixed and 3 controlled load units at L = 1 um: 60 to 72 degrees (cmfb, tt, ss, ff).
 
 **R_cm / r_out of 7.5 at ff.** r_out was 72 kohm with L = 1.5 um loads. With loads at L = 1 um and the pair at L = 0.35 um, r_out is 29 to 40 kohm against 540 kohm of sense resistance.
+
+## lo_trim_dac, lo_ring, lo_buffer
+
+**The first ring reached 821 MHz at code 63 at ss, 1.5 V, -40 C.** The first cut (starving devices 8/0.5 PMOS and 4/0.5 NMOS, DAC base 40 uA, stand-in bias and load) gave 821 MHz at ss, -40 C, code 63, and 702 and 680 MHz at ff, 1.98 V, code 0, at -40 and 85 C (scratch). Doubling the DAC current gave only 880 MHz, because at 1.5 V the starving devices' saturation voltage took the stages' headroom, not the current. Doubling the starving devices instead gave 1057 MHz. lvt NMOS in the starved rails added 10% at ss but pushed ff, 85 C, code 0 to 952 MHz, above the band, and pfet_01v8_lvt has no device below L = 0.35 um, so the ring stays standard-threshold. At ss the stages are short of headroom rather than starved (the frequency rises only as I^0.22), so the ss-to-ff ratio at code 0 is 0.73, not the 1.35 that a starved ring would give; only the six corner pairs bound the trim range.
+
+**A 30 MHz step at the 31 to 32 carry.** Narrow bit devices gave less current for each um than the wide ones. Every DAC current is now built from equal 1 um fingers at L = 1 um, and the LSB bits are series stacks, widened by the 12% that a stack loses against 1/N.
+
+**222 uA in power-down at ff, 85 C (pd, ff).** Parking P high and N low in every stage with the starving mirrors off still fed the stages through the latches, and the odd loop left one stage fighting its input. The park polarity now alternates from stage to stage, so that each parked stage agrees with its input, and stage 1's inverters sit behind enable switches that open the one remaining fight at the twist. The LO path then drew 0.58 uA at ff, 85 C, most of it through minimum-length PMOS off with VDD across them; the buffer's PMOS are now pfet_01v8_hvt and the park devices L = 0.25 um.
+
+**The ring lost 15% with 3 fF on its outputs.** The ring's nodes are about 8 fF, so a 30 um wire estimate on the ring outputs moved code 9 at tt from 919 to 780 MHz (scratch). The first trim benches simulated the ring without the top level's wiring and would have picked a code 140 MHz off; the DAC, ring and buffer now form the level lo_path in the top level, with its wiring, and the trim benches simulate that level. The buffer's first stage sits beside the ring, so its wire is taken as 10 um (1 fF).
+
+**Duty cycle at the switch gates of 46% at VDD/2 (lo_trim, all corners).** The skewed final drivers narrow each gate pulse on purpose, so that the switches break before make; the gates' duty at VDD/2 cannot be 50% as well. The buffer output, where the LO's own duty is set, measures 50.4 to 50.7% (scratch, ss). lo_trim reports the duty at the buffer output.
+
+## mixer_core, if_load
+
+**Slow rising edges at the switch gates.** The first final inverters (16 um each) gave a 75 ps rise at tt and 125 ps at ss (core, scratch). Both devices were widened.
+
+**3.4 ps of overlap at ff.** With a 24 um NMOS against a 20 um pfet_01v8 the phases crossed at 0.79 V, above the 0.72 V at which the switches turn on at ff; the PMOS-to-NMOS strength ratio rises at ff, 85 C. A stronger NMOS (28 um) against the hvt PMOS holds the crossing at 0.56 V at ff, with no overlap at any corner (core, tt, ss, ff).
+
+**946 nA of power-down leakage from the final inverters.** A 24 um pfet_01v8 at L = 0.15 um, off with VDD across it, leaks that much at ff, 85 C. The final inverters' PMOS are pfet_01v8_hvt, and the core leaks 0.16 to 0.42 nA in its three parked LO states (scratch, ff).
+
+**S11 of -6.8 dB at ss without C_L.** Without the IF capacitor the input resistance tends to 2 r_on + R_L: 188 - j30 ohm at tt (S11 -9.9 dB) and 259 - j46 ohm at ss (S11 -6.8 dB, over the row). With 10 pF it is 94.5 - j9.9 ohm at tt and 152 - j18 ohm at ss (-24.8 and -13.3 dB) (scratch, core deck with C_L removed). S11 at ss improves little above 5 pF, so C_L is 10 pF, twice the knee.
+
+**r_on against the hand estimate.** The estimate took the threshold shift as the main corner effect and gave 22, 33 and 16 ohm at tt, ss and ff. The DC on-resistance at V_S = 0.25 V is 20.4, 23.3 and 19.9 ohm (scratch): in the model the cold mobility at ss offsets the 1.5 V supply, and the hot mobility at ff cancels the 1.98 V gain. The transducer gain is -5.24, -5.19 and -5.31 dB at tt, ss and ff (core), above the block-LO formula with these r_on (-5.41, -5.59, -5.39 dB), because the break-before-make dead time lifts it slightly.
