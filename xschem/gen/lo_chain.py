@@ -15,7 +15,7 @@ P = dict(
     # ring stage
     wn_inv=1, wp_inv=2, wn_lat=0.42, wp_lat=0.84, wp_en=8, wn_en=4, inv_model="", n_model="", 
     # buffer
-    buf=[(0.42, 0.84), (1.5, 3), (5, 10)],
+    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 12, 0.18)],
 )
 if len(sys.argv) > 1:
     P.update(json.loads(sys.argv[1]))
@@ -116,14 +116,14 @@ def buffer():
     s.text(-400, -800, "three inversions a phase; duty set by equal n/p edges")
     for side in "PN":
         prev = "IN" + side
-        for i, (wn, wp) in enumerate(st):
+        for i, (wn, wp, lp) in enumerate(st):
             last = i == len(st) - 1
             nxt = ("OUT" + ("N" if side == "P" else "P")) if last else "%s%d" % (side, i + 1)
             s.mos("MN%s%d" % (side, i), "nfet_01v8", wn, 0.15, nxt, prev, "VSS", "VSS",
                   ("stage %d, %s" % (i, ("small: 2 ff on the ring", "taper 3.5", "taper 3.3, drives 32 um final inverter")[i])) if side == "P" else None)
-            s.mos("MP%s%d" % (side, i), "pfet_01v8_hvt", wp, 0.15, nxt, prev, "VDD", "VDD",
-                  "hvt: half of these are off with vdd across them in power-down"
-                  if side == "P" and i == 0 else None)
+            s.mos("MP%s%d" % (side, i), "pfet_01v8", wp, lp, nxt, prev, "VDD", "VDD",
+                  "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss"
+                  if side == "P" and i == 1 else None)
             prev = nxt
     s.write(os.path.join(OUT, "lo_buffer.sch"))
 

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff sim`` or ``signoff run`` on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Closed by
+   * - R1
+     - Conversion gain at tt came to 8.9 dB against the 10 dB row, and the planned 20 dB amplifier with a 30 MHz pole into 0.6 pF needed a weak-inversion gm/I_D.
+     - high
+     - No bandwidth target; dominant pole at the output, DC gain of at least 30 dB, at least 24 dB at 10 MHz at tt and 21 dB at ss and ff, tail of about 170 uA.
+     - ifamp bench at every corner (rows if_amp_gain_tt, if_amp_gain, if_amp_dc_gain): 27.6 dB at 10 MHz and 33.2 dB DC at tt. rf.conv_gain_db 17.2 dB at tt against 11.5 dB (row conv_gain_margin_tt).
+   * - R2
+     - The rf fit used the IF planned from the search's f_LO, while the free-running ring of the long run sits about 0.1% away; a fit 1 MHz off reads 2.4 dB low.
+     - high
+     - f_LO is measured from the switch-gate crossings inside the fit window, and the fit runs at f_RF, the IF, the image, f_LO and DC; the run fails outside 10 +/- 1 MHz.
+     - tests/test_measure.py: the IF 1 MHz off nominal is recovered within 0.05 dB, a fit at the nominal IF reads over 1 dB low, an IF of 13 MHz fails. At tt the whole circuit ran at 912.9 MHz against 913.4 MHz in the search, so the fit used an IF of 10.47 MHz. The rf and core transducer gains differ by 0.3 dB at tt (-5.56 against -5.24 dB), the core bench's time step halved moves it 0.001 dB.
+   * - R3
+     - The trim range was checked only at its easy ends, and a linear DAC with a span of 2.2 has a first step of 1.9%.
+     - high
+     - Code 0 below 880 MHz and code 63 above 960 MHz at all six corner and temperature pairs; DAC span at least 2.6; adjacent codes at most 20 MHz apart inside 880 to 960 MHz.
+     - lo_trim at tt, ss and ff, -40 and 85 C (rows lo_code0_below_band, lo_code63_above_band, lo_step). The DAC span is 2.75. Open: code 63 reaches 948 MHz at ss, -40 C with the top level's wiring, under 960 MHz; listed in signoff/pending.
+   * - R4
+     - A four-stage starved ring may not reach the band at ss, 1.5 V, -40 C.
+     - high
+     - Four stages kept; minimum-length inverters, wider starving devices, DAC span of at least 2.6; lo_trim at ss -40 C code 63 and ff code 0 was the first run.
+     - First run: 821 MHz at ss, -40 C, code 63; after the changes in the design notes 975 MHz without wiring and 948 MHz with it (lo_trim, ss, -40 C). lo_max: 6 of 40 samples under 928 MHz at ss, -40 C (lowest 919.4 MHz); open, listed in signoff/pending.
+   * - R5
+     - An unstarved latch stalls the ring at ff, -40 C, code 0, and is too weak at ss, 85 C, code 63.
+     - medium
+     - The latch runs on its stage's starved rails, so its strength tracks the code; power-down holds P and N apart; a code that does not oscillate counts as 0 MHz in the search.
+     - lo_trim at ff -40 C (code 0 at 811 MHz) and ss 85 C (code 63 at 1108 MHz) oscillates, at the first cut of the chain. The LO duty is measured at the buffer output (lo_duty); the wake deck shows the ring running 56 ns after EN at tt.
+   * - R6
+     - The centre tap settled through 25 kohm, 3.5 us to 20 mV at ss, -40 C.
+     - high
+     - A 40 uA NMOS source follower of about 1.1 kohm drives the tap and parks it at VSS; the benches carry 22 pF coupling capacitors a pin, discharged at EN.
+     - wake at tt: t_tap_ns 163, t_ifcm_ns 128, t_freq_ns 56, t_wake_ns 163 against 1000.
+   * - R7
+     - The search logic's leakage alone uses the power-down row, and the pd deck cannot see it.
+     - high
+     - The search and prescaler sit behind a pfet_01v8_hvt header that EN and CAL open; the code leaves on CODE[5:0].
+     - Not built yet: listed in signoff/pending (logic_header). pd at ff, 85 C without it: 0.62 uA.
+   * - R8
+     - A model with static r_on disagrees with the transistors by the row's whole 1.5 dB.
+     - medium
+     - The model integrates g_T(t) from the simulated gate waveform and g(V_G), and m'(t).
+     - Not built yet: the model and its bench are listed in signoff/pending.
+   * - R9
+     - S11 at ss rested on an optional C_L; without it R_in tends to 2 r_on + R_L.
+     - high
+     - C_L is part of if_load, a 10 pF differential MIM chosen on the S11 bench.
+     - Core deck with C_L removed and in place: at tt 188 - j30 ohm (S11 -9.9 dB) against 94.5 - j9.9 ohm (-24.8 dB); at ss 259 - j46 ohm (-6.8 dB) against 152 - j18 ohm (-13.3 dB) (scratch). Row s11_slow holds rf.s11_db at ss to -10 dB.
+   * - R10
+     - The LO phases overlap at the switches, because complementary phases cross at VDD/2 while the switches conduct above V_MCM + V_th.
+     - medium
+     - The final LO inverters are skewed, falling edge first, so that the phases cross below V_MCM + V_th.
+     - core.overlap_ps is 0 at tt, ss and ff, the phases crossing at 0.44, 0.14 and 0.56 V against switch-on levels of 0.81, 0.91 and 0.72 V (row core_overlap). A skew of more than 10 ps between LOA and LOB at ff brings overlap back: 13.5 ps of overlap at 20 ps of skew (scratch), so the drawn buffer must keep its two phases matched.
+   * - S1
+     - A plain SAR search returns the code below 915 MHz: with codes 30, 31 and 32 at 897, 916 and 935 MHz it reports 30, out of band, though 31 is almost exact.
+     - high
+     - The search compares the last code with the next one up and reports the nearer; the logic bench checks its result against an exhaustive nearest-code search.
+     - The benches' own search (watnap/trim.py) already does this, and tests/test_trim.py holds the case (code 31 is returned). freq_search is not built yet; the rule stands in its row of signoff/pending.
+   * - S2
+     - The search logic has no valid reset after its switched rail comes up, and its outputs float while the header is off.
+     - high
+     - CAL_DONE and CODE are clamped low from the unswitched supply while the header is off; reset is held until the rail is up and several REFCLK edges have passed.
+     - Not built yet: the rule stands in signoff/pending (freq_search_power_up).
+   * - S3
+     - No bench runs the transistor-level prescaler, which could drop edges at the highest frequency the search tries, on its rail below the header.
+     - high
+     - A bench and row at every corner and both temperature ends: ring, buffer, header and prescaler at the highest frequency, exactly one output cycle for eight LO cycles.
+     - Not built yet: the rule stands in signoff/pending (lo_prescaler).
+   * - S4
+     - The search counts right after each trim step, while the starving bias settles; a decaying error can reject the right code.
+     - medium
+     - Wait at least 1 us after enable and after every code change before counting; the logic bench's ring model settles as slowly as the simulated ring.
+     - Not built yet: the rule stands in signoff/pending (freq_search). The wake deck measures 56 ns from EN to the ring within 1% at tt and code 0; a code step inside a running ring is not simulated yet.
+
+Open besides the table: the IBIAS pin sits 0.39 V below VDD at ss, 1.5 V, -40 C (scratch), which leaves little compliance for a real current source; moving the enable switch under the bias diode's source would cure it.

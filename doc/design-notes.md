@@ -28,7 +28,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **A 30 MHz step at the 31 to 32 carry.** Narrow bit devices gave less current for each um than the wide ones. Every DAC current is now built from equal 1 um fingers at L = 1 um, and the LSB bits are series stacks, widened by the 12% that a stack loses against 1/N.
 
-**222 uA in power-down at ff, 85 C (pd, ff).** Parking P high and N low in every stage with the starving mirrors off still fed the stages through the latches, and the odd loop left one stage fighting its input. The park polarity now alternates from stage to stage, so that each parked stage agrees with its input, and stage 1's inverters sit behind enable switches that open the one remaining fight at the twist. The LO path then drew 0.58 uA at ff, 85 C, most of it through minimum-length PMOS off with VDD across them; the buffer's PMOS are now pfet_01v8_hvt and the park devices L = 0.25 um.
+**222 uA in power-down at ff, 85 C (pd, ff).** Parking P high and N low in every stage with the starving mirrors off still fed the stages through the latches, and the odd loop left one stage fighting its input. The park polarity now alternates from stage to stage, so that each parked stage agrees with its input, and stage 1's inverters sit behind enable switches that open the one remaining fight at the twist. The LO path then drew 0.58 uA at ff, 85 C, most of it through minimum-length PMOS off with VDD across them; the larger buffer stages and the park devices now have L = 0.18 um and 0.25 um. Making the buffer PMOS hvt instead cut its duty cycle at ss, -40 C to 39% (lo_trim, ss, -40 C), because their threshold is a larger part of 1.5 V; at L = 0.18 um and 1.2 times the width, the edges keep their balance.
 
 **The ring lost 15% with 3 fF on its outputs.** The ring's nodes are about 8 fF, so a 30 um wire estimate on the ring outputs moved code 9 at tt from 919 to 780 MHz (scratch). The first trim benches simulated the ring without the top level's wiring and would have picked a code 140 MHz off; the DAC, ring and buffer now form the level lo_path in the top level, with its wiring, and the trim benches simulate that level. The buffer's first stage sits beside the ring, so its wire is taken as 10 um (1 fF).
 
