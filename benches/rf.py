@@ -52,7 +52,8 @@ let gate = v(xdut.xcore.ga)
 let supply = -i(vdd)
 set wr_singlescale
 wrdata rf.txt emf v_port i_port v_load v_out gate supply
-meas tran r_test find v(testp,testn) at=%(stop)g
+let test_drop = v(testp) - v(testn)
+meas tran r_test find test_drop at=%(stop)g
 let r_load_ohm = r_test / 1e-4
 echo r_load_ohm = $&r_load_ohm
 .endc""" % dict(trim=trim_sources(code, vdd), half=EMF / 2, minus=-EMF / 2,
