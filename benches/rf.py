@@ -12,9 +12,12 @@ EMF = 0.01
 R_SOURCE = 100.0
 STOP = 700e-9
 START = 300e-9
+SETTLE_STOP = 250e-9
+SETTLE_START = 150e-9
 
 
-def whole_circuit(corner, code, f_rf):
+def simulate(corner, name, code, f_rf, emf, start, stop):
+    """One whole-circuit run; returns its waveforms from start to stop and R_L."""
     vdd = corner.vdd
     body = """vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -51,25 +54,40 @@ let v_out = v(ifp) - v(ifn)
 let gate = v(xdut.xcore.ga)
 let supply = -i(vdd)
 set wr_singlescale
-wrdata rf.txt emf v_port i_port v_load v_out gate supply
+wrdata %(name)s.txt emf v_port i_port v_load v_out gate supply
 let test_drop = v(testp) - v(testn)
 meas tran r_test find test_drop at=%(stop)g
 let r_load_ohm = r_test / 1e-4
 echo r_load_ohm = $&r_load_ohm
-.endc""" % dict(trim=trim_sources(code, vdd), half=EMF / 2, minus=-EMF / 2,
-                f_rf=f_rf, start=START, stop=STOP)
-    figures = spice.run(corner, "rf_code%d" % code, body, expect=["r_load_ohm"], top=True)
-    columns = spice.read_wrdata(corner.directory / "rf.txt")
+.endc""" % dict(trim=trim_sources(code, vdd), half=emf / 2, minus=-emf / 2,
+                f_rf=f_rf, start=start, stop=stop, name=name)
+    figures = spice.run(corner, name, body, expect=["r_load_ohm"], top=True)
+    columns = spice.read_wrdata(corner.directory / (name + ".txt"))
     if len(columns) != 8:
-        raise spice.SimulationError("rf.txt has %d columns, not 8" % len(columns))
-    time, emf, v_port, i_port, v_load, v_out, gate, supply = (np.asarray(column)
-                                                              for column in columns)
+        raise spice.SimulationError("%s.txt has %d columns, not 8" % (name, len(columns)))
+    return [np.asarray(column) for column in columns], figures["r_load_ohm"]
+
+
+def settled_lo(corner, code):
+    """LO frequency of the whole circuit from its own operating point.
+
+    The search's short runs of lo_path start from power-down and read the
+    ring about 0.2% away from where it settles in the whole circuit, enough
+    to move the IF of the long run out of its window.
+    """
+    columns, _ = simulate(corner, "rf_settle", code, 1e9, 0.0, SETTLE_START, SETTLE_STOP)
+    return measure.frequency(columns[0], columns[6], corner.vdd / 2)
+
+
+def whole_circuit(corner, code, f_rf):
+    vdd = corner.vdd
+    columns, r_load = simulate(corner, "rf_code%d" % code, code, f_rf, EMF, START, STOP)
+    time, emf, v_port, i_port, v_load, v_out, gate, supply = columns
     result = measure.rf_figures(time, emf, v_port, i_port, v_load, R_SOURCE,
-                                figures["r_load_ohm"], f_rf, gate, vdd / 2, START, STOP,
-                                v_out=v_out)
+                                r_load, f_rf, gate, vdd / 2, START, STOP, v_out=v_out)
     current = np.trapezoid(supply, time) / (time[-1] - time[0])
     result["p_active_mw"] = vdd * (current + 20e-6) * 1e3
-    result["r_load_ohm"] = figures["r_load_ohm"]
+    result["r_load_ohm"] = r_load
     return result
 
 
@@ -78,8 +96,9 @@ def main():
     print(corner.describe())
     oscillator = Oscillator(corner)
     code, seen = trim.best_code(lambda code: oscillator(code) * 1e6)
-    f_rf = seen[code] + F_IF
-    result = whole_circuit(corner, code, f_rf)
+    f_lo = settled_lo(corner, code)
+    print("code %d: %.2f MHz in the whole circuit" % (code, f_lo / 1e6))
+    result = whole_circuit(corner, code, f_lo + F_IF)
     print("best_code = %d" % code)
     print("gt_db = %.3f" % result["gt_db"])
     print("s11_db = %.3f" % result["s11_db"])
