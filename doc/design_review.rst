@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff sim`` or ``signoff run`` on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 6194714, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - Conversion gain at tt came to 8.9 dB against the 10 dB row, and the planned 20 dB amplifier with a 30 MHz pole into 0.6 pF needed a weak-inversion gm/I_D.
      - high
      - No bandwidth target; dominant pole at the output, DC gain of at least 30 dB, at least 24 dB at 10 MHz at tt and 21 dB at ss and ff, tail of about 170 uA.
-     - ifamp bench at every corner (rows if_amp_gain_tt, if_amp_gain, if_amp_dc_gain): 27.6 dB at 10 MHz and 33.2 dB DC at tt. rf.conv_gain_db 17.2 dB at tt against 11.5 dB (row conv_gain_margin_tt).
+     - ifamp bench at every corner (rows if_amp_gain_tt, if_amp_gain, if_amp_dc_gain): 27.6 dB at 10 MHz and 33.2 dB DC at tt. rf.conv_gain_db 17.8 dB at tt against 11.5 dB (row conv_gain_margin_tt), 18.6 and 16.8 dB at ss and ff.
    * - R2
      - The rf fit used the IF planned from the search's f_LO, while the free-running ring of the long run sits about 0.1% away; a fit 1 MHz off reads 2.4 dB low.
      - high
      - f_LO is measured from the switch-gate crossings inside the fit window, and the fit runs at f_RF, the IF, the image, f_LO and DC; the run fails outside 10 +/- 1 MHz.
-     - tests/test_measure.py: the IF 1 MHz off nominal is recovered within 0.05 dB, a fit at the nominal IF reads over 1 dB low, an IF of 13 MHz fails. At tt the whole circuit ran at 912.9 MHz against 913.4 MHz in the search, so the fit used an IF of 10.47 MHz. The rf and core transducer gains differ by 0.3 dB at tt (-5.56 against -5.24 dB), the core bench's time step halved moves it 0.001 dB.
+     - tests/test_measure.py: the IF 1 MHz off nominal is recovered within 0.05 dB, a fit at the nominal IF reads over 1 dB low, an IF of 13 MHz fails. The search's short runs read the ring up to 0.17% away from where it settles in the whole circuit (ff: 921.9 against 920.4 MHz), which put the IF at 11.5 MHz; the rf bench now places the tone from a short whole-circuit run, and the IF is 10.00 MHz at every corner (rf). The rf and core transducer gains differ by 0.07 dB at tt (-5.17 against -5.24 dB); halving the core bench's time step moves its gain by 0.001 dB (scratch).
    * - R3
      - The trim range was checked only at its easy ends, and a linear DAC with a span of 2.2 has a first step of 1.9%.
      - high
      - Code 0 below 880 MHz and code 63 above 960 MHz at all six corner and temperature pairs; DAC span at least 2.6; adjacent codes at most 20 MHz apart inside 880 to 960 MHz.
-     - lo_trim at tt, ss and ff, -40 and 85 C (rows lo_code0_below_band, lo_code63_above_band, lo_step). The DAC span is 2.75. Open: code 63 reaches 948 MHz at ss, -40 C with the top level's wiring, under 960 MHz; listed in signoff/pending.
+     - lo_trim at tt, ss and ff, -40 and 85 C (rows lo_code0_below_band, lo_code63_above_band, lo_step). The DAC span is 2.75. Open: code 63 reaches 944.7 MHz at ss, -40 C, under 960 MHz, and the largest step is 20.08 MHz at ff, 85 C; both listed in signoff/pending.
    * - R4
      - A four-stage starved ring may not reach the band at ss, 1.5 V, -40 C.
      - high
      - Four stages kept; minimum-length inverters, wider starving devices, DAC span of at least 2.6; lo_trim at ss -40 C code 63 and ff code 0 was the first run.
-     - First run: 821 MHz at ss, -40 C, code 63; after the changes in the design notes 975 MHz without wiring and 948 MHz with it (lo_trim, ss, -40 C). lo_max: 6 of 40 samples under 928 MHz at ss, -40 C (lowest 919.4 MHz); open, listed in signoff/pending.
+     - First run: 821 MHz at ss, -40 C, code 63; after the changes in the design notes 975 MHz without the top level's wiring (scratch) and 944.7 MHz with it (lo_trim, ss, -40 C). lo_max: 6 of 40 samples under 928 MHz at ss, -40 C (lowest 919.7 MHz); open, listed in signoff/pending.
    * - R5
      - An unstarved latch stalls the ring at ff, -40 C, code 0, and is too weak at ss, 85 C, code 63.
      - medium
      - The latch runs on its stage's starved rails, so its strength tracks the code; power-down holds P and N apart; a code that does not oscillate counts as 0 MHz in the search.
-     - lo_trim at ff -40 C (code 0 at 811 MHz) and ss 85 C (code 63 at 1108 MHz) oscillates, at the first cut of the chain. The LO duty is measured at the buffer output (lo_duty); the wake deck shows the ring running 56 ns after EN at tt.
+     - lo_trim at ff, -40 C (code 0 at 770.4 MHz) and ss, 85 C (code 63 at 1076.7 MHz) oscillates. The LO duty is measured at the buffer output (lo_duty); the wake deck shows the ring running 56 ns after EN at tt.
    * - R6
      - The centre tap settled through 25 kohm, 3.5 us to 20 mV at ss, -40 C.
      - high
      - A 40 uA NMOS source follower of about 1.1 kohm drives the tap and parks it at VSS; the benches carry 22 pF coupling capacitors a pin, discharged at EN.
-     - wake at tt: t_tap_ns 163, t_ifcm_ns 128, t_freq_ns 56, t_wake_ns 163 against 1000.
+     - wake: t_tap_ns 290, t_ifcm_ns 133 and t_freq_ns 56 at tt; t_wake_ns 290, 129 and 576 at tt, ss and ff against 1000. The follower's output resistance is 1.11 kohm at tt (scratch).
    * - R7
      - The search logic's leakage alone uses the power-down row, and the pd deck cannot see it.
      - high

@@ -29,7 +29,25 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6194714, that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`, on the schematic netlists (no layout is extracted yet). The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+
+| Figure | Bench | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Transducer gain (dB) | rf | at least -9, stretch -7 | -5.17 | -5.17 | -5.16 |
+| S11 (dB) | rf | at most -8 | -24.0 | -15.6 | -24.4 |
+| Conversion gain, EMF to IF output (dB) | rf | at least 10 at tt, 6 elsewhere | 17.8 | 18.6 | 16.8 |
+| Active power (mW) | rf | at most 3 at tt | 2.69 | 1.91 | 3.38 |
+| Best trim code, LO (MHz) | rf | | 9, 913.4 | 53, 913.9 | 5, 920.4 |
+| Mixer core alone, transducer gain (dB) | core | at least -9 | -5.24 | -5.19 | -5.31 |
+| LO at the best code, -40 C / 85 C (MHz) | lo_trim | 902 to 928 | 920.1 / 917.4 | 914.5 / 917.8 | 914.1 / 921.9 |
+| LO at code 32, -40 C / 85 C (MHz) | lo_trim | reported | 1151 / 1254 | 826 / 969 | 1289 / 1355 |
+| LO at code 63, 40 mismatch samples, lowest at -40 C / 85 C (MHz) | lo_max | at least 928 | | 919.7 / 1053.7 (unmet) | |
+| Wake-up from EN (ns) | wake | at most 1000 | 290 | 129 | 576 |
+| Power-down current (uA) | pd | at most 1 at ff | | | 0.62 |
+| Common-mode loop phase margin (degrees) | cmfb | at least 45 | 61.9 | 71.9 | 60.2 |
+| IF amplifier gain at 10 MHz (dB) | ifamp | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
+
+The LO's code-63 reach at ss, -40 C is the open figure: in 6 of the 40 mismatch samples the ring stops short of 928 MHz, and the nominal ring reaches 944.7 MHz against the design's own target of 960 MHz. These rows, and every part not built yet (the block-LO model, the noise estimate, the frequency search and its logic rows, the drawn mixer core, the planted faults and the datasheet), stand in `signoff/pending` with their figures, and CI prints that list.
 
 ## Using it
 
@@ -44,4 +62,4 @@ On a fresh machine, `make rf` installs the Python packages, netlists the schemat
 | benches/ | plain ngspice decks and the command benches that run ngspice through signoff's header |
 | watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, trim search |
 | signoff/ | the configurations, the specification's locked rows and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review (design_review.rst), design notes with each failure met and its fix |

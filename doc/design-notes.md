@@ -28,7 +28,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **A 30 MHz step at the 31 to 32 carry.** Narrow bit devices gave less current for each um than the wide ones. Every DAC current is now built from equal 1 um fingers at L = 1 um, and the LSB bits are series stacks, widened by the 12% that a stack loses against 1/N.
 
-**222 uA in power-down at ff, 85 C (pd, ff).** Parking P high and N low in every stage with the starving mirrors off still fed the stages through the latches, and the odd loop left one stage fighting its input. The park polarity now alternates from stage to stage, so that each parked stage agrees with its input, and stage 1's inverters sit behind enable switches that open the one remaining fight at the twist. The LO path then drew 0.58 uA at ff, 85 C, most of it through minimum-length PMOS off with VDD across them; the larger buffer stages and the park devices now have L = 0.18 um and 0.25 um. Making the buffer PMOS hvt instead cut its duty cycle at ss, -40 C to 39% (lo_trim, ss, -40 C), because their threshold is a larger part of 1.5 V; at L = 0.18 um and 1.2 times the width, the edges keep their balance.
+**222 uA in power-down at ff, 85 C (pd, ff).** Parking P high and N low in every stage with the starving mirrors off still fed the stages through the latches, and the odd loop left one stage fighting its input. The park polarity now alternates from stage to stage, so that each parked stage agrees with its input, and stage 1's inverters sit behind enable switches that open the one remaining fight at the twist. The LO path and the core then drew 1.2 uA at ff, 85 C (scratch), most of it through minimum-length PMOS off with VDD across them. The park devices now have L = 0.25 um and the two larger buffer stages L = 0.18 um at 1.2 times the width, and the whole macro draws 0.62 uA (pd, ff). Making the buffer PMOS hvt instead also met the row (0.58 uA) but cut the LO duty at ss, -40 C to 39% (lo_trim, ss, -40 C), because their threshold is a larger part of 1.5 V.
 
 **The ring lost 15% with 3 fF on its outputs.** The ring's nodes are about 8 fF, so a 30 um wire estimate on the ring outputs moved code 9 at tt from 919 to 780 MHz (scratch). The first trim benches simulated the ring without the top level's wiring and would have picked a code 140 MHz off; the DAC, ring and buffer now form the level lo_path in the top level, with its wiring, and the trim benches simulate that level. The buffer's first stage sits beside the ring, so its wire is taken as 10 um (1 fF).
 
@@ -45,3 +45,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 **S11 of -6.8 dB at ss without C_L.** Without the IF capacitor the input resistance tends to 2 r_on + R_L: 188 - j30 ohm at tt (S11 -9.9 dB) and 259 - j46 ohm at ss (S11 -6.8 dB, over the row). With 10 pF it is 94.5 - j9.9 ohm at tt and 152 - j18 ohm at ss (-24.8 and -13.3 dB) (scratch, core deck with C_L removed). S11 at ss improves little above 5 pF, so C_L is 10 pF, twice the knee.
 
 **r_on against the hand estimate.** The estimate took the threshold shift as the main corner effect and gave 22, 33 and 16 ohm at tt, ss and ff. The DC on-resistance at V_S = 0.25 V is 20.4, 23.3 and 19.9 ohm (scratch): in the model the cold mobility at ss offsets the 1.5 V supply, and the hot mobility at ff cancels the 1.98 V gain. The transducer gain is -5.24, -5.19 and -5.31 dB at tt, ss and ff (core), above the block-LO formula with these r_on (-5.41, -5.59, -5.39 dB), because the break-before-make dead time lifts it slightly.
+
+## Benches
+
+**The IF of the rf run left its window at ff (rf, ff).** The trim search reads each code from a 70 ns run of lo_path that starts from power-down; at ff, code 5 read 921.9 MHz there but settled at 920.4 MHz in the whole circuit started from its operating point, so the IF came out at 11.54 MHz and the run failed its 10 +/- 1 MHz window. The rf bench now measures the chosen code's LO in a short whole-circuit run (150 to 250 ns) and places the RF tone 10 MHz above that: the IF is 10.00 MHz at ff.
