@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists deps test rf clean
+.PHONY: all netlists schematics deps test rf clean
 all: netlists
 
 deps: build/.deps
@@ -22,6 +22,12 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@
+
+# bias, if_amp and the LO cells are typed out from device lists
+schematics:
+	python3 xschem/gen/bias.py xschem/bias.sch
+	python3 xschem/gen/if_amp.py xschem/if_amp.sch
+	python3 xschem/gen/lo_chain.py
 
 test: deps netlists
 	python3 -m pytest -q tests
