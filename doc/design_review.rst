@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 6194714, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 469d6f9, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
 
 .. list-table::
    :header-rows: 1

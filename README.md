@@ -29,7 +29,7 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6194714, that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`, on the schematic netlists (no layout is extracted yet). The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 469d6f9 (SIGNOFF OPEN on both configurations, 597 s on 8 cores), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`, on the schematic netlists (no layout is extracted yet). The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
 
 | Figure | Bench | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
