@@ -6,7 +6,6 @@ from watnap.measure import MeasureError, duty_cycle, frequency
 from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step
 
-TARGET = 915.0
 BAND = (880.0, 960.0)
 STOP = 70e-9
 WINDOW = 35e-9
@@ -92,7 +91,7 @@ def main():
     f = Oscillator(corner)
     try:
         f_min, f_mid, f_max = f(0), f(32), f(63)
-        best, _ = best_code(lambda code: f(code) * 1e6, target=TARGET * 1e6)
+        best, _ = best_code(lambda code: f(code) * 1e6)
         # steps measured: best-1/best, best/best+1, and the carries 15/16,
         # 31/32, 47/48 when interpolation puts them near the band
         pairs = [(best - 1, best), (best, best + 1)]

@@ -95,7 +95,7 @@ def main():
     corner = spice.Corner()
     print(corner.describe())
     oscillator = Oscillator(corner)
-    code, seen = trim.best_code(lambda code: oscillator(code) * 1e6)
+    code, _ = trim.best_code(lambda code: oscillator(code) * 1e6)
     f_lo = settled_lo(corner, code)
     print("code %d: %.2f MHz in the whole circuit" % (code, f_lo / 1e6))
     result = whole_circuit(corner, code, f_lo + F_IF)
