@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf clean
+.PHONY: all netlists schematics deps test rf crossings clean
 all: netlists
 
 deps: build/.deps
@@ -32,8 +32,20 @@ schematics:
 test: deps netlists
 	python3 -m pytest -q tests
 
+# the whole front end at tt; prints the bench's progress from its log as it
+# goes, then signoff's verdict on the rows
+RF_LOG := build/rf/spec/rf/tt/command.log
 rf: deps netlists
-	signoff sim signoff/watnap.toml rf --corner tt
+	@rm -f $(RF_LOG); signoff sim signoff/watnap.toml rf --corner tt --out build/rf \
+	  > build/rf.out 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(RF_LOG) ]; do sleep 1; done; \
+	if [ -f $(RF_LOG) ]; then tail -n +1 -f --pid=$$sim $(RF_LOG); fi; \
+	wait $$sim; status=$$?; cat build/rf.out; exit $$status
+
+# the specification's crossings, outside CI (about an hour on two cores);
+# writes doc/crossings.md
+crossings: deps netlists
+	python3 crossings/run.py
 
 clean:
 	rm -rf build

@@ -15,13 +15,18 @@ START = 300e-9
 SETTLE_STOP = 250e-9
 SETTLE_START = 150e-9
 
+# The bench's supplies. IBIAS is drawn from vdd, as the radio's bias block
+# draws it, so i(vdd) already carries the 20 uA: active power is vdd times the
+# mean of i(vdd), with nothing added (review V5).
+SUPPLIES = """vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ibias vdd ibias 20u"""
+
 
 def simulate(corner, name, code, f_rf, emf, start, stop):
     """One whole-circuit run; returns its waveforms from start to stop and R_L."""
     vdd = corner.vdd
-    body = """vdd vdd 0 {vdd}
-ven en 0 {vdd}
-ibias vdd ibias 20u
+    body = SUPPLIES + """
 %(trim)s
 * 100 ohm differential source, 22 pF coupling a pin
 vemfp emfp 0 sin(0 %(half)g %(f_rf)g)
@@ -40,7 +45,7 @@ xtest 0 testp testn testtap if_load
 * start the ring from unequal phases
 .ic v(xdut.xlo.ring_p)=0 v(xdut.xlo.ring_n)={vdd}
 .save v(emfp) v(emfn) v(srcp) v(srcn) v(rfp) v(rfn) v(xdut.mix_p) v(xdut.mix_n)
-+ v(ifp) v(ifn) v(xdut.xcore.ga) i(vdd) v(testp) v(testn)
++ v(ifp) v(ifn) v(xdut.xcore.ga) v(xdut.xcore.gb) i(vdd) v(testp) v(testn)
 .tran 5p %(stop)g %(start)g 5p
 .control
 set num_threads=1
@@ -52,9 +57,11 @@ let i_port = (v(emfp) - v(srcp) - v(emfn) + v(srcn)) / 100
 let v_load = v(xdut.mix_p) - v(xdut.mix_n)
 let v_out = v(ifp) - v(ifn)
 let gate = v(xdut.xcore.ga)
+let gate_b = v(xdut.xcore.gb)
 let supply = -i(vdd)
 set wr_singlescale
-wrdata %(name)s.txt emf v_port i_port v_load v_out gate supply
+* gate_b is written for a reader of the run (break-before-make at the real gates)
+wrdata %(name)s.txt emf v_port i_port v_load v_out gate supply gate_b
 let test_drop = v(testp) - v(testn)
 meas tran r_test find test_drop at=%(stop)g
 let r_load_ohm = r_test / 1e-4
@@ -63,8 +70,8 @@ echo r_load_ohm = $&r_load_ohm
                 f_rf=f_rf, start=start, stop=stop, name=name)
     figures = spice.run(corner, name, body, expect=["r_load_ohm"], top=True)
     columns = spice.read_wrdata(corner.directory / (name + ".txt"))
-    if len(columns) != 8:
-        raise spice.SimulationError("%s.txt has %d columns, not 8" % (name, len(columns)))
+    if len(columns) != 9:
+        raise spice.SimulationError("%s.txt has %d columns, not 9" % (name, len(columns)))
     return [np.asarray(column) for column in columns], figures["r_load_ohm"]
 
 
@@ -82,22 +89,26 @@ def settled_lo(corner, code):
 def whole_circuit(corner, code, f_rf):
     vdd = corner.vdd
     columns, r_load = simulate(corner, "rf_code%d" % code, code, f_rf, EMF, START, STOP)
-    time, emf, v_port, i_port, v_load, v_out, gate, supply = columns
+    time, emf, v_port, i_port, v_load, v_out, gate, supply, _ = columns
     result = measure.rf_figures(time, emf, v_port, i_port, v_load, R_SOURCE,
                                 r_load, f_rf, gate, vdd / 2, START, STOP, v_out=v_out)
-    current = np.trapezoid(supply, time) / (time[-1] - time[0])
-    result["p_active_mw"] = vdd * (current + 20e-6) * 1e3
+    result["p_active_mw"] = measure.average_power(time, supply, vdd) * 1e3
     result["r_load_ohm"] = r_load
     return result
 
 
 def main():
     corner = spice.Corner()
-    print(corner.describe())
+    print(corner.describe(), flush=True)
+    print("trim search: one short run of the LO path a code", flush=True)
     oscillator = Oscillator(corner)
     code, _ = trim.best_code(lambda code: oscillator(code) * 1e6)
+    print("code %d chosen; settling run of the whole circuit to %d ns" % (
+        code, SETTLE_STOP * 1e9), flush=True)
     f_lo = settled_lo(corner, code)
-    print("code %d: %.2f MHz in the whole circuit" % (code, f_lo / 1e6))
+    print("code %d: %.2f MHz in the whole circuit" % (code, f_lo / 1e6), flush=True)
+    print("long run of the whole circuit to %d ns, RF at %.2f MHz (most of the bench's time)"
+          % (STOP * 1e9, (f_lo + F_IF) / 1e6), flush=True)
     result = whole_circuit(corner, code, f_lo + F_IF)
     print("best_code = %d" % code)
     print("gt_db = %.3f" % result["gt_db"])

@@ -184,6 +184,19 @@ def rf_figures(time, emf, v_port, i_port, v_if, r_source, r_load, f_rf, gate, le
     }
 
 
+def average_power(time, supply, vdd):
+    """Mean power that a supply of voltage vdd delivers over the run.
+
+    supply is the current out of the supply into the circuit; everything the
+    supply feeds, bias sources of the bench included, is in it once.
+    """
+    time, supply = _checked(time, supply)
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasureError("the run has no length")
+    return vdd * np.trapezoid(supply, time) / span
+
+
 def worst(values, pick=max):
     """The worst of several named figures, with its name; all must be present."""
     if not values:

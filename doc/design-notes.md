@@ -49,3 +49,5 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 ## Benches
 
 **The IF of the rf run left its window at ff (rf, ff).** The trim search reads each code from a 70 ns run of lo_path that starts from power-down; at ff, code 5 read 921.9 MHz there but settled at 920.4 MHz in the whole circuit started from its operating point, so the IF came out at 11.54 MHz and the run failed its 10 +/- 1 MHz window. The rf bench now measures the chosen code's LO in a short whole-circuit run (150 to 250 ns) and places the RF tone 10 MHz above that: the IF is 10.00 MHz at ff.
+
+**Active power counted the bench's bias current twice (review V5).** The rf bench's IBIAS source hangs from its vdd source, so i(vdd) already carries the 20 uA, and the bench added 20 uA again: 36 uW too much at tt. Power is now vdd times the mean of i(vdd) (measure.average_power), and tests/test_power.py runs the rf bench's own supplies into known loads, where 1.836 mW must come out, not 1.872.
