@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf clean
-all: netlists
+.PHONY: all netlists schematics deps test rf layout layout-png clean
+all: netlists layout
 
 deps: build/.deps
 
@@ -28,6 +28,23 @@ schematics:
 	python3 xschem/gen/bias.py xschem/bias.sch
 	python3 xschem/gen/if_amp.py xschem/if_amp.sch
 	python3 xschem/gen/lo_chain.py
+
+# mixer_core drawn by its Magic script; the GDS stays in build/ (never committed).
+# magic ends a failed script with status 0, so the old GDS goes first and the new one must exist
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl </dev/null >build/layout/mixer_core.log 2>&1 \
+	  || { cat build/layout/mixer_core.log; exit 1; }
+	@grep -q 'mixer_core: wrote' build/layout/mixer_core.log || { cat build/layout/mixer_core.log; exit 1; }
+	@test -s $@
+
+# the committed picture of the layout, rendered headless with the kit's layer colours
+layout-png: build/layout/mixer_core.gds
+	klayout -b -r layout/render.py -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png
 
 test: deps netlists
 	python3 -m pytest -q tests

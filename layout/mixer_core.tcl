@@ -1,0 +1,261 @@
+# mixer_core drawn from the kit's device generators: writes build/layout/mixer_core.gds
+# (or $MIXER_CORE_GDS). `make layout` runs it from the project root as
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
+# DRC, LVS and extraction are signoff's (signoff run signoff/mixer_core.toml).
+# all sizes in um, origin at the centre of the switch array
+
+if {[info exists env(MIXER_CORE_GDS)]} {
+    set out $env(MIXER_CORE_GDS)
+} else {
+    set out build/layout/mixer_core.gds
+}
+
+drc off
+snap internal
+
+proc iu {v} { return [expr {round($v * 200.0)}] }
+
+# paint one rectangle; s = -1 turns it through 180 degrees about the origin
+proc R {layer x1 y1 x2 y2 {s 1}} {
+    set xa [iu [expr {$s * $x1}]]; set xb [iu [expr {$s * $x2}]]
+    set ya [iu [expr {$s * $y1}]]; set yb [iu [expr {$s * $y2}]]
+    box values [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+    paint $layer
+}
+
+# via1 with its metals 0.03 um longer in y (via.5a)
+proc V1 {x1 y1 x2 y2 {s 1}} {
+    R m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}] $s
+    R m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}] $s
+    R via1 $x1 $y1 $x2 $y2 $s
+}
+
+proc place {cell name x y {orient 0}} {
+    select clear
+    getcell $cell $orient child 0 0 parent [iu $x] [iu $y]
+    identify $name
+}
+
+proc pin {name layer index x1 y1 x2 y2} {
+    R $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# switch unit: nfet_01v8_lvt 4 x 6 um / 0.15, two units a switch (48 um, nf 8 in all).
+# 6 um fingers keep the gate poly at 40 squares, about 1.9 kohm; with poly bars at
+# both ends each finger is fed from both ends: r/12 = 160 ohm x 12 fF, about 2 ps
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w 6 l 0.15 nf 4 guard 0 topc 1 botc 1]
+# final inverters: n 28 um and hvt p 36 um as in the schematic, 4 fingers each,
+# each in the generator's own tap ring (n ring to vss on the left, p ring to vdd on the right)
+set ninv [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 7 l 0.15 nf 4 guard 1 viagl 100]
+set pinv [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
+    w 9 l 0.15 nf 4 guard 1 viagr 100]
+
+load mixer_core
+select clear
+
+# cross-quad: each switch has its two units on a diagonal, so all four
+# centroids fall on the origin; rows at +-yr, columns at pitch 2.51 (0.3 um diffusion gap)
+set yr 4.1
+set xu {-3.765 -1.255 1.255 3.765}
+# device: rf net, if net, gate net
+array set dev {
+    M1 {RFP IFP GA}  M2 {RFN IFN GA}  M3 {RFP IFN GB}  M4 {RFN IFP GB}
+}
+set rows [list [list $yr {M1 M3 M2 M4}] [list -$yr {M4 M2 M3 M1}]]
+
+# rf/if rails on met2 over each row, 1.275 um wide; the top row from the top
+# rfp ifp ifn rfn, the bottom row its image through the origin
+proc rail_y {net y0} {
+    set s [expr {$y0 > 0 ? 1 : -1}]
+    switch $net {
+        RFP {set r {1.725 3.0}}
+        IFP {set r {0.15 1.425}}
+        IFN {set r {-1.425 -0.15}}
+        RFN {set r {-3.0 -1.725}}
+    }
+    set a [expr {$y0 + $s * [lindex $r 0]}]
+    set b [expr {$y0 + $s * [lindex $r 1]}]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# gate trunks on met2 in the three channels: ga above gb in each
+set trunk(GA) {{8.35 8.85} {0.15 0.65} {-8.05 -7.55}}
+set trunk(GB) {{7.55 8.05} {-0.65 -0.15} {-8.85 -8.35}}
+
+set n 0
+foreach row $rows {
+    lassign $row y0 names
+    foreach x $xu name $names {
+        lassign $dev($name) rf if g
+        place $unit ${name}_[incr n] $x $y0
+        # poly bars join every finger at both ends (the generator contacts alternate ends)
+        R poly [expr {$x - 0.795}] [expr {$y0 + 3.13}] [expr {$x + 0.885}] [expr {$y0 + 3.44}]
+        R poly [expr {$x - 0.885}] [expr {$y0 - 3.44}] [expr {$x + 0.795}] [expr {$y0 - 3.13}]
+        R m1 [expr {$x - 0.385}] [expr {$y0 + 3.16}] [expr {$x + 0.865}] [expr {$y0 + 3.39}]
+        R m1 [expr {$x - 0.865}] [expr {$y0 - 3.39}] [expr {$x + 0.385}] [expr {$y0 - 3.16}]
+        # drains (2 inner columns) to rf, sources (3) to if
+        foreach c {-0.96 -0.48 0 0.48 0.96} {
+            set net [expr {abs($c) == 0.48 ? $rf : $if}]
+            lassign [rail_y $net $y0] ya yb
+            V1 [expr {$x + $c - 0.13}] [expr {$ya + 0.1}] [expr {$x + $c + 0.13}] [expr {$yb - 0.1}]
+        }
+        # gate stubs on met1 from both bars into the channel trunks of the unit's phase
+        if {$y0 > 0} {
+            set stubs [list [list 0.55 0.865 [expr {$y0 + 3.16}] 0] \
+                           [list -0.865 -0.55 [expr {$y0 - 3.39}] 1]]
+        } else {
+            set stubs [list [list 0.55 0.865 [expr {$y0 + 3.16}] 1] \
+                           [list -0.865 -0.55 [expr {$y0 - 3.39}] 2]]
+        }
+        foreach st $stubs {
+            lassign $st xa xb ybar ch
+            lassign [lindex $trunk($g) $ch] ta tb
+            set y1 [expr {min($ybar, $ta)}]
+            set y2 [expr {max($ybar + 0.23, $tb)}]
+            R m1 [expr {$x + $xa}] $y1 [expr {$x + $xb}] $y2
+            V1 [expr {$x + $xa}] [expr {$ta + 0.05}] [expr {$x + $xb}] [expr {$tb - 0.05}]
+        }
+    }
+}
+
+# rails: rf ones run west to their met3 trunks, if ones east
+foreach y0 [list $yr -$yr] {
+    foreach {net xa xb} {RFP -7.1 4.87  RFN -8.5 4.87  IFP -4.87 7.1  IFN -4.87 8.5} {
+        lassign [rail_y $net $y0] ya yb
+        R m2 $xa $ya $xb $yb
+    }
+}
+# met3 trunks: rfp inner, rfn outer on the west edge; ifp inner, ifn outer on the east
+foreach {net xa xb} {RFP -7.1 -6.1  RFN -8.5 -7.5  IFP 6.1 7.1  IFN 7.5 8.5} {
+    set ys {}
+    foreach y0 [list $yr -$yr] { lappend ys {*}[rail_y $net $y0] }
+    R m3 $xa [tcl::mathfunc::min {*}$ys] $xb [tcl::mathfunc::max {*}$ys]
+    foreach y0 [list $yr -$yr] {
+        lassign [rail_y $net $y0] ya yb
+        R via2 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
+    }
+}
+
+# gate trunks: ga from its strap on the west, gb from its strap on the east;
+# both 10.47 um long with four near and four far stubs, so the two phases
+# carry the same wire. hand estimate of one phase's wiring at ~0.1 fF/um:
+# trunks 3 x 10.5 um m2 (3 fF), strap 22 um m1 (2 fF), 8 stubs ~4.5 um m1 (4 fF),
+# 8 poly bars (2 fF), driver output bar and crossings of the rf/if rails
+# (~6 fF): ~17 fF on a ~150 fF gate net; extracted 29.3 fF (ga) and 29.1 fF (gb):
+# the stubs and bars overlap the rails and the supply straps more than a field wire
+foreach ch {0 1 2} {
+    lassign [lindex $trunk(GA) $ch] ya yb
+    R m2 -5.6 $ya 4.87 $yb
+    V1 -5.6 [expr {$ya + 0.05}] -5.2 [expr {$yb - 0.05}]
+    lassign [lindex $trunk(GB) $ch] ya yb
+    R m2 -4.87 $ya 5.6 $yb
+    V1 5.2 [expr {$ya + 0.05}] 5.6 [expr {$yb - 0.05}]
+}
+
+# final inverters, a at the north and b at the south, the one the other's image
+# through the origin, so that the two gate nets are drawn alike
+set yn 14.2
+proc inverter {s nname pname} {
+    global yn ninv pinv
+    set xn -2.3; set xp 2.3
+    place $ninv $nname [expr {$s * $xn}] [expr {$s * $yn}] [expr {$s > 0 ? 0 : 180}]
+    place $pinv $pname [expr {$s * $xp}] [expr {$s * $yn}] [expr {$s > 0 ? 0 : 180}]
+    # n: diffusion +-3.5, p: +-4.5; poly bars at both ends
+    foreach {x h} [list $xn 3.5 $xp 4.5] {
+        R poly [expr {$x - 0.795}] [expr {$yn + $h + 0.13}] [expr {$x + 0.885}] [expr {$yn + $h + 0.44}] $s
+        R poly [expr {$x - 0.885}] [expr {$yn - $h - 0.44}] [expr {$x + 0.795}] [expr {$yn - $h - 0.13}] $s
+    }
+    # gate loops on met1: both pad rows and a side strip, away from the ring's metal side
+    set h 3.5
+    R m1 [expr {$xn - 0.385}] [expr {$yn + $h + 0.16}] [expr {$xn + 1.42}] [expr {$yn + $h + 0.39}] $s
+    R m1 [expr {$xn - 0.865}] [expr {$yn - $h - 0.39}] [expr {$xn + 1.42}] [expr {$yn - $h - 0.16}] $s
+    R m1 [expr {$xn + 1.24}] [expr {$yn - $h - 0.39}] [expr {$xn + 1.42}] [expr {$yn + $h + 0.39}] $s
+    set h 4.5
+    R m1 [expr {$xp - 1.42}] [expr {$yn + $h + 0.16}] [expr {$xp + 0.865}] [expr {$yn + $h + 0.39}] $s
+    R m1 [expr {$xp - 1.42}] [expr {$yn - $h - 0.39}] [expr {$xp + 0.385}] [expr {$yn - $h - 0.16}] $s
+    R m1 [expr {$xp - 1.42}] [expr {$yn - $h - 0.39}] [expr {$xp - 1.24}] [expr {$yn + $h + 0.39}] $s
+    # risers over the rings to the lo bus
+    R m1 [expr {$xn + 0.2}] [expr {$yn + 3.66}] [expr {$xn + 0.6}] [expr {$yn + 6.15}] $s
+    R m1 [expr {$xp + 0.2}] [expr {$yn + 4.705}] [expr {$xp + 0.6}] [expr {$yn + 6.15}] $s
+    R m1 [expr {$xn + 0.2}] [expr {$yn + 5.75}] [expr {$xp + 0.6}] [expr {$yn + 6.15}] $s
+    V1 -0.2 [expr {$yn + 5.8}] 0.2 [expr {$yn + 6.1}] $s
+    # sources on the upper met2 bar, drains (the output) on the lower
+    set sa [expr {$yn + 0.3}]; set sb [expr {$yn + 3.2}]
+    set da [expr {$yn - 3.2}]; set db [expr {$yn - 0.3}]
+    R m2 -9.4 $sa [expr {$xn + 1.09}] $sb $s
+    R m2 [expr {$xp - 1.09}] $sa [expr {$xp + 1.76}] $sb $s
+    R m2 -5.6 $da [expr {$xp + 0.61}] $db $s
+    foreach x [list $xn $xp] {
+        foreach c {-0.96 0 0.96} {
+            V1 [expr {$x + $c - 0.13}] [expr {$sa + 0.1}] [expr {$x + $c + 0.13}] [expr {$sb - 0.1}] $s
+        }
+        foreach c {-0.48 0.48} {
+            V1 [expr {$x + $c - 0.13}] [expr {$da + 0.1}] [expr {$x + $c + 0.13}] [expr {$db - 0.1}] $s
+        }
+    }
+    # n ring and outer ring to vss, p ring to vdd
+    V1 [expr {$xn - 1.66}] [expr {$sa + 0.1}] [expr {$xn - 1.4}] [expr {$sb - 0.1}] $s
+    V1 -9.37 [expr {$sa + 0.1}] -9.04 [expr {$sb - 0.1}] $s
+    V1 [expr {$xp + 1.4}] [expr {$sa + 0.1}] [expr {$xp + 1.66}] [expr {$sb - 0.1}] $s
+    # output to the gate strap
+    V1 -5.55 [expr {$da + 0.1}] -5.25 [expr {$db - 0.1}] $s
+    # vdd up to the met3 rail
+    R m2 [expr {$xp + 1.3}] $sa [expr {$xp + 1.76}] [expr {$yn + 7.3}] $s
+    R m3 -8.9 [expr {$yn + 6.5}] 8.9 [expr {$yn + 7.3}] $s
+    R via2 [expr {$xp + 1.33}] [expr {$yn + 6.6}] [expr {$xp + 1.73}] [expr {$yn + 7.2}] $s
+    R via3 -0.4 [expr {$yn + 6.6}] 0.4 [expr {$yn + 7.2}] $s
+}
+inverter 1 M6 M5
+inverter -1 M8 M7
+
+# gate straps on met1: ga down the west side, gb up the east side
+R m1 -5.6 -8.05 -5.2 [expr {$yn - 0.3}]
+R m1 5.2 [expr {-$yn + 0.3}] 5.6 8.05
+# vdd: met4 down the middle joins the north and south rails
+R m4 -0.5 [expr {-$yn - 7.3}] 0.5 [expr {$yn + 7.3}]
+
+# guard ring: p tap 0.41 um wide with li and met1, and a tap row through the middle channel
+set gx 9.0; set gy [expr {$yn + 7.7}]
+set gw 0.41
+foreach {x1 y1 x2 y2} [list \
+    -[expr {$gx + $gw}] -[expr {$gy + $gw}] [expr {$gx + $gw}] -$gy \
+    -[expr {$gx + $gw}] $gy [expr {$gx + $gw}] [expr {$gy + $gw}] \
+    -[expr {$gx + $gw}] -$gy -$gx $gy \
+    $gx -$gy [expr {$gx + $gw}] $gy] {
+    R psd $x1 $y1 $x2 $y2
+    R li $x1 $y1 $x2 $y2
+    R m1 $x1 $y1 $x2 $y2
+}
+set c [expr {$gw / 2.0}]
+foreach {x1 y1 x2 y2} [list \
+    -[expr {$gx + $c + 0.085}] -[expr {$gy + $c + 0.085}] [expr {$gx + $c + 0.085}] -[expr {$gy + $c - 0.085}] \
+    -[expr {$gx + $c + 0.085}] [expr {$gy + $c - 0.085}] [expr {$gx + $c + 0.085}] [expr {$gy + $c + 0.085}] \
+    -[expr {$gx + $c + 0.085}] -[expr {$gy + $c + 0.085}] -[expr {$gx + $c - 0.085}] [expr {$gy + $c + 0.085}] \
+    [expr {$gx + $c - 0.085}] -[expr {$gy + $c + 0.085}] [expr {$gx + $c + 0.085}] [expr {$gy + $c + 0.085}]] {
+    R psc $x1 $y1 $x2 $y2
+    R mcon $x1 $y1 $x2 $y2
+}
+R psc -[expr {$gx + $c + 0.085}] -0.085 [expr {$gx + $c + 0.085}] 0.085
+R li -$gx -0.085 $gx 0.085
+
+# pins: rf on the west edge, if on the east, lo and supplies north and south
+pin VDD m3 1 -8.9 [expr {$yn + 6.5}] -7.9 [expr {$yn + 7.3}]
+pin VSS m1 2 -8.0 $gy -7.0 [expr {$gy + $gw}]
+R m2 -0.2 [expr {$yn + 5.75}] 0.2 [expr {$gy + $gw}]
+pin LOA m2 3 -0.2 $gy 0.2 [expr {$gy + $gw}]
+R m2 -0.2 -[expr {$gy + $gw}] 0.2 -[expr {$yn + 5.75}]
+pin LOB m2 4 -0.2 -[expr {$gy + $gw}] 0.2 -$gy
+pin RFP m3 5 -7.1 -0.5 -6.1 0.5
+pin RFN m3 6 -8.5 -0.5 -7.5 0.5
+pin IFP m3 7 6.1 -0.5 7.1 0.5
+pin IFN m3 8 7.5 -0.5 8.5 0.5
+
+file mkdir [file dirname $out]
+gds write $out
+puts "mixer_core: wrote $out"
+quit -noprompt

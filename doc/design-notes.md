@@ -46,6 +46,12 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **r_on against the hand estimate.** The estimate took the threshold shift as the main corner effect and gave 22, 33 and 16 ohm at tt, ss and ff. The DC on-resistance at V_S = 0.25 V is 20.4, 23.3 and 19.9 ohm (scratch): in the model the cold mobility at ss offsets the 1.5 V supply, and the hot mobility at ff cancels the 1.98 V gain. The transducer gain is -5.24, -5.19 and -5.31 dB at tt, ss and ff (core), above the block-LO formula with these r_on (-5.41, -5.59, -5.39 dB), because the break-before-make dead time lifts it slightly.
 
+## mixer_core layout
+
+**The gate nets carry 29 fF of wiring against a hand estimate of 17 fF.** The estimate took every gate wire at 0.1 fF/um over field. In the drawing each switch unit takes its gate from both poly bars through metal 1 stubs that cross the metal 2 RF and IF rails, and the driver's output bar lies over the supply straps, so the extraction gives 29.3 fF on GA and 29.1 fF on GB (signoff extract signoff/mixer_core.toml mixer_core). The gate edges are 60 ps (rise) and 23 ps (fall) at tt against 52 and 20 ps on the schematic, and 126 ps against 105 ps at ss (core, tt and ss, extracted and --schematic). No row moves against its limit (core_transducer_gain -5.03, -5.05, -5.10 dB at tt, ss, ff, extracted), and the phases match to 0.13 ps (layout.gate_skew on the same runs), so the drivers stay as sized.
+
+**A failed layout script still ended with status 0.** Magic in batch reports a Tcl error, abandons the script and quits normally, which would leave an old GDS for sign-off. `make layout` removes the GDS first and requires the script's closing "wrote" line in its log.
+
 ## Benches
 
 **The IF of the rf run left its window at ff (rf, ff).** The trim search reads each code from a 70 ns run of lo_path that starts from power-down; at ff, code 5 read 921.9 MHz there but settled at 920.4 MHz in the whole circuit started from its operating point, so the IF came out at 11.54 MHz and the run failed its 10 +/- 1 MHz window. The rf bench now measures the chosen code's LO in a short whole-circuit run (150 to 250 ns) and places the RF tone 10 MHz above that: the IF is 10.00 MHz at ff.

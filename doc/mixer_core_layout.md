@@ -1,0 +1,67 @@
+# mixer_core layout
+
+The passive NMOS quad and its four final LO inverters, drawn by `layout/mixer_core.tcl` in Magic from the kit's device generators. `make layout` writes build/layout/mixer_core.gds (never committed); `signoff run signoff/mixer_core.toml` checks DRC (Magic full rules and the kit's KLayout deck), LVS (netgen) and extracts capacitance, and simulates the core bench on the extracted netlist.
+
+![mixer_core layout](mixer_core_layout.png)
+
+Picture: `make layout-png` (klayout -b -r layout/render.py on build/layout/mixer_core.gds, kit layer colours), 2026-12-25. North is up: LOA's drivers at the top, LOB's at the bottom, RF trunks on the west side, IF trunks on the east side.
+
+## Floorplan
+
+| | |
+|---|---|
+| size | 19.07 x 44.87 um, 855.7 um² (signoff figure mixer_core.area_um2) |
+| switches | M1 to M4, nfet_01v8_lvt 48 um / 0.15 um each, as two units of 4 fingers x 6 um |
+| array | 2 rows x 4 columns; top row M1 M3 M2 M4, bottom row M4 M2 M3 M1 (cross-quad): every switch has one unit in each row and each half, and all four centroids fall on the array's centre |
+| phases along a row | GA GB GA GB on top, GB GA GB GA below, so a gradient in x or y moves both pairs alike |
+| rails | RF and IF on metal 2 over each row (RFP, IFP, IFN, RFN from the row's outer edge in), drains to RF, sources to IF; RF trunks on metal 3 to the west, IF trunks on metal 3 to the east |
+| gate wiring | three metal 2 channels (above, between and below the rows) each carry a GA and a GB trunk; every unit takes its gate from both poly bars through two metal 1 stubs; GA is fed from its strap on the west side, GB from its strap on the east side, both trunks 10.47 um long |
+| final inverters | LOA's pair (nfet_01v8 28 um, pfet_01v8_hvt 36 um, 4 fingers each, in their own tap rings) at the north, LOB's at the south, the one the other's image through the array's centre |
+| supplies | VDD on metal 3 rails beside each inverter pair, joined by metal 4 down the centre line; VSS on the guard ring |
+| substrate | p-tap guard ring with local interconnect and metal 1 around the whole core, and a p-tap row through the channel between the switch rows |
+| ports | RFP, RFN, IFP, IFN on metal 3 (west and east trunks), LOA, LOB on metal 2 at the north and south edges, VDD on metal 3, VSS on metal 1; each labelled in the top cell |
+
+## Extracted figures
+
+Run: `signoff run signoff/mixer_core.toml -j 2 -v`, 2026-12-25 (C-only extraction, no wire resistance).
+
+| check | result |
+|---|---|
+| drc | no violation (Magic full rules and the kit's KLayout deck) |
+| lvs | 8 devices and 8 ports match |
+| pex | 157.1 fF of wiring |
+
+Wiring capacitance on the gate nets (sum over all other nets, from build/extracted/mixer_core.spice of `signoff extract signoff/mixer_core.toml mixer_core`): GA 29.27 fF, GB 29.10 fF, of which GA-GB coupling 4.5 fF; LOA 9.24 fF, LOB 9.22 fF. The two phases differ by 0.17 fF on about 180 fF of gate net.
+
+Skew between the phases through the final drivers, `python3 -m layout.gate_skew CORE.dat` on the core bench's waveforms (the bench drives LOB as LOA delayed by exactly half an LO period; positive is GB late):
+
+| corner | run | skew at GA/GB fall | skew at rise |
+|---|---|---|---|
+| tt | `signoff sim signoff/mixer_core.toml core --corner tt` | -0.02 ps | -0.06 ps |
+| ss | `signoff sim signoff/mixer_core.toml core --corner ss` | -0.02 ps | -0.13 ps |
+| ff | `signoff sim signoff/mixer_core.toml core --corner ff` | -0.02 ps | -0.04 ps |
+| tt, schematic | the same with `--schematic` | 0.00 ps | 0.00 ps |
+
+This is the systematic skew that the drawing adds; it is far under the 10 ps at which overlap returns at ff. Mismatch between the two drivers, and wire resistance, are not in this figure.
+
+## Core bench, extracted against schematic
+
+`signoff sim signoff/mixer_core.toml core --corner X` (extracted) and the same with `--schematic`, 2026-12-25:
+
+| figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted |
+|---|---|---|---|---|---|
+| gt_db (row core_transducer_gain, at least -9) | -5.029 | -5.243 | -5.045 | -5.190 | -5.095 |
+| s11_db (core bench alone) | -22.76 | -24.75 | -11.79 | -13.27 | -18.29 |
+| r_in_ohm | 91.85 | 94.53 | 163.87 | 151.81 | 80.33 |
+| x_in_ohm | -11.36 | -9.86 | -23.76 | -17.84 | -9.83 |
+| edge_rise_ps | 60.25 | 52.32 | 126.1 | 105.44 | 52.9 |
+| edge_fall_ps | 23.33 | 20.05 | 27.8 | 23.59 | 23.44 |
+| v_cross (V) | 0.408 | 0.438 | 0.120 | 0.141 | 0.527 |
+| overlap_ps | 0 | 0 | 0 | 0 | 0 |
+| i_core_ma | 0.649 | 0.513 | 0.516 | 0.403 | 0.741 |
+
+The gate nets carry about 29 fF of wiring that the schematic lacks (about 16% more load on the drivers), so the gate edges are 15 to 20% slower, the phases cross lower and the driver current rises by about 27%. The slower rise lengthens the break-before-make dead time slightly, which is why the extracted transducer gain is 0.15 to 0.2 dB higher; the port sees a little more shunt capacitance (x_in more negative). The core's S11 here is the core bench's alone; the specification's S11 row is judged on the whole circuit.
+
+## Planted fault
+
+tests/faults/layout_m4_gate_on_ga.patch puts switch M4's gate on the GA trunks (one letter in the device table); it is declared as a [[fault]] in signoff/mixer_core.toml with `build = "make layout"` and `fails = "lvs"`.
