@@ -119,6 +119,7 @@ foreach row $rows {
             set y2 [expr {max($ybar + 0.23, $tb)}]
             R m1 [expr {$x + $xa}] $y1 [expr {$x + $xb}] $y2
             V1 [expr {$x + $xa}] [expr {$ta + 0.05}] [expr {$x + $xb}] [expr {$tb - 0.05}]
+            lappend stubx($g,$ch) [expr {$x + $xa}] [expr {$x + $xb}]
         }
     }
 }
@@ -141,20 +142,36 @@ foreach {net xa xb} {RFP -7.1 -6.1  RFN -8.5 -7.5  IFP 6.1 7.1  IFN 7.5 8.5} {
     }
 }
 
-# gate trunks: ga from its strap on the west, gb from its strap on the east;
-# both 10.47 um long with four near and four far stubs, so the two phases
-# carry the same wire. hand estimate of one phase's wiring at ~0.1 fF/um:
-# trunks 3 x 10.5 um m2 (3 fF), strap 22 um m1 (2 fF), 8 stubs ~4.5 um m1 (4 fF),
-# 8 poly bars (2 fF), driver output bar and crossings of the rf/if rails
-# (~6 fF): ~17 fF on a ~150 fF gate net; extracted 29.3 fF (ga) and 29.1 fF (gb):
-# the stubs and bars overlap the rails and the supply straps more than a field wire
+# gate trunks: ga from its strap on the west, gb from its strap on the east.
+# each trunk runs to its farthest stub; then one phase's three lengths are
+# padded to the other's, shortest to shortest, so both phases carry the same
+# trunk metal (26.8 um each) and the ga and gb trunks of a channel overlap
+# over 20 um in all instead of 29 um (their coupling switches both ways).
+# hand estimate of one phase's wiring at ~0.1 fF/um: trunks 27 um m2 (3 fF),
+# strap 22 um m1 (2 fF), 16 stubs ~1 um m1 (2 fF), 16 poly bars (3 fF), driver
+# output bar (1 fF), the ga-gb trunk coupling (2 fF): ~13 fF on a ~150 fF gate net
+# extracted: 30.9 fF (ga) and 30.6 fF (gb) with couplings; the poly bars' edges and
+# the drivers' drain columns beside their source columns carry most of the rest
+foreach ch {0 1 2} {
+    set len(GA,$ch) [expr {[tcl::mathfunc::max {*}$stubx(GA,$ch)] + 5.6}]
+    set len(GB,$ch) [expr {5.6 - [tcl::mathfunc::min {*}$stubx(GB,$ch)]}]
+}
+foreach g {GA GB} {
+    set order($g) [lsort -real -indices [list $len($g,0) $len($g,1) $len($g,2)]]
+}
+foreach ca $order(GA) cb $order(GB) {
+    set l [expr {max($len(GA,$ca), $len(GB,$cb))}]
+    set len(GA,$ca) $l
+    set len(GB,$cb) $l
+}
 foreach ch {0 1 2} {
     lassign [lindex $trunk(GA) $ch] ya yb
-    R m2 -5.6 $ya 4.87 $yb
+    R m2 -5.6 $ya [expr {$len(GA,$ch) - 5.6}] $yb
     V1 -5.6 [expr {$ya + 0.05}] -5.2 [expr {$yb - 0.05}]
     lassign [lindex $trunk(GB) $ch] ya yb
-    R m2 -4.87 $ya 5.6 $yb
+    R m2 [expr {5.6 - $len(GB,$ch)}] $ya 5.6 $yb
     V1 5.2 [expr {$ya + 0.05}] 5.6 [expr {$yb - 0.05}]
+    puts "mixer_core: gate trunk $ch: ga [format %.3f $len(GA,$ch)] um, gb [format %.3f $len(GB,$ch)] um"
 }
 
 # final inverters, a at the north and b at the south, the one the other's image
@@ -184,9 +201,10 @@ proc inverter {s nname pname} {
     R m1 [expr {$xp + 0.2}] [expr {$yn + 4.705}] [expr {$xp + 0.6}] [expr {$yn + 6.15}] $s
     R m1 [expr {$xn + 0.2}] [expr {$yn + 5.75}] [expr {$xp + 0.6}] [expr {$yn + 6.15}] $s
     V1 -0.2 [expr {$yn + 5.8}] 0.2 [expr {$yn + 6.1}] $s
-    # sources on the upper met2 bar, drains (the output) on the lower
+    # sources on the upper met2 bar, drains (the output) on the lower; the output
+    # bar is gate-net load, so it is kept 1 um tall (2.9 um cost 0.9 fF a phase)
     set sa [expr {$yn + 0.3}]; set sb [expr {$yn + 3.2}]
-    set da [expr {$yn - 3.2}]; set db [expr {$yn - 0.3}]
+    set da [expr {$yn - 1.3}]; set db [expr {$yn - 0.3}]
     R m2 -9.4 $sa [expr {$xn + 1.09}] $sb $s
     R m2 [expr {$xp - 1.09}] $sa [expr {$xp + 1.76}] $sb $s
     R m2 -5.6 $da [expr {$xp + 0.61}] $db $s

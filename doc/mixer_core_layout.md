@@ -23,24 +23,25 @@ Picture: `make layout-png` (klayout -b -r layout/render.py on build/layout/mixer
 
 ## Extracted figures
 
-Run: `signoff run signoff/mixer_core.toml -j 2 -v`, 2026-12-25 (C-only extraction, no wire resistance).
+Run: `signoff run signoff/mixer_core.toml -j 1 -v`, 2026-12-25 (C-only extraction, no wire resistance).
 
 | check | result |
 |---|---|
 | drc | no violation (Magic full rules and the kit's KLayout deck) |
 | lvs | 8 devices and 8 ports match |
-| pex | 157.1 fF of wiring |
+| pex | 152.3 fF of wiring |
+| spec core_transducer_gain | -5.034, -5.038, -5.099 dB at tt, ss, ff (at least -9) |
 
-Wiring capacitance on the gate nets (sum over all other nets, from build/extracted/mixer_core.spice of `signoff extract signoff/mixer_core.toml mixer_core`): GA 29.27 fF, GB 29.10 fF, of which GA-GB coupling 4.5 fF; LOA 9.24 fF, LOB 9.22 fF. The two phases differ by 0.17 fF on about 180 fF of gate net.
+Wiring capacitance of each net, summed over its couplings (build/extracted/mixer_core.spice from `signoff extract signoff/mixer_core.toml mixer_core`): GA 30.85 fF, GB 30.57 fF, of which 3.54 fF is GA-GB coupling; LOA 8.88 fF, LOB 8.89 fF; RFP 29.7, RFN 29.3, IFP 37.0, IFN 34.6 fF (about 10 fF of each is RF-IF coupling along the rails); VDD 40.4 fF, VSS 54.5 fF. The first drawing carried 33.8 fF on each gate net and 9.25 fF on each LO input: its gate trunks all ran the full 10.5 um and the drivers' output bars were 2.9 um tall. Trimming each trunk to its farthest stub (lengths matched between the phases) and a 1 um output bar took 3 fF off each phase, and 14 uA off the core's supply at tt.
 
 Skew between the phases through the final drivers, `python3 -m layout.gate_skew CORE.dat` on the core bench's waveforms (the bench drives LOB as LOA delayed by exactly half an LO period; positive is GB late):
 
-| corner | run | skew at GA/GB fall | skew at rise |
+| corner | run (core.dat of) | skew at GA/GB fall | skew at rise |
 |---|---|---|---|
 | tt | `signoff sim signoff/mixer_core.toml core --corner tt` | -0.02 ps | -0.06 ps |
-| ss | `signoff sim signoff/mixer_core.toml core --corner ss` | -0.02 ps | -0.13 ps |
-| ff | `signoff sim signoff/mixer_core.toml core --corner ff` | -0.02 ps | -0.04 ps |
-| tt, schematic | the same with `--schematic` | 0.00 ps | 0.00 ps |
+| ss | `signoff sim signoff/mixer_core.toml core --corner ss` | -0.02 ps | -0.15 ps |
+| ff | `signoff sim signoff/mixer_core.toml core --corner ff` | -0.02 ps | -0.05 ps |
+| tt, ss | the same with `--schematic` | 0.00 ps | 0.00 ps |
 
 This is the systematic skew that the drawing adds; it is far under the 10 ps at which overlap returns at ff. Mismatch between the two drivers, and wire resistance, are not in this figure.
 
@@ -50,17 +51,17 @@ This is the systematic skew that the drawing adds; it is far under the 10 ps at 
 
 | figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted |
 |---|---|---|---|---|---|
-| gt_db (row core_transducer_gain, at least -9) | -5.029 | -5.243 | -5.045 | -5.190 | -5.095 |
-| s11_db (core bench alone) | -22.76 | -24.75 | -11.79 | -13.27 | -18.29 |
-| r_in_ohm | 91.85 | 94.53 | 163.87 | 151.81 | 80.33 |
-| x_in_ohm | -11.36 | -9.86 | -23.76 | -17.84 | -9.83 |
-| edge_rise_ps | 60.25 | 52.32 | 126.1 | 105.44 | 52.9 |
-| edge_fall_ps | 23.33 | 20.05 | 27.8 | 23.59 | 23.44 |
-| v_cross (V) | 0.408 | 0.438 | 0.120 | 0.141 | 0.527 |
+| gt_db (row core_transducer_gain, at least -9) | -5.034 | -5.243 | -5.038 | -5.190 | -5.099 |
+| s11_db (core bench alone) | -22.58 | -24.75 | -12.04 | -13.27 | -18.16 |
+| r_in_ohm | 91.29 | 94.53 | 161.3 | 151.81 | 79.98 |
+| x_in_ohm | -11.26 | -9.86 | -23.27 | -17.84 | -9.77 |
+| edge_rise_ps | 59.16 | 52.32 | 123.65 | 105.44 | 51.99 |
+| edge_fall_ps | 22.93 | 20.05 | 27.27 | 23.59 | 23.09 |
+| v_cross (V) | 0.413 | 0.438 | 0.125 | 0.141 | 0.531 |
 | overlap_ps | 0 | 0 | 0 | 0 | 0 |
-| i_core_ma | 0.649 | 0.513 | 0.516 | 0.403 | 0.741 |
+| i_core_ma | 0.634 | 0.513 | 0.505 | 0.403 | 0.726 |
 
-The gate nets carry about 29 fF of wiring that the schematic lacks (about 16% more load on the drivers), so the gate edges are 15 to 20% slower, the phases cross lower and the driver current rises by about 27%. The slower rise lengthens the break-before-make dead time slightly, which is why the extracted transducer gain is 0.15 to 0.2 dB higher; the port sees a little more shunt capacitance (x_in more negative). The core's S11 here is the core bench's alone; the specification's S11 row is judged on the whole circuit.
+The gate nets carry about 31 fF of wiring that the schematic lacks, about 20% more load on the final drivers, so the gate edges are 13 to 17% slower, the phases cross lower and the core's supply current rises by 24% (2 x 31 fF x 1.8 V x 915 MHz is 0.10 mA of the 0.12 mA; the rest is the drivers' extracted drains). The slower rise lengthens the break-before-make dead time a little, which is why the extracted transducer gain is 0.15 to 0.2 dB higher; the port sees a little more shunt capacitance (x_in more negative). The core's S11 here is the core bench's alone; the specification's S11 row is judged on the whole circuit.
 
 ## Planted fault
 
