@@ -48,7 +48,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 ## mixer_core layout
 
-**The gate nets carried 34 fF of wiring against a hand estimate of 17 fF.** The estimate took every gate wire at 0.1 fF/um over field. The first drawing ran all six gate trunks the full 10.5 um, side by side in pairs, and gave each final driver a 2.9 um tall metal 2 output bar over its own source columns; with the gate poly bars at both ends of every unit (about 230 um of poly edge a phase) and the drivers' drain columns beside their source columns, the extraction gave 33.8 fF on each phase, 4.5 fF of it GA-GB coupling, which the opposite swing doubles (signoff extract signoff/mixer_core.toml mixer_core). The core drew 0.649 mA against 0.513 mA on the schematic (core, tt), and the whole circuit's active power came to 2.990 mW against the 3 mW row and 2.685 mW on the schematic (rf, tt, extracted and --schematic). Each trunk now stops at its farthest stub, the two phases' trunk lengths matched channel by channel, and the output bars are 1 um tall: 30.9 and 30.6 fF, 3.5 fF of it coupling, and 0.634 mA (core, tt). The gate poly bars at both ends stay, since a gate fed from one end has four times the RC.
+**The gate nets carried 34 fF of wiring against a hand estimate of 17 fF.** The estimate took every gate wire at 0.1 fF/um over field. The first drawing ran all six gate trunks the full 10.5 um, side by side in pairs, and gave each final driver a 2.9 um tall metal 2 output bar over its own source columns; with the gate poly bars at both ends of every unit (about 230 um of poly edge a phase) and the drivers' drain columns beside their source columns, the extraction gave 33.8 fF on each phase, 4.5 fF of it GA-GB coupling, which the opposite swing doubles (signoff extract signoff/mixer_core.toml mixer_core). The core drew 0.649 mA against 0.513 mA on the schematic (core, tt), and the whole circuit's active power came to 2.990 mW against the 3 mW row and 2.685 mW on the schematic (rf, tt, extracted and --schematic). Each trunk now stops at its farthest stub, the two phases' trunk lengths matched channel by channel, and the output bars are 1 um tall: 30.9 and 30.6 fF, 3.5 fF of it coupling, and 0.634 mA (core, tt); active power is 2.961 mW (rf, tt, extracted). The gate poly bars at both ends stay, since a gate fed from one end has four times the RC: feeding each unit from one end only would take another 3.3 fF a phase, about 28 uW (a scratch extraction of that variant).
 
 **A failed layout script still ended with status 0.** Magic in batch reports a Tcl error, abandons the script and quits normally, which would leave an old GDS for sign-off. `make layout` removes the GDS first and requires the script's closing "wrote" line in its log.
 

@@ -63,6 +63,20 @@ This is the systematic skew that the drawing adds; it is far under the 10 ps at 
 
 The gate nets carry about 31 fF of wiring that the schematic lacks, about 20% more load on the final drivers, so the gate edges are 13 to 17% slower, the phases cross lower and the core's supply current rises by 24% (2 x 31 fF x 1.8 V x 915 MHz is 0.10 mA of the 0.12 mA; the rest is the drivers' extracted drains). The slower rise lengthens the break-before-make dead time a little, which is why the extracted transducer gain is 0.15 to 0.2 dB higher; the port sees a little more shunt capacitance (x_in more negative). The core's S11 here is the core bench's alone; the specification's S11 row is judged on the whole circuit.
 
+## In the whole circuit
+
+`signoff sim signoff/watnap.toml rf --corner tt` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), against the same with `--schematic`, 2026-12-25:
+
+| figure | extracted core | schematic |
+|---|---|---|
+| gt_db (transducer_gain, at least -9) | -4.974 | -5.169 |
+| s11_db (s11, at most -8) | -23.15 | -24.02 |
+| conv_gain_db | 18.00 | 17.80 |
+| p_active_mw (active_power, at most 3) | 2.961 | 2.685 |
+| best_code, f_lo_mhz | 9, 913.39 | 9, 913.38 |
+
+The extracted core costs 0.28 mW at tt: 0.22 mW in the final drivers (the core's supply current above) and about 0.05 mW in the buffer, which now drives 8.9 fF more on each LO input. The first drawing, before the trunks were trimmed, gave 2.990 mW.
+
 ## Planted fault
 
 tests/faults/layout_m4_gate_on_ga.patch puts switch M4's gate on the GA trunks (one letter in the device table); it is declared as a [[fault]] in signoff/mixer_core.toml with `build = "make layout"` and `fails = "lvs"`.
