@@ -65,17 +65,17 @@ The gate nets carry about 31 fF of wiring that the schematic lacks, about 20% mo
 
 ## In the whole circuit
 
-`signoff sim signoff/watnap.toml rf --corner tt` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), against the same with `--schematic`, 2026-12-25:
+`signoff sim signoff/watnap.toml rf --corner X` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), 2026-12-25. The schematic column at tt is the same command with `--schematic` on the same day; at ss and ff it is the README's CI run of commit 469d6f9.
 
-| figure | extracted core | schematic |
-|---|---|---|
-| gt_db (transducer_gain, at least -9) | -4.974 | -5.169 |
-| s11_db (s11, at most -8) | -23.15 | -24.02 |
-| conv_gain_db | 18.00 | 17.80 |
-| p_active_mw (active_power, at most 3) | 2.961 | 2.685 |
-| best_code, f_lo_mhz | 9, 913.39 | 9, 913.38 |
+| figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| gt_db (transducer_gain, at least -9) | -4.974 | -5.169 | -4.991 | -5.17 | -4.961 | -5.16 |
+| s11_db (s11 at most -8; s11_slow at most -10 at ss) | -23.15 | -24.02 | -15.13 | -15.6 | -22.97 | -24.4 |
+| conv_gain_db | 18.00 | 17.80 | 18.78 | 18.6 | 17.00 | 16.8 |
+| p_active_mw (active_power, at most 3 at tt) | 2.961 | 2.685 | 2.099 | 1.91 | 3.711 | 3.38 |
+| best_code, f_lo_mhz | 9, 913.39 | 9, 913.38 | 53, 913.86 | 53, 913.9 | 5, 920.40 | 5, 920.4 |
 
-The extracted core costs 0.28 mW at tt: 0.22 mW in the final drivers (the core's supply current above) and about 0.05 mW in the buffer, which now drives 8.9 fF more on each LO input. The first drawing, before the trunks were trimmed, gave 2.990 mW.
+The extracted core costs 0.28 mW at tt: 0.22 mW in the final drivers (the core's supply current above) and about 0.05 mW in the buffer, which now drives 8.9 fF more on each LO input. That leaves 39 uW under the active-power row at tt. The first drawing, before the trunks were trimmed, gave 2.990 mW.
 
 ## Planted fault
 
