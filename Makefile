@@ -52,7 +52,7 @@ test: deps netlists
 # the whole front end at tt; prints the bench's progress from its log as it
 # goes, then signoff's verdict on the rows
 RF_LOG := build/rf/spec/rf/tt/command.log
-rf: deps netlists
+rf: deps netlists layout
 	@rm -f $(RF_LOG); signoff sim signoff/watnap.toml rf --corner tt --out build/rf \
 	  > build/rf.out 2>&1 & sim=$$!; \
 	while kill -0 $$sim 2>/dev/null && [ ! -f $(RF_LOG) ]; do sleep 1; done; \
