@@ -18,10 +18,12 @@ s.mos("M3", "nfet_01v8", "ENI", "ENB", "VSS", "VSS", 2, 0.15, "drives every bloc
 s.mos("M4", "pfet_01v8", "ENI", "ENB", "VDD", "VDD", 4, 0.25, "l = 0.25: a 0.15 pfet leaks 57 na/um at ff 85 c")
 
 s.note("bench current, 20 ua")
-s.mos("M5", "nfet_01v8", "IBIAS", "ENI", "NBIAS", "VSS", 8, 0.15, "both halves, 8 um: the pin stays 0.4 v under vdd at ss 1.5 v")
-s.mos("M6", "pfet_01v8", "IBIAS", "ENB", "NBIAS", "VDD", 8, 0.15)
-s.mos("M7", "nfet_01v8", "NBIAS", "NBIAS", "VSS", "VSS", 4, 1, "5 ua/um, 0.78 v at tt")
-s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park")
+s.mos("M7", "nfet_01v8", "IBIAS", "IBIAS", "VSS", "VSS", 4, 1,
+      "5 ua/um, no switch in its path: pin = v_gs, 0.78 v at tt, 1.0 v at ss -40 c, so a pfet source keeps 0.5 v")
+s.note("gate line to the mirrors, no dc current")
+s.mos("M5", "nfet_01v8", "IBIAS", "ENI", "NBIAS", "VSS", 2, 0.15, "no dc current, so no drop: nbias = pin, as the old drain switch gave")
+s.mos("M6", "pfet_01v8", "IBIAS", "ENB", "NBIAS", "VDD", 2, 0.15, "carries the gate line where the nfet's v_gs runs out, pin near 1 v at ss")
+s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park; with the bench current gated off the diode holds the pin at vss")
 
 s.note("pmos reference, 10 ua")
 s.mos("M9", "nfet_01v8", "PBIAS", "NBIAS", "VSS", "VSS", 2, 1)
