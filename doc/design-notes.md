@@ -8,7 +8,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **The IBIAS pin sat 0.23 V below VDD at ss.** Body effect weakens the pass gate in series with the bias diode. Widening it to 8 um raised the headroom to 0.39 V at ss, 1.5 V, -40 C (scratch). That is still tight for a real PMOS source, and is listed as open in the review table; moving the gate switch under the diode's source would cure it.
 
-**A PMOS source left 0.39 V of compliance at ss, 1.5 V, -40 C.** The enable switch sat between the IBIAS pin and the bias diode and carried its 20 uA; at ss its gate drive was VDD less the pin, and with body effect it dropped about 0.3 V, so a PMOS mirror source delivered 3.5% low. The diode now sits on the pin with nothing in series, and the switch moved into the gate line to the mirrors, where it carries no DC current. The pin is the diode's V_GS alone: 0.80 V at tt, 0.82 V at ss, -40 C. A 10/1 um pfet_01v8 mirror of 20 uA now sees 0.68 to 0.72 V of headroom at ss and delivers 1.9% low at -40 C (ibias, ss, -40 and 85 C); 1.00 to 1.03 V at tt, 1.20 to 1.23 V at ff. The hand estimate took the cold, slow threshold as 0.2 V up and put the pin near 1.0 V; at L = 1 um the slow model's threshold shift is small and the cold mobility offsets the cold threshold, so it rose only 20 mV. Putting the switch under the diode's source was also tried: with 20 um at full gate drive it drops 0.6 mV and raises every mirror by about 0.6%; the gate-line switch leaves every ratio as it was. The IF amplifier's current and gain are the same to the digit (ifamp, tt, ss, ff: 206.8, 203.0, 207.1 uA; 27.56, 27.88, 27.10 dB), and the CMFB phase margin moves by at most 1.4 degrees, 71.9 to 73.3 at ss (cmfb), because the mirror gates now see the diode through the 2 um switch. In power-down, with the bench current gated off, the diode holds the pin at VSS and the park device holds NBIAS; power-down current is unchanged at 0.62 uA (pd, ff).
+**A PMOS source left 0.39 V of compliance at ss, 1.5 V, -40 C.** The enable switch sat between the IBIAS pin and the bias diode and carried its 20 uA; at ss its gate drive was VDD less the pin, and with body effect it dropped about 0.3 V, so a PMOS mirror source delivered 3.5% low. The diode now sits on the pin with nothing in series, and the switch moved into the gate line to the mirrors, where it carries no DC current. The pin is the diode's V_GS alone: 0.80 V at tt, 0.82 V at ss, -40 C. A 10/1 um pfet_01v8 mirror of 20 uA now sees 0.68 to 0.72 V of headroom at ss and delivers 1.9% low at -40 C (ibias, ss, -40 and 85 C); 1.00 to 1.03 V at tt, 1.20 to 1.23 V at ff. The hand estimate took the cold, slow threshold as 0.2 V up and put the pin near 1.0 V; at L = 1 um the slow model's threshold shift is small and the cold mobility offsets the cold threshold, so it rose only 20 mV. Putting a 20 um switch under the diode's source, at full gate drive, gave the same headroom but raised the IF amplifier's current by 1.1 to 1.3% (ifamp with a scratch sheet, tt, ss, ff), since the mirrors' sources sit at VSS and the diode's does not; the gate-line switch leaves every ratio as it was. The IF amplifier's current and gain are the same to the digit (ifamp, tt, ss, ff: 206.8, 203.0, 207.1 uA; 27.56, 27.88, 27.10 dB), and the CMFB phase margin moves by at most 1.4 degrees, 71.9 to 73.3 at ss (cmfb), because the mirror gates now see the diode through the 2 um switch. In power-down, with the bench current gated off, the diode holds the pin at VSS and the park device holds NBIAS; power-down current is unchanged at 0.62 uA (pd, ff).
 
 **IF common mode took 336 to 526 ns to wake.** V_ICM was parked at VSS and its 10 uA source had to charge 4 pF of pair gates through the bias resistors. V_ICM now parks at VDD and a switch opens the replica's resistor in power-down, so the replica diode pulls the gates down fast: 155 to 192 ns (scratch, tt, ss, ff).
 
