@@ -19,11 +19,9 @@ s.mos("M4", "pfet_01v8", "ENI", "ENB", "VDD", "VDD", 4, 0.25, "l = 0.25: a 0.15 
 
 s.note("bench current, 20 ua")
 s.mos("M7", "nfet_01v8", "IBIAS", "IBIAS", "VSS", "VSS", 4, 1,
-      "5 ua/um, no switch in its path: pin = v_gs, 0.78 v at tt, 1.0 v at ss -40 c, so a pfet source keeps 0.5 v")
-s.note("gate line to the mirrors, no dc current")
-s.mos("M5", "nfet_01v8", "IBIAS", "ENI", "NBIAS", "VSS", 2, 0.15, "no dc current, so no drop: nbias = pin, as the old drain switch gave")
-s.mos("M6", "pfet_01v8", "IBIAS", "ENB", "NBIAS", "VDD", 2, 0.15, "carries the gate line where the nfet's v_gs runs out, pin near 1 v at ss")
-s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park; with the bench current gated off the diode holds the pin at vss")
+      "5 ua/um, no switch in its path: pin = v_gs, 0.80 v at tt, 0.82 v at ss -40 c, 0.68 v under vdd")
+s.tie("R5", "IBIAS", "NBIAS", "the mirrors' gate line is the diode itself: a switch here sits near mid-rail, where at ss, 1.5 v, -40 c neither half of a pass gate turns on")
+s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park; the bench current is gated off in power-down, so pin and gate line sit at vss")
 
 s.note("pmos reference, 10 ua")
 s.mos("M9", "nfet_01v8", "PBIAS", "NBIAS", "VSS", "VSS", 2, 1)

@@ -52,6 +52,15 @@ class Sheet:
         if note:
             self.lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (note, x + 40, y - 20))
 
+    def tie(self, name, p, m, note=None):
+        """Metal 1 net tie, 1 x 1 um (about 0.1 ohm): one wire that carries two net names."""
+        x, y = self.spot()
+        self.lines.append("C {sky130_fd_pr/res_generic_m1.sym} %d %d 0 0 {name=%s W=1 L=1 "
+                          "model=res_generic_m1 mult=1}" % (x, y, name))
+        self.label(x, y - 30, p); self.label(x, y + 30, m)
+        if note:
+            self.lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (note, x + 40, y - 20))
+
     def cap(self, name, top, bottom, w, l, note=None):
         x, y = self.spot()
         self.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 "
