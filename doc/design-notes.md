@@ -8,7 +8,9 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **The IBIAS pin sat 0.23 V below VDD at ss.** Body effect weakens the pass gate in series with the bias diode. Widening it to 8 um raised the headroom to 0.39 V at ss, 1.5 V, -40 C (scratch). That is still tight for a real PMOS source, and is listed as open in the review table; moving the gate switch under the diode's source would cure it.
 
-**A PMOS source left 0.39 V of compliance at ss, 1.5 V, -40 C.** The enable switch sat between the IBIAS pin and the bias diode and carried its 20 uA; at ss its gate drive was VDD less the pin, and with body effect it dropped about 0.3 V, so a PMOS mirror source delivered 3.5% low. The diode now sits on the pin with nothing in series, and the switch moved into the gate line to the mirrors, where it carries no DC current. The pin is the diode's V_GS alone: 0.80 V at tt, 0.82 V at ss, -40 C. A 10/1 um pfet_01v8 mirror of 20 uA now sees 0.68 to 0.72 V of headroom at ss and delivers 1.9% low at -40 C (ibias, ss, -40 and 85 C); 1.00 to 1.03 V at tt, 1.20 to 1.23 V at ff. The hand estimate took the cold, slow threshold as 0.2 V up and put the pin near 1.0 V; at L = 1 um the slow model's threshold shift is small and the cold mobility offsets the cold threshold, so it rose only 20 mV. Putting a 20 um switch under the diode's source, at full gate drive, gave the same headroom but raised the IF amplifier's current by 1.1 to 1.3% (ifamp with a scratch sheet, tt, ss, ff), since the mirrors' sources sit at VSS and the diode's does not; the gate-line switch leaves every ratio as it was. The IF amplifier's current and gain are the same to the digit (ifamp, tt, ss, ff: 206.8, 203.0, 207.1 uA; 27.56, 27.88, 27.10 dB), and the CMFB phase margin moves by at most 1.4 degrees, 71.9 to 73.3 at ss (cmfb), because the mirror gates now see the diode through the 2 um switch. In power-down, with the bench current gated off, the diode holds the pin at VSS and the park device holds NBIAS; power-down current is unchanged at 0.62 uA (pd, ff).
+**A PMOS source left 0.39 V of compliance at ss, 1.5 V, -40 C.** The enable switch sat between the IBIAS pin and the bias diode and carried its 20 uA; at ss its gate drive was VDD less the pin, and with body effect it dropped about 0.3 V, so a PMOS mirror source delivered 3.5% low. The diode now sits on the pin with nothing in series. The pin is the diode's V_GS alone: 0.80 V at tt, 0.82 V at ss, -40 C. A 10/1 um pfet_01v8 mirror of 20 uA sees 0.68 to 0.72 V of headroom at ss and delivers 1.9% low at -40 C (ibias, ss, -40 and 85 C); 1.00 to 1.03 V at tt, 1.20 to 1.23 V at ff. The hand estimate took the cold, slow threshold as 0.2 V up and put the pin near 1.0 V; at L = 1 um the slow model's threshold shift is small and the cold mobility offsets the cold threshold, so the pin rose only 20 mV. A 20 um switch under the diode's source, at full gate drive, gave the same headroom but raised the IF amplifier's current by 1.1 to 1.3% (ifamp with a scratch sheet, tt, ss, ff), because the mirrors' sources sit at VSS and the diode's does not.
+
+**The LO stalled at ss behind a pass gate in the gate line.** The first cure kept a 2 um pass gate between the pin and NBIAS, carrying no DC current. At ss, 1.5 V, -40 C the pin sits at 0.82 V, near mid-rail, where neither half of a pass gate has overdrive (the nfet 0.68 V of V_GS against its body-raised threshold, the pfet 0.82 V of V_SG), so NBIAS and its 0.4 pF of mirror gates followed the pin through a resistance of the order of 100 kohm: at code 32 the ring crept from 258 MHz at 56 ns to 465 MHz at 150 ns against 825 MHz with the old bias (scratch, overlap deck at ss, 150 ns), and the wake bench failed with the frequency not settled after 2 us (wake, ss). With 8 um halves the ring reached only 697 MHz by 78 ns, and with a 4 um nfet_01v8_lvt beside a 4 um pfet 813 MHz by 75 ns (scratch, same deck). The gate line is now the diode's node itself, joined to the pin by a 1 x 1 um metal 1 tie, and the park device holds both at VSS in power-down, where the bench current is gated off. NBIAS sees the diode's 1/g_m as before: the IF amplifier's current and gain and the CMFB loop are as they were to the third digit (ifamp, cmfb, tt, ss, ff: 206.8, 203.0, 207.1 uA; 27.56, 27.88, 27.10 dB; 61.9, 71.9, 60.2 degrees), power-down current is 0.62 uA (pd, ff), and the ring runs at 827.6 MHz at code 32 at ss (overlap, ss, nominal).
 
 **IF common mode took 336 to 526 ns to wake.** V_ICM was parked at VSS and its 10 uA source had to charge 4 pF of pair gates through the bias resistors. V_ICM now parks at VDD and a switch opens the replica's resistor in power-down, so the replica diode pulls the gates down fast: 155 to 192 ns (scratch, tt, ss, ff).
 
