@@ -1,33 +1,37 @@
-watnap wake-up from EN
-* EN and the bench bias current rise at 100 ns, code 0, RF coupling capacitors
-* discharged by the power-down state; the post script reads the waveforms
+watnap wake-up from EN, at both ends of the trim code
+* EN and the bench bias current rise at 100 ns, RF coupling capacitors
+* discharged by the power-down state; one transient at code 0, the slowest
+* ring and dac current, then one at code 63, the fastest ring and the largest
+* starving current to settle; the post script reads both and reports the worse
 
 .include spice/watnap.spice
 
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 100n 0 101n {vdd})
 ibias vdd ibias pwl(0 0 100n 0 101n 20u)
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
+* every trim bit from one source: 0 v for code 0, vdd for code 63
+vcode code 0 0
 rsp srcp 0 50
 rsn srcn 0 50
 ccp srcp rfp 22p
 ccn srcn rfn 22p
 cifp ifp 0 0.5p
 cifn ifn 0 0.5p
-xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn watnap
+xdut vdd 0 en ibias code code code code code code rfp rfn ifp ifn watnap
 
-.save v(ifp) v(ifn) v(xdut.vmcm) v(xdut.xcore.ga)
-.tran 5p 2u 0 20p
+.save v(vdd) v(ifp) v(ifn) v(xdut.vmcm) v(xdut.xcore.ga)
 .control
 set num_threads=1
-run
-wrdata wake.txt v(xdut.vmcm) v(ifp) v(ifn) v(xdut.xcore.ga)
-let wake_points = length(time)
-echo wake_points = $&wake_points
+tran 5p 2u 0 20p
+wrdata wake_code0.txt v(xdut.vmcm) v(ifp) v(ifn) v(xdut.xcore.ga)
+let wake_points_code0 = length(time)
+echo wake_points_code0 = $&wake_points_code0
+let supply = v(vdd)
+let high = supply[0]
+alter vcode dc = $&high
+tran 5p 2u 0 20p
+wrdata wake_code63.txt v(xdut.vmcm) v(ifp) v(ifn) v(xdut.xcore.ga)
+let wake_points_code63 = length(time)
+echo wake_points_code63 = $&wake_points_code63
 .endc
 .end
