@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.core_post import crossing_level, edge_time, overlap_time
+from benches.core_post import crossing_level, edge_time
 from watnap.measure import MeasureError, crossings, duty_cycle, frequency, uniform
 from watnap.spice import SimulationError, read_wrdata
 
@@ -49,6 +49,25 @@ def dead_time(time, first, second, level, f_lo):
     return float(np.mean(gaps))
 
 
+def overlap_per_period(time, gate_a, gate_b, level):
+    """Time per LO period during which both gates are above level, on a uniform grid.
+
+    Counted over whole periods, from the first to the last rising crossing of
+    gate_a, so that a window holding a fraction of a period, or an overlap cut
+    at the window's edge, does not bias the mean: in eight nanoseconds of
+    1.35 GHz one hand-over more or less is a tenth of the figure.
+    """
+    edges = crossings(time, gate_a, level, "rise")
+    if edges.size < 4:
+        raise MeasureError("fewer than three whole periods in the window")
+    step = time[1] - time[0]
+    span = (time >= edges[0]) & (time < edges[-1])
+    both = np.minimum(gate_a, gate_b) > level
+    if np.all(both[span]):
+        raise MeasureError("both gates above %.3f V for the whole record" % level)
+    return float(np.count_nonzero(both & span)) * step / (edges.size - 1)
+
+
 def figures(time, gate_a, gate_b, threshold):
     """Overlap, dead times, crossing level and edges of two switch gates."""
     f_a = frequency(time, gate_a, threshold)
@@ -58,7 +77,7 @@ def figures(time, gate_a, gate_b, threshold):
             f_a / 1e6, f_b / 1e6))
     edges = edge_time(time, gate_a) + edge_time(time, gate_b)
     return {
-        "overlap_ps": overlap_time(time, gate_a, gate_b, threshold, f_a) * 1e12,
+        "overlap_ps": overlap_per_period(time, gate_a, gate_b, threshold) * 1e12,
         "dead_ps": min(dead_time(time, gate_a, gate_b, threshold, f_a),
                        dead_time(time, gate_b, gate_a, threshold, f_a)) * 1e12,
         "v_cross": crossing_level(time, gate_a, gate_b),

@@ -54,3 +54,12 @@ def test_figures_refuse_gates_at_two_frequencies():
     gate_b = trapezoid(time * 1.01, 20e-12, 20e-12, delay=PERIOD / 2)
     with pytest.raises(MeasureError):
         overlap_post.figures(time, gate_a, gate_b, 0.9)
+
+
+def test_overlap_does_not_depend_on_where_the_window_cuts():
+    # 8.3 periods, cut inside an overlap at both ends
+    time = np.arange(0.53e-9, 8.83e-9, STEP)
+    gate_a = trapezoid(time, 20e-12, 20e-12, width=0.55e-9)
+    gate_b = trapezoid(time, 20e-12, 10e-12, delay=PERIOD / 2)
+    overlap = overlap_post.overlap_per_period(time, gate_a, gate_b, 0.9)
+    assert overlap == pytest.approx(50e-12, rel=0.01)

@@ -38,6 +38,8 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **Duty cycle at the switch gates of 46% at VDD/2 (lo_trim, all corners).** The skewed final drivers narrow each gate pulse on purpose, so that the switches break before make; the gates' duty at VDD/2 cannot be 50% as well. The buffer output, where the LO's own duty is set, measures 50.4 to 50.7% (scratch, ss). lo_trim reports the duty at the buffer output.
 
+**Both switch pairs conduct at once with the real LO: up to 52 ps at ff and 84 ps at tt in 40 mismatch samples (overlap).** The core bench drives the final inverters from an ideal complementary LO and shows no overlap; the overlap bench runs bias, lo_path (taken from the top level) and the core at code 32 and measures the time in each period with both gates above the switch threshold. In 40 fixed-seed samples, 13 overlap by more than 5 ps at ff (worst 51.8 ps, sample 23) and 25 at tt (worst 84.3 ps, the same draw) (overlap, ff; the same deck at tt). Even without mismatch tt overlaps 0.89 ps, against 0 ps (6.8 ps of dead time) at ff and 0 ps (39.8 ps) at ss (overlap, nominal). The cause is in the buffer, not the ring's skew: the two inverter chains are independent, and both carry the same duty error. In ff sample 23 the ring's outputs are 50.1 and 50.8% high at VDD/2, but both first-stage outputs are 45.0% high, so that LOA and LOB (45.5 and 45.3%) are both low for 9% of the period, and both gates are high then (scratch, sample 23 with the buffer's inner nodes saved). The ring's outputs are slow and asymmetric triangles at code 32, so the first inverter's trip point, away from the ring's crossing, turns the shape of the waveform into duty, and it does so equally in both chains. The duty spread at the buffer output is 2.1 to 2.5% (one sigma, 15 to 20 ps) against the final drivers' nominal 6.8 ps of dead time at ff and none at tt. A cross-coupled inverter pair between the first-stage outputs P1 and N1 (0.42/0.84 um, as the first stage) holds the chains complementary: ff sample 23 falls from 51.8 to 6.2 ps, and all 40 ff samples to at most 6.2 ps (1 over 5 ps) (scratch, overlap ff with the pair added to the buffer's netlist). A second, weaker pair between P2 and N2 (0.5/1.2 um) takes sample 23 to 0 ps with 2.3 ps of dead time, and with both pairs no sample of 40 overlaps at ff or at tt, with at least 2.3 ps of dead time at ff and 4.0 ps at tt (scratch, overlap ff and tt with both pairs added to the buffer's netlist). The pairs hold the phases complementary but do not centre the duty: the buffer output still spreads 2.1% (one sigma) about 50%, and the LO frequency is as before (1298 to 1397 MHz at ff against 1295 to 1394 MHz); lo_trim and lo_duty were not rerun with them. A pair twice as strong at P1/N1 latched the buffer and stopped the LO (scratch, sample 23). The buffer is the LO path's sheet, changed on its own branch; the row gate_overlap stays in signoff/pending until it is mended there, and the overlap bench takes the LO path from the top level, so it judges whatever buffer is merged.
+
 ## mixer_core, if_load
 
 **Slow rising edges at the switch gates.** The first final inverters (16 um each) gave a 75 ps rise at tt and 125 ps at ss (core, scratch). Both devices were widened.
@@ -53,3 +55,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 ## Benches
 
 **The IF of the rf run left its window at ff (rf, ff).** The trim search reads each code from a 70 ns run of lo_path that starts from power-down; at ff, code 5 read 921.9 MHz there but settled at 920.4 MHz in the whole circuit started from its operating point, so the IF came out at 11.54 MHz and the run failed its 10 +/- 1 MHz window. The rf bench now measures the chosen code's LO in a short whole-circuit run (150 to 250 ns) and places the RF tone 10 MHz above that: the IF is 10.00 MHz at ff.
+
+**The overlap figure moved by 8% with the window's position.** The first overlap measure divided the overlap found in the window by the window's length in periods; in 8 ns at 1.35 GHz (10.8 periods) one hand-over counted or cut off at an edge is a tenth of the figure, and ff sample 23, settled to four digits of duty, read 50.0 to 54.0 ps as the window moved from 32 to 130 ns (scratch, a 150 ns record). The bench now counts over whole periods, from the first to the last rising crossing of gate A: 51.82 ps over 32 to 40 ns and 51.90 to 51.94 ps over later windows (same record), and a known-answer test cuts the window inside an overlap at both ends. The core bench's measure has the same form, but over its 400 ns (366 periods) the error is under 0.3%.
+
+**Run lengths of the overlap and wake benches.** The overlap bench first ran to 45 ns and measured 30 to 45 ns; the ring is within 0.1% of its final frequency from 33 ns at ff (scratch, a record from 0 ns), and the duty of ff sample 23 is the same to four digits from 40 to 150 ns (scratch). The bench runs to 40 ns and measures 32 to 40 ns (about ten periods): 15 to 17 s a sample, about 11 CPU-minutes for the 40 samples at ff. At ss the ring needs about 17 ns from EN to run at 825 MHz (scratch, ss), inside the same window. The wake bench now runs two 2 us transients, code 0 and code 63, in one deck: 5.5, 6.5 and 6.5 minutes at ss, tt and ff against its 30. Cutting the record to 1.5 us would move the tap's settling time by 10 ns at ff and to 1.2 us by 37 ns (the same waveforms cut short, tt, ss, ff), always earlier, because the tap's final value is read from the record's last 200 ns; the record stays at 2 us.
