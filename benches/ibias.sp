@@ -6,6 +6,9 @@ watnap ibias: pin compliance against a pmos mirror source
 * 0.75 v and some 0.2 v of v_sd to stay saturated, so it keeps its current to
 * within its output conductance: the reference diode has v_sd = v_sg and the
 * output the headroom, a few tenths of a volt less, about 1% low at ss
+* first run: the pin is 0.82 v at ss, -40 c, not 1.0 v (headroom 0.68 v): at
+* l = 1 um the slow threshold rises little and the cold mobility offsets the
+* cold threshold; the source delivers 1.9% low there, 0.8% low at tt
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -6,7 +6,11 @@ overlap: break-before-make at the real switch gates, bias, lo path and mixer cor
 * hand calculation, ff: the final drivers cross at 0.56 v against a 0.72 v
 * switch threshold with an ideal lo (core bench), and a gate edge moves
 * about 45 mv/ps, so the nominal margin is some 4 ps of dead time a hand-over;
-* any skew or duty error between la and lb over about 4 ps shows as overlap
+* any skew or duty error between loa and lob over about 4 ps shows as overlap
+* first runs: 6.8 ps of dead time at ff, 39.8 ps at ss, but 0.7 ps of overlap
+* at tt, where loa and lob are 47.7 and 48.0% high and so both low at once;
+* in mismatch the buffer's duty spreads 2.1% (15 ps) and 13 of 40 ff samples
+* overlap (doc/design-notes.md, lo_buffer)
 .include spice/watnap.spice
 
 VDD VDD 0 {vdd}
