@@ -18,10 +18,10 @@ s.mos("M3", "nfet_01v8", "ENI", "ENB", "VSS", "VSS", 2, 0.15, "drives every bloc
 s.mos("M4", "pfet_01v8", "ENI", "ENB", "VDD", "VDD", 4, 0.25, "l = 0.25: a 0.15 pfet leaks 57 na/um at ff 85 c")
 
 s.note("bench current, 20 ua")
-s.mos("M5", "nfet_01v8", "IBIAS", "ENI", "NBIAS", "VSS", 8, 0.15, "both halves, 8 um: the pin stays 0.4 v under vdd at ss 1.5 v")
-s.mos("M6", "pfet_01v8", "IBIAS", "ENB", "NBIAS", "VDD", 8, 0.15)
-s.mos("M7", "nfet_01v8", "NBIAS", "NBIAS", "VSS", "VSS", 4, 1, "5 ua/um, 0.78 v at tt")
-s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park")
+s.mos("M7", "nfet_01v8", "IBIAS", "IBIAS", "VSS", "VSS", 4, 1,
+      "5 ua/um, no switch in its path: pin = v_gs, 0.80 v at tt, 0.82 v at ss -40 c, 0.68 v under vdd")
+s.tie("R5", "IBIAS", "NBIAS", "the mirrors' gate line is the diode itself: a switch here sits near mid-rail, where at ss, 1.5 v, -40 c neither half of a pass gate turns on")
+s.mos("M8", "nfet_01v8", "NBIAS", "ENB", "VSS", "VSS", 1, 0.15, "park; the bench current is gated off in power-down, so pin and gate line sit at vss")
 
 s.note("pmos reference, 10 ua")
 s.mos("M9", "nfet_01v8", "PBIAS", "NBIAS", "VSS", "VSS", 2, 1)
