@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf clean
+.PHONY: all netlists schematics deps test rf ring-sweep clean
 all: netlists
 
 deps: build/.deps
@@ -34,6 +34,11 @@ test: deps netlists
 
 rf: deps netlists
 	signoff sim signoff/watnap.toml rf --corner tt
+
+# ring frequency against starving current at ss, 1.5 V, -40 C and at tt; not in CI
+ring-sweep: netlists
+	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
+	python3 doc/plots/ring_sweep.py
 
 clean:
 	rm -rf build

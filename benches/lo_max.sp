@@ -16,17 +16,17 @@ RT5 VDD T5 1k
 XLO VDD 0 ENI ENB NBIAS T0 T1 T2 T3 T4 T5 LOA LOB lo_path
 * rf and if terminals at the switch common mode
 XMIXER VDD 0 LOA LOB VMCM VMCM VMCM VMCM mixer_core
-.save v(xmixer.ga) v(half)
+.save v(xmixer.ga) v(xmixer.gb) v(half)
 .control
 set num_threads=1
-tran 4p 55n 0 4p
+tran 4p 80n 0 4p
 let half = v(half)[0]
 let t1 = -1
 let t2 = -1
 let t3 = -1
-meas tran t1 when v(xmixer.ga)=$&half rise=1 td=30n
-meas tran t2 when v(xmixer.ga)=$&half rise=11 td=30n
-meas tran t3 when v(xmixer.ga)=$&half rise=21 td=30n
+meas tran t1 when v(xmixer.ga)=$&half rise=1 td=50n
+meas tran t2 when v(xmixer.ga)=$&half rise=11 td=50n
+meas tran t3 when v(xmixer.ga)=$&half rise=21 td=50n
 * no figure unless twenty steady periods were found
 if t1 > 0 & t2 > t1 & t3 > t2
   let early = t2 - t1

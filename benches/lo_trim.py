@@ -7,8 +7,8 @@ from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step
 
 BAND = (880.0, 960.0)
-STOP = 70e-9
-WINDOW = 35e-9
+STOP = 100e-9
+WINDOW = 40e-9
 STEP = 4e-12
 
 DECK = """

@@ -6,7 +6,7 @@
 .subckt lo_path VDD VSS ENI ENB NBIAS T0 T1 T2 T3 T4 T5 LOA LOB
 xdac VDD VSS ENI ENB NBIAS T0 T1 T2 T3 T4 T5 idac lo_trim_dac
 xring VDD VSS ENI ENB idac ring_p ring_n lo_ring
-xbuffer VDD VSS ring_p ring_n LOA LOB lo_buffer
+xbuffer VDD VSS ENB ring_p ring_n LOA LOB lo_buffer
 * ring to the buffer's first stage beside it, 10 um a phase
 cwire_ring_p ring_p VSS 1f
 cwire_ring_n ring_n VSS 1f

@@ -1,6 +1,6 @@
 """Types out xschem/lo_trim_dac.sch, lo_ring.sch and lo_buffer.sch from their device lists.
 
-A JSON argument overrides sizes in P, for sweeps.
+A JSON argument overrides sizes in P, for sweeps; a second one names the output folder.
 """
 
 import json, os, sys
@@ -9,17 +9,19 @@ from lo_sheet import Sheet  # noqa: E402
 
 P = dict(
     # dac
-    n_base=9, w_lsb=1, w_b0=1.2, w_b1=1.13, w_sw=1,
+    n_base=6, w_unit=1.6, l_unit=3, w_b0=1.85, w_b1=1.73, w_sw=1,
     # ring bias
-    lp=0.5, wp_diode=16, wp_stage=16, wp_nbranch=8, wn_diode=4, wn_stage=8, ln=0.5,
+    lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=8, wn_diode=4, wn_stage=16, ln=0.5,
     # ring stage
-    wn_inv=1, wp_inv=2, wn_lat=0.42, wp_lat=0.84, wp_en=8, wn_en=4, inv_model="", n_model="", 
+    wn_inv=2, wp_inv=4, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
+    # wire estimates, ff
+    c_out=0.6, c_rail=0.3, c_bias=2.5, c_buf=0.3,
     # buffer
-    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 12, 0.18)],
+    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 12, 0.18)], xc=(0.42, 0.84),
 )
 if len(sys.argv) > 1:
     P.update(json.loads(sys.argv[1]))
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+OUT = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
 def dac():
@@ -28,26 +30,26 @@ def dac():
     for n in "VDD VSS ENI ENB NBIAS T0 T1 T2 T3 T4 T5".split():
         s.pin(n, "iopin" if n in ("VDD", "VSS") else "ipin")
     s.pin("IDAC", "iopin")
-    u = P["w_lsb"]
-    nb = P["n_base"]
-    ib = 5 * u * nb
-    s.text(-400, -800, "i = %g ua + code x %g ua, span %.2f" % (ib, 1.25 * u, (ib + 63 * 1.25 * u) / ib))
-    s.text(-400, -760, "every finger %g um wide: equal narrow-width shift" % u)
-    s.mos("M0", "nfet_01v8", u * nb, 1, "SBASE", "NBIAS", "VSS", "VSS",
-          "base %g ua, 5 ua/um" % ib, nf=nb)
-    s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch, drop under 20 mv", nf=2)
-    s.mos("M1A", "nfet_01v8", P["w_b0"], 1, "S1B", "NBIAS", "VSS", "VSS", "bit 0: four in series, wider for stack loss")
-    s.mos("M1B", "nfet_01v8", P["w_b0"], 1, "S1C", "NBIAS", "S1B", "VSS")
-    s.mos("M1C", "nfet_01v8", P["w_b0"], 1, "S1D", "NBIAS", "S1C", "VSS")
-    s.mos("M1D", "nfet_01v8", P["w_b0"], 1, "SB0", "NBIAS", "S1D", "VSS")
-    s.mos("S1", "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T0", "SB0", "VSS", "bit switches, w tracks current")
-    s.mos("M2A", "nfet_01v8", P["w_b1"], 1, "S2B", "NBIAS", "VSS", "VSS", "bit 1: two in series, wider for stack loss")
-    s.mos("M2B", "nfet_01v8", P["w_b1"], 1, "SB1", "NBIAS", "S2B", "VSS")
-    s.mos("S2", "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T1", "SB1", "VSS")
+    nb, wu, lu = P["n_base"], P["w_unit"], P["l_unit"]
+    unit = 5 * wu / lu
+    ib = 5 * nb
+    s.text(-400, -800, "i = %g ua + code x %g ua, span %.2f" % (ib, unit / 4, (ib + 63 * unit / 4) / ib))
+    s.text(-400, -760, "bits from one %g/%g um unit, %g ua: big enough that the 31 to 32 carry "
+           "stays under one lsb of mismatch" % (wu, lu, unit))
+    s.mos("M0", "nfet_01v8", nb, 1, "SBASE", "NBIAS", "VSS", "VSS", "base %g ua, 5 ua/um" % ib, nf=nb)
+    s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch", nf=2)
+    # bit 0 and bit 1 are stacks of the unit, widened for the stack's loss against 1/n
+    for bit, count, width in ((0, 4, P["w_b0"]), (1, 2, P["w_b1"])):
+        nodes = ["VSS"] + ["S%d%s" % (bit, chr(65 + i)) for i in range(count - 1)] + ["SB%d" % bit]
+        for i in range(count):
+            s.mos("M%d%s" % (bit + 1, chr(65 + i)), "nfet_01v8", width, lu, nodes[i + 1], "NBIAS",
+                  nodes[i], "VSS", ("bit %d: %d units in series" % (bit, count)) if i == 0 else None)
+        s.mos("S%d" % (bit + 1), "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % bit, "SB%d" % bit, "VSS",
+              "bit switches, w tracks current" if bit == 0 else None)
     for k in range(2, 6):
         n = 2 ** (k - 2)
-        s.mos("M%d" % (k + 1), "nfet_01v8", u * n, 1, "SB%d" % k, "NBIAS", "VSS", "VSS",
-              "bit %d, %g ua" % (k, 5 * u * n), nf=n)
+        s.mos("M%d" % (k + 1), "nfet_01v8", wu * n, lu, "SB%d" % k, "NBIAS", "VSS", "VSS",
+              "bit %d, %g ua" % (k, unit * n), nf=n)
         sw = max(1, n // 2)
         s.mos("S%d" % (k + 1), "nfet_01v8", P["w_sw"] * sw, 0.15, "IDAC",
               "T%d" % k, "SB%d" % k, "VSS", nf=sw)
@@ -63,16 +65,18 @@ def ring():
         s.pin(n, k)
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
-    s.text(-400, -760, "delay = c v / 2 i: 8 ff x 1.8 v / (2 x 50 ua) = 144 ps, 8 delays a period")
-    s.text(-400, -720, "power-down: mirrors off, p and n parked apart in every stage; no lvt")
-    s.mos("MPD", "pfet_01v8", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD", "idac diode, 1:1 to each stage")
-    s.mos("MPB", "pfet_01v8", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "half of idac to nmos diode")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:2 to each stage")
-    s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: starving mirrors off")
-    s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS")
+    s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 20 ff (2.1 um2 of gate, drains, "
+           "0.6 ff of wire) and moves about 0.6 v to trip the next stage")
+    s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 42 ua / (8 x 20 ff x 0.6 v) = 0.88 ghz at tt, code 23")
+    s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
+           "but mpb (8 um at l 0.5)")
+    s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
+          "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
+    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "idac / 2 to the nmos diode")
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4 to each stage")
+    s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
+    s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)
-    pn = "nfet_01v8" + P["n_model"]
-    pp = "pfet_01v8" + P["inv_model"]
     for k in range(1, 5):
         p, n = out("P", k), out("N", k)
         if k == 1:
@@ -80,36 +84,38 @@ def ring():
         else:
             ip, inn = out("P", k - 1), out("N", k - 1)
         t, b = "TOP%d" % k, "BOT%d" % k
-        # stage 1 inverters sit behind enable switches: the twist's only static fight
-        ti, bi = (("TOPI1", "BOTI1") if k == 1 else (t, b))
-        s.mos("MT%d" % k, "pfet_01v8", P["wp_stage"], lp, t, "IDAC", "VDD", "VDD",
-              "stage current = idac; wide for 0.2 v headroom at ss, 1.5 v" if k == 1 else None)
+        first = k == 1
+        s.mos("MT%d" % k, "pfet_01v8_lvt", P["wp_stage"], lp, t, "IDAC", "VDD", "VDD",
+              "2 x idac; l 0.5 for the mirror ratio at 1.98 v, w for 0.15 v vdsat" if first else None)
         s.mos("MB%d" % k, "nfet_01v8", P["wn_stage"], ln, b, "NG", "VSS", "VSS")
-        if k == 1:
-            s.mos("MTE1", "pfet_01v8", P["wp_en"], 0.15, ti, "ENB", t, t,
-                  "opens the twist in power-down; under 20 mv drop")
-            s.mos("MBE1", "nfet_01v8", P["wn_en"], 0.15, bi, "ENI", b, b)
-        s.mos("MPA%d" % k, pp, P["wp_inv"], 0.15, p, ip, ti, t, "starved inverters, min length for speed" if k == 1 else None)
-        s.mos("MNA%d" % k, pn, P["wn_inv"], 0.15, p, ip, bi, b)
-        s.mos("MPB%d" % k, pp, P["wp_inv"], 0.15, n, inn, ti, t)
-        s.mos("MNB%d" % k, pn, P["wn_inv"], 0.15, n, inn, bi, b)
-        s.mos("MPL%d" % k, pp, P["wp_lat"], 0.15, p, n, t, t, "latch 0.42 of inverter, same starved rails" if k == 1 else None)
-        s.mos("MNL%d" % k, pn, P["wn_lat"], 0.15, p, n, b, b)
-        s.mos("MPM%d" % k, pp, P["wp_lat"], 0.15, n, p, t, t)
-        s.mos("MNM%d" % k, pn, P["wn_lat"], 0.15, n, p, b, b)
-        # parked: p high, n low in odd stages, the reverse in even ones
-        high, low = (p, n) if k % 2 else (n, p)
-        s.mos("MPK%d" % k, "pfet_01v8", 0.42, 0.25, high, "ENI", "VDD", "VDD",
-              "park: alternate stages agree with their inputs; l 0.25 for leakage"
-              if k == 1 else None)
-        s.mos("MNK%d" % k, "nfet_01v8", 0.42, 0.15, low, "ENB", "VSS", "VSS")
+        s.mos("MPA%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, p, ip, t, "VDD",
+              "lvt, 4 x the latch: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
+        s.mos("MNA%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, p, ip, b, "VSS")
+        s.mos("MPB%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, n, inn, t, "VDD")
+        s.mos("MNB%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, n, inn, b, "VSS")
+        s.mos("MPL%d" % k, "pfet_01v8_lvt", P["wp_lat"], 0.35, p, n, t, "VDD",
+              "latch on the same starved rails" if first else None)
+        s.mos("MPM%d" % k, "pfet_01v8_lvt", P["wp_lat"], 0.35, n, p, t, "VDD")
+        s.mos("MNL%d" % k, "nfet_01v8_lvt", P["wn_lat"], 0.15, p, n, b, "VSS")
+        s.mos("MNM%d" % k, "nfet_01v8_lvt", P["wn_lat"], 0.15, n, p, b, "VSS")
+        # a ring parked with p = n everywhere can settle in its common-mode state; the wider
+        # park device on p1 is the asymmetry that starts it
+        s.mos("MPK%d" % k, "pfet_01v8", P["wp_park"] if first else 0.42, 0.25, p, "ENI", "VDD", "VDD",
+              "park high; l 0.25 for leakage; wider on p1 to start" if first else None)
+        s.mos("MPJ%d" % k, "pfet_01v8", 0.42, 0.25, n, "ENI", "VDD", "VDD")
+        s.wire("CP%d" % k, p, P["c_out"], "stage output, %g um" % (10 * P["c_out"]) if first else None)
+        s.wire("CN%d" % k, n, P["c_out"])
+        s.wire("CT%d" % k, t, P["c_rail"], "starved rail, %g um" % (10 * P["c_rail"]) if first else None)
+        s.wire("CB%d" % k, b, P["c_rail"])
+    s.wire("CIDAC", "IDAC", P["c_bias"], "mirror gates across the four stages, %g um" % (10 * P["c_bias"]))
+    s.wire("CNG", "NG", P["c_bias"])
     s.write(os.path.join(OUT, "lo_ring.sch"))
 
 
 def buffer():
     s = Sheet()
     s.text(-400, -880, "generated by xschem/gen/lo_chain.py from its device list; edit that, not this sheet")
-    for n, k in (("VDD", "iopin"), ("VSS", "iopin"), ("INP", "ipin"), ("INN", "ipin"),
+    for n, k in (("VDD", "iopin"), ("VSS", "iopin"), ("ENB", "ipin"), ("INP", "ipin"), ("INN", "ipin"),
                  ("OUTP", "opin"), ("OUTN", "opin")):
         s.pin(n, k)
     st = P["buf"]
@@ -124,7 +130,20 @@ def buffer():
             s.mos("MP%s%d" % (side, i), "pfet_01v8", wp, lp, nxt, prev, "VDD", "VDD",
                   "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss"
                   if side == "P" and i == 1 else None)
+            if not last:
+                s.wire("C%s%d" % (side, i + 1), nxt, P["c_buf"],
+                       "stage to stage, %g um" % (10 * P["c_buf"]) if side == "P" and i == 0 else None)
             prev = nxt
+    if P["xc"]:
+        wn, wp = P["xc"]
+        # a slow ring edge against a corner-dependent trip point moved the duty 46 to 54%
+        s.mos("MNXP", "nfet_01v8", wn, 0.15, "N1", "P1", "VSS", "VSS",
+              "cross-coupled pair: both phases cross together, so the duty is the ring's symmetry")
+        s.mos("MPXP", "pfet_01v8", wp, 0.18, "N1", "P1", "VX", "VDD")
+        s.mos("MNXN", "nfet_01v8", wn, 0.15, "P1", "N1", "VSS", "VSS")
+        s.mos("MPXN", "pfet_01v8", wp, 0.18, "P1", "N1", "VX", "VDD")
+        s.mos("MPXH", "pfet_01v8", 2 * wp, 0.25, "VX", "ENB", "VDD", "VDD",
+              "power-down: the parked ring holds both inputs high, and the pair would fight stage 0")
     s.write(os.path.join(OUT, "lo_buffer.sch"))
 
 

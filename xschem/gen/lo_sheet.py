@@ -33,6 +33,17 @@ class Sheet:
         if note:
             self.text(x + 40, y - 60, note)
 
+    def wire(self, name, net, femto, note=None):
+        """Estimated wire capacitance to VSS (not a drawn device)."""
+        col, row = self.slot % 8, self.slot // 8
+        self.slot += 1
+        x, y = 400 * col, 300 * row
+        self.lines.append("C {capa.sym} %d %d 0 0 {name=%s m=1 value=%gf}" % (x, y, name, femto))
+        self._lab(x, y - 30, net)
+        self._lab(x, y + 30, "VSS")
+        if note:
+            self.text(x + 40, y - 60, note)
+
     def pin(self, net, kind="iopin"):
         self.count += 1
         y = -300 - 40 * len(self.pins)
