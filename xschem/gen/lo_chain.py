@@ -17,7 +17,7 @@ P = dict(
     # wire estimates, ff
     c_out=0.6, c_rail=0.3, c_bias=2.5, c_buf=0.3,
     # buffer
-    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 12, 0.18)], xc=(0.42, 0.84),
+    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.42, 0.42), xc_at=1,
 )
 if len(sys.argv) > 1:
     P.update(json.loads(sys.argv[1]))
@@ -67,7 +67,7 @@ def ring():
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
     s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 20 ff (2.1 um2 of gate, drains, "
            "0.6 ff of wire) and moves about 0.6 v to trip the next stage")
-    s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 42 ua / (8 x 20 ff x 0.6 v) = 0.88 ghz at tt, code 23")
+    s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 42 ua / (8 x 20 ff x 0.6 v) = 0.88 ghz at tt, code 19")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
            "but mpb (8 um at l 0.5)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
@@ -128,22 +128,24 @@ def buffer():
             s.mos("MN%s%d" % (side, i), "nfet_01v8", wn, 0.15, nxt, prev, "VSS", "VSS",
                   ("stage %d, %s" % (i, ("small: 2 ff on the ring", "taper 3.5", "taper 3.3, drives 32 um final inverter")[i])) if side == "P" else None)
             s.mos("MP%s%d" % (side, i), "pfet_01v8", wp, lp, nxt, prev, "VDD", "VDD",
-                  "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss"
-                  if side == "P" and i == 1 else None)
+                  {1: "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss",
+                   2: "13 um, not 12: lifts the duty 1.2% at ss, -40 c, where the pmos is weakest"}.get(i)
+                  if side == "P" else None)
             if not last:
                 s.wire("C%s%d" % (side, i + 1), nxt, P["c_buf"],
                        "stage to stage, %g um" % (10 * P["c_buf"]) if side == "P" and i == 0 else None)
             prev = nxt
-    if P["xc"]:
-        wn, wp = P["xc"]
-        # a slow ring edge against a corner-dependent trip point moved the duty 46 to 54%
-        s.mos("MNXP", "nfet_01v8", wn, 0.15, "N1", "P1", "VSS", "VSS",
-              "cross-coupled pair: both phases cross together, so the duty is the ring's symmetry")
-        s.mos("MPXP", "pfet_01v8", wp, 0.18, "N1", "P1", "VX", "VDD")
-        s.mos("MNXN", "nfet_01v8", wn, 0.15, "P1", "N1", "VSS", "VSS")
-        s.mos("MPXN", "pfet_01v8", wp, 0.18, "P1", "N1", "VX", "VDD")
-        s.mos("MPXH", "pfet_01v8", 2 * wp, 0.25, "VX", "ENB", "VDD", "VDD",
-              "power-down: the parked ring holds both inputs high, and the pair would fight stage 0")
+    # a slow ring edge against a corner-dependent trip point moved the duty 46 to 54%
+    wn, wp = P["xc"]
+    pn, nn = "P%d" % P["xc_at"], "N%d" % P["xc_at"]
+    s.mos("MNXP", "nfet_01v8", wn, 0.15, nn, pn, "VSS", "VSS",
+          "cross-coupled pair: both phases cross together, so the duty is the ring's symmetry; "
+          "its pmos no stronger than stage 0's nmos, or a mismatch sample latches it")
+    s.mos("MPXP", "pfet_01v8", wp, 0.18, nn, pn, "VX", "VDD")
+    s.mos("MNXN", "nfet_01v8", wn, 0.15, pn, nn, "VSS", "VSS")
+    s.mos("MPXN", "pfet_01v8", wp, 0.18, pn, nn, "VX", "VDD")
+    s.mos("MPXH", "pfet_01v8", 2 * wp, 0.25, "VX", "ENB", "VDD", "VDD",
+          "power-down: the parked ring holds both inputs high, and the pair would fight stage 0")
     s.write(os.path.join(OUT, "lo_buffer.sch"))
 
 

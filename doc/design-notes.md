@@ -34,6 +34,44 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **Duty cycle at the switch gates of 46% at VDD/2 (lo_trim, all corners).** The skewed final drivers narrow each gate pulse on purpose, so that the switches break before make; the gates' duty at VDD/2 cannot be 50% as well. The buffer output, where the LO's own duty is set, measures 50.4 to 50.7% (scratch, ss). lo_trim reports the duty at the buffer output.
 
+**Wire loads took 6% from code 63 at ss, -40 C.** The ring's inner nodes had no wire load. With 0.6 fF on every stage output (6 um at 0.1 fF/um), 0.3 fF on every starved rail, 2.5 fF on each mirror gate line and 0.3 fF between buffer stages, the first landing's ring fell from 944.7 to 886.4 MHz at code 63 at ss, 1.5 V, -40 C (scratch, with the DAC and bias). Every ring and buffer attempt below carries these loads.
+
+**A ring parked with P equal to N stayed in its common-mode state.** With every ring node parked high and the stages released together, all eight nodes fell to 0.32 V and stayed there at tt, 85 C and ss, 85 C (scratch): the state is symmetric, so nothing in a nominal run breaks it. The park device on P1 is 1.5 um wide against 0.42 um elsewhere, and the extra drain capacitance starts the ring at every corner. In power-down both starving mirrors are off, so the parked nodes meet no fight through the rails, and the enable switches of the first landing's stage 1 are gone.
+
+**Starving only the NMOS side put the LO duty at 24 to 42% (ring attempt 1).** lvt inverters with their PMOS straight from VDD and NMOS-side starving reached 877.9 MHz at code 63 at ss, -40 C, but the fast rising and slow falling ring edges met the buffer's first inverter off its trip point: the duty at the buffer output was 23.6 to 42.3% over the six corner and temperature pairs, and ss, 85 C and tt, -40 C did not oscillate at code 63 (scratch). The stages are starved on both rails again.
+
+**A standard-threshold PMOS mirror took the DAC's compliance at ss, -40 C (ring attempt 2).** Both rails starved, lvt inverters four times the latch (4/0.35 and 2/0.15 um) and starving devices twice as wide gave a spread of only 1.19 between corners at a fixed current (scratch, 40 uA from an ideal source). With the real DAC the ring's pfet_01v8 diode needed 1.27 V of V_SG at ss, -40 C: IDAC sat at 0.23 V, the DAC left saturation, and the stages' PMOS starving devices ran in triode, which is what had narrowed the spread. The mirror is pfet_01v8_lvt, and IDAC sits at 0.70 V there.
+
+**The ring is current-limited (ring attempt 3).** The final stage has lvt inverters (PMOS 4/0.35, NMOS 2/0.15 um) four times the latch, and starving devices of 32/0.5 um (pfet_01v8_lvt) and 16/0.5 um (nfet_01v8) that carry twice IDAC with about 0.15 V of saturation voltage at ss, 1.5 V. Frequency against IDAC from the sweep deck (`make ring-sweep`: benches/ring_sweep.sp under sweeps/lo_sweep.toml, code 0 with a bench current beside the DAC; plotted in lo_ring_sweep.png):
+
+| IDAC, ss, -40 C | f | IDAC, tt, 27 C | f |
+|---|---|---|---|
+| 22.4 uA | 530.2 MHz | 26.4 uA | 701.3 MHz |
+| 32.4 uA | 650.5 MHz | 36.4 uA | 841.3 MHz |
+| 42.4 uA | 771.4 MHz | 46.4 uA | 955.5 MHz |
+| 52.4 uA | 890.6 MHz | 56.4 uA | 1063.3 MHz |
+| 62.4 uA | 1001.5 MHz | 66.4 uA | 1168.9 MHz |
+| 82.4 uA | 1169.0 MHz | 86.4 uA | 1358.7 MHz |
+| 102.3 uA | 1282.9 MHz | 106.4 uA | 1506.3 MHz |
+
+Between codes 55 and 63 the slope d ln f / d ln I is 0.58 at ss, 1.5 V, -40 C (66.0 uA and 1039.6 MHz to 72.3 uA and 1095.8 MHz) and 0.58 at tt (ring-sweep, ss and tt); the first landing's ring had 0.22. A truly starved stage would run faster at 1.5 V than at 1.98 V; this one still runs 1.52 times faster at ff, -40 C than at ss, -40 C at code 0 (806 against 530 MHz, scratch), because the lvt inverters' own delay and the mirror ratio at 1.98 V both favour ff. Starving devices at L = 0.35 um instead of 0.5 um raised that spread to 1.77, with the stage current at ff pulled up by channel-length modulation at 1.98 V (scratch). The hand estimate beside the ring, f = 2 IDAC / (8 C dV) with 20 fF a node and 0.6 V of swing to the next stage's trip, gives 0.88 GHz at tt, code 19 (IDAC 42 uA); lo_trim puts 915 MHz at codes 17 and 22 at -40 and 85 C, so the estimate is about 4% low, mostly from taking the whole gate area at full oxide capacitance.
+
+**LO duty of 46 to 54% from slow ring edges.** A current-limited ring edge takes about 100 ps, and the buffer's first inverter, whose trip point moves with the corner, turned that into a duty of 45.2 to 59.5% at the buffer output (scratch, ideal current). A cross-coupled inverter pair on the first buffer stage's outputs makes both phases switch together at the crossing of P and N, which the ring's symmetry places half a period apart: 47.6 to 52.7% over all pairs at codes 0 and 63 (scratch). The pair's supply has a header that opens in power-down, where the parked ring holds both buffer inputs high and the pair would fight the first stage; the macro then draws 0.20 uA (pd, ff).
+
+**Two mismatch samples never reached the switch gate.** With the cross-coupled pair at 0.42/0.84 um, samples 13 and 32 of lo_max at ss, -40 C ran the ring but left the buffer's first stage latched, so the gate never toggled: the pair's PMOS held against the first stage's 0.42 um NMOS, whose gate sees a ring swing that stops short of VDD at 1.5 V. The pair's PMOS is now 0.42 um, and both samples run at 1088.6 and 1075.3 MHz (scratch, seeds 13 and 32). Note that the duty under mismatch is loose: six samples at ss, -40 C, code 63 read 32.8 to 47.0% at the buffer output (scratch), because the ring's own swing crosses VDD/2 at 42% and any mismatch between its halves reaches the buffer through slow edges. lo_duty holds the nominal duty only.
+
+**DAC bits at L = 7 um held the ring off for 57 ns.** Bits built from a unit large enough for the carry to match loaded NBIAS with 2.9 pF, which the bench's 20 uA charged in 45 ns, and the ring started at 57 ns (scratch, tt, -40 C, code 32). The unit is now 1.43/3 um (about 0.85 pF on NBIAS in all), and the ring runs from about 40 ns at ss, -40 C, code 0. lo_trim now runs 100 ns and measures over the last 40 ns: its 70 ns run with a 35 ns window took in that start at ss, code 0 and would have counted the code as not oscillating (0 MHz), which the code 0 row would then have passed.
+
+**Code 63 spread 4% in mismatch at ss, -40 C.** With IDAC = 26.4 uA + code x 0.68 uA at tt, code 63 reached 1039 MHz at ss, -40 C, but 11 mismatch samples (lo_max, ss, -40 C, stopped early) ranged from 959 to 1110 MHz, a sigma of about 45 MHz. Mirror devices of twice the area moved the samples no closer together (scratch, six samples), so the spread comes from the stages themselves, whose lvt devices still set part of each delay. The LSB is now 0.80 uA at tt (unit 1.6/3 um), which lifts code 63 by about 7% at ss and keeps the fast corners' step under 20 MHz. All 40 samples then reach 1021.2 to 1163.8 MHz at -40 C (sigma 38.7 MHz) and 1001.2 to 1063.7 MHz at 85 C (sigma 15.8 MHz) (lo_max, ss, 1.5 V, run with the cross-coupled pair at 0.42/0.42 um and the last buffer PMOS at 12 um, which do not load the ring). lo_max now runs 80 ns and counts 20 periods from 50 ns, because the ring starts at about 40 ns.
+
+**The trim range at all six pairs.** The hand sizing of the DAC (5 uA/um at L = 1 um, so a 30 uA base and a 0.67 uA LSB) came out at a 26.4 uA base and a 0.81 uA LSB at tt (dac_carry, 25.0 to 27.9 uA and 0.79 to 0.85 uA over 40 samples): the 1 um base fingers run 12% under the 4 um bias diode, and the 3 um long unit gives more than 1/L of the 1 um device. The span is 2.9. lo_trim at its 100 ns run:
+
+LO_TABLE
+
+The DAC's carry from code 31 to 32 is 0.43 to 1.26 LSB in 40 mismatch samples at tt (dac_carry).
+
+**Active power of 3.04 mW at tt, over the 3 mW row (rf, tt).** The current-limited ring at the best code (20 at tt) runs its stages at twice IDAC, 85 uA each, and its mirrors take 1.5 IDAC more: about 405 uA against the first landing's 336 uA at its code 13 and the budget's 250 uA for the DAC and ring. The rf bench read 3.039 mW, of which 36 uW is the bench's bias current counted twice (review V5), so the circuit itself draws about 3.00 mW. Not mended here: the levers are less capacitance a node (inverters at 3/0.35 and 1.5/0.15 um need about 15% less current for the same frequency, scratch sweeps) or an NMOS mirror branch of IDAC/4, and each needs the trim range and mismatch runs again.
+
 ## mixer_core, if_load
 
 **Slow rising edges at the switch gates.** The first final inverters (16 um each) gave a 75 ps rise at tt and 125 ps at ss (core, scratch). Both devices were widened.
