@@ -66,7 +66,16 @@ Between codes 55 and 63 the slope d ln f / d ln I is 0.58 at ss, 1.5 V, -40 C (6
 
 **The trim range at all six pairs.** The hand sizing of the DAC (5 uA/um at L = 1 um, so a 30 uA base and a 0.67 uA LSB) came out at a 26.4 uA base and a 0.81 uA LSB at tt (dac_carry, 25.0 to 27.9 uA and 0.79 to 0.85 uA over 40 samples): the 1 um base fingers run 12% under the 4 um bias diode, and the 3 um long unit gives more than 1/L of the 1 um device. The span is 2.9. lo_trim at its 100 ns run:
 
-LO_TABLE
+| Pair | code 0 | code 32 | code 63 | best code | f at best | largest step | duty |
+|---|---|---|---|---|---|---|---|
+| ss, 1.5 V, -40 C | 529.2 MHz | 834.5 MHz | 1094.8 MHz | 41 | 920.0 MHz | 12.1 MHz | 49.1% |
+| ss, 1.5 V, 85 C | 562.1 MHz | 860.6 MHz | 1033.0 MHz | 40 | 914.5 MHz | 10.3 MHz | 51.4% |
+| tt, 1.8 V, -40 C | 698.8 MHz | 1049.0 MHz | 1309.2 MHz | 17 | 917.5 MHz | 13.2 MHz | 50.7% |
+| tt, 1.8 V, 85 C | 690.2 MHz | 1001.4 MHz | 1237.6 MHz | 22 | 912.8 MHz | 13.9 MHz | 51.0% |
+| ff, 1.98 V, -40 C | 805.7 MHz | 1215.9 MHz | 1500.7 MHz | 7 | 915.9 MHz | 17.2 MHz | 50.2% |
+| ff, 1.98 V, 85 C | 760.8 MHz | 1087.0 MHz | 1337.2 MHz | 13 | 912.5 MHz | 15.0 MHz | 50.9% |
+
+Each bench run (`signoff sim signoff/watnap.toml lo_trim --corner X`, one core) took 3.2 to 3.3 minutes a temperature against its 20-minute limit. The step near the band is 10 to 14 MHz at ss and tt but 15 to 17 MHz at ff, above the 10 MHz aimed at, because the ff ring still gains more for each uA; the best code at tt is 17 to 22, below mid code, for the same reason.
 
 The DAC's carry from code 31 to 32 is 0.43 to 1.26 LSB in 40 mismatch samples at tt (dac_carry).
 
