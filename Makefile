@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf crossings layout layout-png clean
+.PHONY: all netlists schematics deps test rf crossings ring-sweep layout layout-png clean
 all: netlists layout
 
 deps: build/.deps
@@ -63,6 +63,11 @@ rf: deps netlists layout
 # writes doc/crossings.md
 crossings: deps netlists layout
 	python3 crossings/run.py
+
+# ring frequency against starving current at ss, 1.5 V, -40 C and at tt; not in CI
+ring-sweep: netlists
+	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
+	python3 doc/plots/ring_sweep.py
 
 clean:
 	rm -rf build
