@@ -14,8 +14,10 @@ overlap: break-before-make at the real switch gates, bias, lo path and mixer cor
 .include spice/watnap.spice
 
 VDD VDD 0 {vdd}
-VEN EN 0 PWL(0 0 0.5n 0 0.6n {vdd})
-IIB VDD IBIAS PWL(0 0 0.5n 0 0.6n 20u)
+* enabled from the operating point, so that the bias and the dac's gate line
+* are settled from the start; the ring is kicked off from unequal phases
+VEN EN 0 {vdd}
+IIB VDD IBIAS 20u
 XBIAS VDD 0 EN IBIAS ENI ENB NBIAS VMCM VICM VOCM bias
 * code 32 through 1 kohm a bit
 RT0 0 T0 1k
@@ -38,12 +40,14 @@ XVTH GTH GTH SW 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=8
 + nrd='0.29/W' nrs='0.29/W'
 IVTH VDD GTH 32u
 
-* the ring's frequency is within 0.1% of final from 33 ns at ff (a record
-* from 0 ns, scratch); the window 32 to 40 ns holds about ten lo periods
+.ic v(xlo.ring_p)=0 v(xlo.ring_n)={vdd}
+* started from the operating point the ring's period settles within 1e-6
+* by 8 ns at ff and within 0.01% by 22 ns at ss (scratch, 40 ns records of
+* one sample each); the window 22 to 30 ns holds seven to nine lo periods
 .save v(xmixer.ga) v(xmixer.gb) v(gth) v(loa) v(lob) v(xlo.ring_p) v(xlo.ring_n)
 .control
 set num_threads=1
-tran 2p 40n 30n 2p
+tran 2p 30n 22n 2p
 set wr_singlescale
 wrdata overlap.txt v(xmixer.ga) v(xmixer.gb) v(gth) v(loa) v(lob) v(xlo.ring_p) v(xlo.ring_n)
 .endc

@@ -10,7 +10,7 @@ from benches.core_post import crossing_level, edge_time
 from watnap.measure import MeasureError, crossings, duty_cycle, frequency, uniform
 from watnap.spice import SimulationError, read_wrdata
 
-START, STOP = 32e-9, 40e-9
+START, STOP = 22e-9, 30e-9
 GRID = 0.1e-12
 COLUMNS = ["time", "gate_a", "gate_b", "v_threshold", "lo_a", "lo_b", "ring_p", "ring_n"]
 
