@@ -24,7 +24,7 @@ index = 0
 def device(model, drain, gate, source, body, width, length, note=None):
     global index
     index += 1
-    s.mos("M%d" % index, model, drain, gate, source, body, width, length, note)
+    s.mos("M%d" % index, model, width, length, drain, gate, source, body, note)
 
 def sink(drain, count, note=None):
     for number in range(count):

@@ -5,7 +5,7 @@ A JSON argument overrides sizes in P, for sweeps; a second one names the output 
 
 import json, os, sys
 sys.path.insert(0, os.path.dirname(__file__))
-from lo_sheet import Sheet  # noqa: E402
+from sheet import Sheet  # noqa: E402
 
 P = dict(
     # dac
