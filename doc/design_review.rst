@@ -83,4 +83,55 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - Wait at least 1 us after enable and after every code change before counting; the logic bench's ring model settles as slowly as the simulated ring.
      - Not built yet: the rule stands in signoff/pending (freq_search). The wake deck measures 56 ns from EN to the ring within 1% at tt and code 0; a code step inside a running ring is not simulated yet.
 
-Open besides the table: the IBIAS pin sits 0.39 V below VDD at ss, 1.5 V, -40 C (scratch), which leaves little compliance for a real current source; moving the enable switch under the bias diode's source would cure it.
+The IBIAS compliance that stood open here is review row V3 below.
+
+Review of the first landing
+---------------------------
+
+The first landing (CI at commit 469d6f9) was reviewed by reading its benches, schematics and CI figures against the requirements. Figures below come from ``signoff sim`` at the corner named, on the schematics with the mixer core extracted, on 2026-12-25, unless the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Closed by
+   * - V1
+     - The ring's inner nodes carried no wire load; a few tenths of a fF a node could take code 63 at ss, -40 C several percent lower.
+     - high
+     - Estimated wire capacitors on every ring and buffer node, in the generated sheets, with their lengths: 0.6 fF a stage output, 0.3 fF a starved rail, 2.5 fF a mirror gate line, 0.3 fF between buffer stages.
+     - With the loads alone the first ring's code 63 at ss, -40 C fell from 944.7 to 886.4 MHz (scratch); the ring was then redesigned with them in place (V2). lo_trim at all six pairs carries them.
+   * - V2
+     - The ring was limited by threshold and headroom, not by its starving current: f grew as I^0.22 at ss, -40 C.
+     - high
+     - Both rails starved through lvt mirrors, lvt inverters four times the latch, starving devices of 32/0.5 and 16/0.5 um at twice IDAC (three recorded attempts in the design notes).
+     - ``make ring-sweep``: d ln f / d ln I is 0.58 at code 63 at ss, 1.5 V, -40 C and 0.58 at tt; table and plot in the design notes. lo_trim meets lo_code0_below_band, lo_code63_above_band, lo_step and lo_duty at all six pairs, and lo_max meets lo_reach_mismatch (lowest of 40 samples 1021.2 MHz at -40 C and 1001.2 MHz at 85 C, ss, 1.5 V).
+   * - V3
+     - The IBIAS pin left a real current source 0.39 V at ss, 1.5 V, -40 C, and every bench fed it from an ideal source.
+     - high
+     - The enable switch left the bias diode's path: the diode sits on the pin, the mirrors' gate line is tied to it, and the bench current is gated off in power-down.
+     - ibias bench (a 10/1 um pfet_01v8 mirror feeds the pin), row ibias_headroom: 0.68 and 0.72 V at ss, -40 and 85 C, 1.00 and 1.04 V at tt, 1.20 and 1.23 V at ff; the delivered current is within 1.9% of 20 uA.
+   * - V4
+     - Break-before-make was shown only with an ideal complementary LO; the skew between the ring's halves under mismatch was not measured.
+     - high
+     - A cross-coupled pair after the buffer's first stage makes both phases switch at the crossing of the ring's outputs; rf and lo_max save GB as well as GA.
+     - overlap bench (bias, the top level's LO path and the extracted core, 40 samples), row gate_overlap at ff: OVERLAP_FF. Before the pair: 13 of 40 samples over 5 ps at ff, worst 51.8 ps, and 25 of 40 at tt, worst 84.3 ps. At tt the new design has no overlap in 40 samples (dead time at least 7.5 ps).
+   * - V5
+     - Active power counted the bench's bias current twice (36 uW at tt).
+     - medium
+     - Power is vdd times the mean of i(vdd), which already carries IBIAS (measure.average_power).
+     - tests/test_power.py: the rf bench's own supplies into known loads give 1.836 mW, not 1.872 mW.
+   * - V6
+     - Wake-up was measured at code 0 only.
+     - medium
+     - The wake deck runs code 0 and code 63 and reports the worse.
+     - wake, row wake_up: WAKE_FIGS.
+   * - V7
+     - Near the band one code was 15 to 18 MHz at tt and ff, and at tt, 85 C a single code lay in band.
+     - medium
+     - The current-limited ring and a DAC of base 26.4 uA and LSB 0.81 uA at tt (span 2.9).
+     - lo_trim: the largest step inside 880 to 960 MHz is 10.3 to 17.2 MHz over the six pairs (row lo_step, 20 MHz); 10.3 to 13.9 MHz at ss and tt and 15.0 and 17.2 MHz at ff, above the 10 MHz aimed at, as the design notes record. The best code at tt is 17 and 22, below mid code.
+

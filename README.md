@@ -51,15 +51,18 @@ The LO's code-63 reach at ss, -40 C is the open figure: in 6 of the 40 mismatch 
 
 ## Using it
 
-The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem with the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics and runs the main job, the rf bench at the typical corner, which prints the transducer gain, S11, conversion gain, active power and best trim code. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`.
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about RF_MINUTES minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one leaf schematic for each block; `xschem/gen/` holds the scripts that type out bias.sch and if_amp.sch |
+| xschem/ | one leaf schematic for each block; `xschem/gen/` holds the scripts that type out bias.sch, if_amp.sch and the LO chain's sheets from their device lists, through one sheet helper |
+| layout/ | `mixer_core.tcl`, the Magic script that draws the mixer core (`make layout`; the GDS stays in build/) |
 | spice/ | `watnap.spice`, the hand-written top level with its estimated wiring |
 | benches/ | plain ngspice decks and the command benches that run ngspice through signoff's header |
-| watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, trim search |
+| watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, power, trim search |
 | signoff/ | the configurations, the specification's locked rows and the pending list |
-| doc/ | design review (design_review.rst), design notes with each failure met and its fix |
+| crossings/, sweeps/ | configurations and the script for the runs outside CI |
+| tests/ | tests of the measurement code; tests/faults/ holds the planted faults, each a patch that signoff applies to a copy |
+| doc/ | design review (design_review.rst), design notes with each failure met and its fix, the crossings table, the layout and its picture |
