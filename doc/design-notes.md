@@ -99,6 +99,8 @@ The DAC's carry from code 31 to 32 is 0.43 to 1.26 LSB in 40 mismatch samples at
 
 **r_on against the hand estimate.** The estimate took the threshold shift as the main corner effect and gave 22, 33 and 16 ohm at tt, ss and ff. The DC on-resistance at V_S = 0.25 V is 20.4, 23.3 and 19.9 ohm (scratch): in the model the cold mobility at ss offsets the 1.5 V supply, and the hot mobility at ff cancels the 1.98 V gain. The transducer gain is -5.24, -5.19 and -5.31 dB at tt, ss and ff (core), above the block-LO formula with these r_on (-5.41, -5.59, -5.39 dB), because the break-before-make dead time lifts it slightly.
 
+**Active power of 3.27 mW at tt with the 48 um quad (rf, tt).** With the merged LO ring and buffer the whole circuit drew 3.271 mW against the 3 mW row; the four final LO inverters alone drew 0.634 mA (core, tt, extracted), and the transducer gain had 4 dB of margin (-4.98 dB against -9). The switches are now 36 um (4.5 um fingers, nf 8) and the final inverters 21/27 um, the same factor, so the edges are unchanged: rise 58.95 against 59.16 ps, fall 22.04 against 22.93 ps, crossing 0.411 against 0.413 V at tt. The hand estimate, C V^2 f on a gate net of 0.11 pF instead of 0.15 pF, was 0.22 mW; the core's current fell from 0.634 to 0.490 mA at tt (0.26 mW; 0.505 to 0.390 mA at ss, 0.726 to 0.560 mA at ff), more than the estimate, because the drivers' own drains and crowbar current shrink with them (`signoff sim -j 2 signoff/watnap.toml core --corner tt,ss,ff`, 2026-12-25). The whole circuit draws 2.887 mW at tt (`signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt`, 2026-12-25). The cost is in r_on (about 27 ohm against 20 at tt): transducer gain -5.321 dB at tt and -5.439 dB at ss (rf), core gain -5.378, -5.526, -5.424 dB at tt, ss, ff (core), and S11 at ss -10.94 dB against the s11_slow row's -10 dB (`signoff sim -j 1 signoff/watnap.toml rf --corner ss`, 2026-12-25; -15.1 dB before), since the input resistance at ss rises to 187 ohm (core, ss). R_L was left at 144 ohm: the rows are met, and R_L = R_S + 2 r_on would raise it to about 154 ohm, which lifts the input resistance further at ss, where S11 has the least margin. No overlap at any corner (core), and 1.3 ps at most in 40 samples at ff (`signoff sim -j 2 signoff/watnap.toml overlap --corner ff`, 2026-12-25; row gate_overlap, at most 5 ps).
+
 ## mixer_core layout
 
 **The gate nets carried 34 fF of wiring against a hand estimate of 17 fF.** The estimate took every gate wire at 0.1 fF/um over field. The first drawing ran all six gate trunks the full 10.5 um, side by side in pairs, and gave each final driver a 2.9 um tall metal 2 output bar over its own source columns; with the gate poly bars at both ends of every unit (about 230 um of poly edge a phase) and the drivers' drain columns beside their source columns, the extraction gave 33.8 fF on each phase, 4.5 fF of it GA-GB coupling, which the opposite swing doubles (signoff extract signoff/mixer_core.toml mixer_core). The core drew 0.649 mA against 0.513 mA on the schematic (core, tt), and the whole circuit's active power came to 2.990 mW against the 3 mW row and 2.685 mW on the schematic (rf, tt, extracted and --schematic). Each trunk now stops at its farthest stub, the two phases' trunk lengths matched channel by channel, and the output bars are 1 um tall: 30.9 and 30.6 fF, 3.5 fF of it coupling, and 0.634 mA (core, tt); active power is 2.961 mW (rf, tt, extracted). The gate poly bars at both ends stay, since a gate fed from one end has four times the RC: feeding each unit from one end only would take another 3.3 fF a phase, about 28 uW (a scratch extraction of that variant).
