@@ -159,9 +159,9 @@ foreach {net xa xb} {RFP -7.1 -6.1  RFN -8.5 -7.5  IFP 6.1 7.1  IFN 7.5 8.5} {
 # trunk metal (26.8 um each) and the ga and gb trunks of a channel overlap
 # over 20 um in all instead of 29 um (their coupling switches both ways).
 # hand estimate of one phase's wiring at ~0.1 fF/um: trunks 27 um m2 (3 fF),
-# strap 22 um m1 (2 fF), 16 stubs ~1 um m1 (2 fF), 16 poly bars (3 fF), driver
-# output bar (1 fF), the ga-gb trunk coupling (2 fF): ~13 fF on a ~150 fF gate net
-# extracted: 30.9 fF (ga) and 30.6 fF (gb) with couplings; the poly bars' edges and
+# strap 18 um m1 (2 fF), 16 stubs ~1 um m1 (2 fF), 16 poly bars (3 fF), driver
+# output bar (1 fF), the ga-gb trunk coupling (2 fF): ~13 fF on a ~110 fF gate net
+# extracted: 26.4 fF (ga) and 26.2 fF (gb) with couplings (30.9 and 30.6 fF with 6 um fingers); the poly bars' edges and
 # the drivers' drain columns beside their source columns carry most of the rest
 foreach ch {0 1 2} {
     set len(GA,$ch) [expr {[tcl::mathfunc::max {*}$stubx(GA,$ch)] + 5.6}]
