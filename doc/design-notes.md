@@ -99,7 +99,7 @@ The DAC's carry from code 31 to 32 is 0.43 to 1.26 LSB in 40 mismatch samples at
 
 **r_on against the hand estimate.** The estimate took the threshold shift as the main corner effect and gave 22, 33 and 16 ohm at tt, ss and ff. The DC on-resistance at V_S = 0.25 V is 20.4, 23.3 and 19.9 ohm (scratch): in the model the cold mobility at ss offsets the 1.5 V supply, and the hot mobility at ff cancels the 1.98 V gain. The transducer gain is -5.24, -5.19 and -5.31 dB at tt, ss and ff (core), above the block-LO formula with these r_on (-5.41, -5.59, -5.39 dB), because the break-before-make dead time lifts it slightly.
 
-**Active power of 3.27 mW at tt with the 48 um quad (rf, tt).** With the merged LO ring and buffer the whole circuit drew 3.271 mW against the 3 mW row; the four final LO inverters alone drew 0.634 mA (core, tt, extracted), and the transducer gain had 4 dB of margin (-4.98 dB against -9). The switches are now 36 um (4.5 um fingers, nf 8) and the final inverters 21/27 um, the same factor, so the edges are unchanged: rise 58.95 against 59.16 ps, fall 22.04 against 22.93 ps, crossing 0.411 against 0.413 V at tt. The hand estimate, C V^2 f on a gate net of 0.11 pF instead of 0.15 pF, was 0.22 mW; the core's current fell from 0.634 to 0.490 mA at tt (0.26 mW; 0.505 to 0.390 mA at ss, 0.726 to 0.560 mA at ff), more than the estimate, because the drivers' own drains and crowbar current shrink with them (`signoff sim -j 2 signoff/watnap.toml core --corner tt,ss,ff`, 2026-12-25). The whole circuit draws 2.887 mW at tt (`signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt`, 2026-12-25). The cost is in r_on (about 27 ohm against 20 at tt): transducer gain -5.321 dB at tt and -5.439 dB at ss (rf), core gain -5.378, -5.526, -5.424 dB at tt, ss, ff (core), and S11 at ss -10.94 dB against the s11_slow row's -10 dB (`signoff sim -j 1 signoff/watnap.toml rf --corner ss`, 2026-12-25; -15.1 dB before), since the input resistance at ss rises to 187 ohm (core, ss). R_L was left at 144 ohm: the rows are met, and R_L = R_S + 2 r_on would raise it to about 154 ohm, which lifts the input resistance further at ss, where S11 has the least margin. No overlap at any corner (core), and 1.3 ps at most in 40 samples at ff (`signoff sim -j 2 signoff/watnap.toml overlap --corner ff`, 2026-12-25; row gate_overlap, at most 5 ps).
+**Active power of 3.27 mW at tt with the 48 um quad (rf, tt).** With the merged LO ring and buffer the whole circuit drew 3.271 mW against the 3 mW row; the four final LO inverters alone drew 0.634 mA (core, tt, extracted), and the transducer gain had 4 dB of margin (-4.98 dB against -9). The switches are now 36 um (4.5 um fingers, nf 8) and the final inverters 21/27 um, the same factor, so the edges are unchanged: rise 58.95 against 59.16 ps, fall 22.04 against 22.93 ps, crossing 0.411 against 0.413 V at tt. The hand estimate, C V^2 f on a gate net of 0.11 pF instead of 0.15 pF, was 0.22 mW; the core's current fell from 0.634 to 0.490 mA at tt (0.26 mW; 0.505 to 0.390 mA at ss, 0.726 to 0.560 mA at ff), more than the estimate, because the drivers' own drains and crowbar current shrink with them (`signoff sim -j 2 signoff/watnap.toml core --corner tt,ss,ff`, 2026-12-25). The whole circuit draws 2.887 mW at tt (`signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt`, 2026-12-25). The cost is in r_on (about 27 ohm against 20 at tt): transducer gain -5.321 dB at tt and -5.439 dB at ss (rf), core gain -5.378, -5.526, -5.424 dB at tt, ss, ff (core), and S11 at ss -10.94 dB against the s11_slow row's -10 dB (`signoff sim -j 1 signoff/watnap.toml rf --corner ss`, 2026-12-25; -15.1 dB before), since the input resistance at ss rises to 187 ohm (core, ss). R_L was left at 144 ohm: the rows are met, and R_L = R_S + 2 r_on would raise it to about 154 ohm, which lifts the input resistance further at ss, where S11 has the least margin. Lowering R_L does little there: 130 ohm (res_high_po strips 7.9 um long instead of 8.9 um) gave S11 -10.49 dB and GT -5.60 dB at ss, 181.6 ohm of input resistance, and -25.2 dB, -5.41 dB at tt (scratch, `signoff sim -j 2 --out build/scratch_rl signoff/watnap.toml core --corner ss,tt` with the sheet edited and restored): at ss the switches' r_on, not R_L, sets the input resistance. No overlap at any corner (core), and 1.3 ps at most in 40 samples at ff (`signoff sim -j 2 signoff/watnap.toml overlap --corner ff`, 2026-12-25; row gate_overlap, at most 5 ps), and none in 40 samples at tt, with at least 9.9 ps of dead time (`signoff sim -j 2 --out build/signoff/watnap.sim.overlap_tt signoff/watnap.toml overlap --corner tt`, 2026-12-25), on the merged buffer with its cross-coupled pairs; the row gate_overlap left signoff/pending.
 
 ## mixer_core layout
 
