@@ -51,21 +51,21 @@ This is the systematic skew that the drawing adds; it is far under the 10 ps at 
 
 ## Core bench
 
-The 36 um quad, extracted: `signoff sim -j 2 signoff/watnap.toml core --corner tt,ss,ff`, 2026-12-25. The 48 um quad, extracted and schematic: `signoff sim signoff/mixer_core.toml core --corner X` and the same with `--schematic`, 2026-12-25 (the schematic of the 36 um quad was not simulated).
+The 36 um quad, extracted: `signoff sim -j 2 signoff/watnap.toml core --corner tt,ss,ff`, 2026-12-25. The 48 um quad, extracted and schematic: `signoff sim signoff/mixer_core.toml core --corner X` and the same with `--schematic`, 2026-12-25. The 36 um quad's schematic: `signoff sim -j 2 --schematic --out build/signoff/watnap.sim.core_sch signoff/watnap.toml core --corner tt,ss`, 2026-12-25.
 
-| figure | tt 36 um | tt 48 um | tt 48 um schematic | ss 36 um | ss 48 um | ss 48 um schematic | ff 36 um | ff 48 um |
-|---|---|---|---|---|---|---|---|---|
-| gt_db (row core_transducer_gain, at least -9) | -5.378 | -5.034 | -5.243 | -5.526 | -5.038 | -5.190 | -5.424 | -5.099 |
-| s11_db (core bench alone) | -24.06 | -22.58 | -24.75 | -10.08 | -12.04 | -13.27 | -24.18 | -18.16 |
-| r_in_ohm | 106.24 | 91.29 | 94.53 | 187.29 | 161.3 | 151.81 | 93.19 | 79.98 |
-| x_in_ohm | -11.34 | -11.26 | -9.86 | -23.33 | -23.27 | -17.84 | -9.82 | -9.77 |
-| edge_rise_ps | 58.95 | 59.16 | 52.32 | 124.81 | 123.65 | 105.44 | 52.14 | 51.99 |
-| edge_fall_ps | 22.04 | 22.93 | 20.05 | 26.25 | 27.27 | 23.59 | 23.02 | 23.09 |
-| v_cross (V) | 0.411 | 0.413 | 0.438 | 0.126 | 0.125 | 0.141 | 0.531 | 0.531 |
-| overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| i_core_ma | 0.490 | 0.634 | 0.513 | 0.390 | 0.505 | 0.403 | 0.560 | 0.726 |
+| figure | tt 36 um | tt 48 um | tt 48 um schematic | ss 36 um | ss 48 um | ss 48 um schematic | ff 36 um | ff 48 um | tt 36 um schematic | ss 36 um schematic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gt_db (row core_transducer_gain, at least -9) | -5.378 | -5.034 | -5.243 | -5.526 | -5.038 | -5.190 | -5.424 | -5.099 | -5.646 | -5.700 |
+| s11_db (core bench alone) | -24.06 | -22.58 | -24.75 | -10.08 | -12.04 | -13.27 | -24.18 | -18.16 | -23.19 | -11.08 |
+| r_in_ohm | 106.24 | 91.29 | 94.53 | 187.29 | 161.3 | 151.81 | 93.19 | 79.98 | 110.71 | 174.88 |
+| x_in_ohm | -11.34 | -11.26 | -9.86 | -23.33 | -23.27 | -17.84 | -9.82 | -9.77 | -9.93 | -17.64 |
+| edge_rise_ps | 58.95 | 59.16 | 52.32 | 124.81 | 123.65 | 105.44 | 52.14 | 51.99 | 50.84 | 103.11 |
+| edge_fall_ps | 22.04 | 22.93 | 20.05 | 26.25 | 27.27 | 23.59 | 23.02 | 23.09 | 18.93 | 22.15 |
+| v_cross (V) | 0.411 | 0.413 | 0.438 | 0.126 | 0.125 | 0.141 | 0.531 | 0.531 | 0.440 | 0.147 |
+| overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| i_core_ma | 0.490 | 0.634 | 0.513 | 0.390 | 0.505 | 0.403 | 0.560 | 0.726 | 0.384 | 0.302 |
 
-The drivers shrank with their load, so the gate edges and the crossing voltage are where they were. The core's supply current falls by 23% at every corner (0.144 mA at tt, 0.26 mW). The hand estimate, C V^2 f on a gate net 3/4 of 0.15 pF, gave 0.22 mW; the drivers' own drains and their crowbar current shrink with them, which the estimate left out. Each switch's r_on rises by about 4/3 (20 to about 27 ohm at tt), so the input resistance rises (2 r_on + R_L in series, seen through the block-LO transformation): 106 ohm at tt, 187 ohm at ss, and the transducer gain falls by 0.34 to 0.49 dB. The wiring on each gate net is 26 fF of the total; it was 31 fF.
+The drivers shrank with their load, so the gate edges and the crossing voltage are where they were. The core's supply current falls by 23% at every corner (0.144 mA at tt, 0.26 mW). The hand estimate, C V^2 f on a gate net 3/4 of 0.15 pF, gave 0.22 mW; the drivers' own drains and their crowbar current shrink with them, which the estimate left out. Each switch's r_on rises by about 4/3 (20 to about 27 ohm at tt), so the input resistance rises (2 r_on + R_L in series, seen through the block-LO transformation): 106 ohm at tt, 187 ohm at ss, and the transducer gain falls by 0.34 to 0.49 dB. The wiring on each gate net is 26 fF of the total; it was 31 fF. Against its own schematic the extracted 36 um core draws 27% more current at tt (0.490 against 0.384 mA) and has 0.27 dB more gain, as the 48 um core did (24%, 0.21 dB).
 
 ## In the whole circuit
 
