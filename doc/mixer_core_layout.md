@@ -69,15 +69,15 @@ The drivers shrank with their load, so the gate edges and the crossing voltage a
 
 ## In the whole circuit
 
-`signoff sim signoff/watnap.toml rf --corner X` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), 2026-12-25. The 36 um quad: `signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt` and `signoff sim -j 1 signoff/watnap.toml rf --corner ss`. The 48 um quad on the merged LO path: the figures that issue 6 quotes from the same command at tt, 2026-12-25 (3.271 mW, -4.98 dB, -23.2 dB; -15.1 dB at ss).
+`signoff sim signoff/watnap.toml rf --corner X` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), 2026-12-25. The 36 um quad: `signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt` `signoff sim -j 1 signoff/watnap.toml rf --corner ss` and `signoff sim -j 1 --out build/signoff/watnap.sim.rf_ff signoff/watnap.toml rf --corner ff`. The 48 um quad on the merged LO path: the figures that issue 6 quotes from the same command at tt, 2026-12-25 (3.271 mW, -4.98 dB, -23.2 dB; -15.1 dB at ss).
 
-| figure | tt 36 um | tt 48 um | ss 36 um | ss 48 um |
-|---|---|---|---|---|
-| gt_db (transducer_gain, at least -9; stretch -7) | -5.321 | -4.98 | -5.439 | |
-| s11_db (s11 at most -8; s11_slow at most -10 at ss) | -20.38 | -23.2 | -10.94 | -15.1 |
-| conv_gain_db | 17.67 | | 18.33 | |
-| p_active_mw (active_power, at most 3 at tt) | 2.887 | 3.271 | 2.001 | |
-| best_code, f_lo_mhz | 20, 918.12 | | 41, 920.83 | |
+| figure | tt 36 um | tt 48 um | ss 36 um | ss 48 um | ff 36 um |
+|---|---|---|---|---|---|
+| gt_db (transducer_gain, at least -9; stretch -7) | -5.321 | -4.98 | -5.439 | | -5.360 |
+| s11_db (s11 at most -8; s11_slow at most -10 at ss) | -20.38 | -23.2 | -10.94 | -15.1 | -24.31 |
+| conv_gain_db | 17.67 | | 18.33 | | 16.61 |
+| p_active_mw (active_power, at most 3 at tt) | 2.887 | 3.271 | 2.001 | | 3.588 (the row is at tt only) |
+| best_code, f_lo_mhz | 20, 918.12 | | 41, 920.83 | | 13, 912.71 |
 
 The smaller quad takes 0.384 mW off the active power at tt: 0.26 mW in the final drivers (the core's supply current above); the other 0.125 mW was not split out by a run, and is mostly the LO buffer's, which drives 1.2 fF less wiring and a quarter less gate on each LO input (the trim search also chose another code, 20 at 918.1 MHz). The row is met with 0.113 mW to spare. S11 at ss keeps 0.94 dB under the s11_slow row: the switches' r_on rose with the shrink, and the input resistance at ss with it (187 ohm on the core bench).
 
