@@ -69,7 +69,7 @@ The drivers shrank with their load, so the gate edges and the crossing voltage a
 
 ## In the whole circuit
 
-`signoff sim signoff/watnap.toml rf --corner X` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), 2026-12-25. The 36 um quad: `signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt` `signoff sim -j 1 signoff/watnap.toml rf --corner ss` and `signoff sim -j 1 --out build/signoff/watnap.sim.rf_ff signoff/watnap.toml rf --corner ff`. The 48 um quad on the merged LO path: the figures that issue 6 quotes from the same command at tt, 2026-12-25 (3.271 mW, -4.98 dB, -23.2 dB; -15.1 dB at ss).
+`signoff sim signoff/watnap.toml rf --corner X` with mixer_core's layout key in signoff/watnap.toml (the core extracted, every other block schematic), 2026-12-25. The 36 um quad: `signoff sim -j 1 --out build/signoff/watnap.sim.rf_tt signoff/watnap.toml rf --corner tt`, `signoff sim -j 1 signoff/watnap.toml rf --corner ss` and `signoff sim -j 1 --out build/signoff/watnap.sim.rf_ff signoff/watnap.toml rf --corner ff`. The 48 um quad on the merged LO path: the figures that issue 6 quotes from the same command at tt, 2026-12-25 (3.271 mW, -4.98 dB, -23.2 dB; -15.1 dB at ss).
 
 | figure | tt 36 um | tt 48 um | ss 36 um | ss 48 um | ff 36 um |
 |---|---|---|---|---|---|
