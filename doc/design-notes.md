@@ -38,7 +38,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **Duty cycle at the switch gates of 46% at VDD/2 (lo_trim, all corners).** The skewed final drivers narrow each gate pulse on purpose, so that the switches break before make; the gates' duty at VDD/2 cannot be 50% as well. The buffer output, where the LO's own duty is set, measures 50.4 to 50.7% (scratch, ss). lo_trim reports the duty at the buffer output.
 
-**Both switch pairs conduct at once with the real LO: up to 52 ps at ff and 84 ps at tt in 40 mismatch samples (overlap).** The core bench drives the final inverters from an ideal complementary LO and shows no overlap; the overlap bench runs bias, lo_path (taken from the top level) and the core at code 32 and measures the time in each period with both gates above the switch threshold. In 40 fixed-seed samples, 13 overlap by more than 5 ps at ff (worst 51.8 ps, sample 23) and 25 at tt (worst 84.3 ps, the same draw) (overlap, ff; the same deck at tt). Even without mismatch tt overlaps 0.89 ps, against 0 ps (6.8 ps of dead time) at ff and 0 ps (39.8 ps) at ss (overlap, nominal). The cause is in the buffer, not the ring's skew: the two inverter chains are independent, and both carry the same duty error. In ff sample 23 the ring's outputs are 50.1 and 50.8% high at VDD/2, but both first-stage outputs are 45.0% high, so that LOA and LOB (45.5 and 45.3%) are both low for 9% of the period, and both gates are high then (scratch, sample 23 with the buffer's inner nodes saved). The ring's outputs are slow and asymmetric triangles at code 32, so the first inverter's trip point, away from the ring's crossing, turns the shape of the waveform into duty, and it does so equally in both chains. The duty spread at the buffer output is 2.1 to 2.5% (one sigma, 15 to 20 ps) against the final drivers' nominal 6.8 ps of dead time at ff and none at tt. A cross-coupled inverter pair between the first-stage outputs P1 and N1 (0.42/0.84 um, as the first stage) holds the chains complementary: ff sample 23 falls from 51.8 to 6.2 ps, and all 40 ff samples to at most 6.2 ps (1 over 5 ps) (scratch, overlap ff with the pair added to the buffer's netlist). A second, weaker pair between P2 and N2 (0.5/1.2 um) takes sample 23 to 0 ps with 2.3 ps of dead time, and with both pairs no sample of 40 overlaps at ff or at tt, with at least 2.3 ps of dead time at ff and 4.0 ps at tt (scratch, overlap ff and tt with both pairs added to the buffer's netlist). The pairs hold the phases complementary but do not centre the duty: the buffer output still spreads 2.1% (one sigma) about 50%, and the LO frequency is as before (1298 to 1397 MHz at ff against 1295 to 1394 MHz); lo_trim and lo_duty were not rerun with them. A pair twice as strong at P1/N1 latched the buffer and stopped the LO (scratch, sample 23). The buffer is the LO path's sheet, changed on its own branch; the row gate_overlap stays in signoff/pending until it is mended there, and the overlap bench takes the LO path from the top level, so it judges whatever buffer is merged.
+**Both switch pairs conduct at once with the real LO: up to 52 ps at ff and 84 ps at tt in 40 mismatch samples (overlap).** The core bench drives the final inverters from an ideal complementary LO and shows no overlap; the overlap bench runs bias, lo_path (taken from the top level) and the core at code 32 and measures the time in each period with both gates above the switch threshold. In 40 fixed-seed samples, 13 overlap by more than 5 ps at ff (worst 51.8 ps, sample 23) and 25 at tt (worst 84.3 ps, the same draw) (overlap, ff; the same deck at tt). Even without mismatch tt overlaps 0.89 ps, against 0 ps (6.8 ps of dead time) at ff and 0 ps (39.8 ps) at ss (overlap, nominal). The cause is in the buffer, not the ring's skew: the two inverter chains are independent, and both carry the same duty error. In ff sample 23 the ring's outputs are 50.1 and 50.8% high at VDD/2, but both first-stage outputs are 45.0% high, so that LOA and LOB (45.5 and 45.3%) are both low for 9% of the period, and both gates are high then (scratch, sample 23 with the buffer's inner nodes saved). The ring's outputs are slow and asymmetric triangles at code 32, so the first inverter's trip point, away from the ring's crossing, turns the shape of the waveform into duty, and it does so equally in both chains. The duty spread at the buffer output is 2.1 to 2.5% (one sigma, 15 to 20 ps) against the final drivers' nominal 6.8 ps of dead time at ff and none at tt. A cross-coupled inverter pair between the first-stage outputs P1 and N1 (0.42/0.84 um, as the first stage) holds the chains complementary: ff sample 23 falls from 51.8 to 6.2 ps, and all 40 ff samples to at most 6.2 ps (1 over 5 ps) (scratch, overlap ff with the pair added to the buffer's netlist). A second, weaker pair between P2 and N2 (0.5/1.2 um) takes sample 23 to 0 ps with 2.3 ps of dead time, and with both pairs no sample of 40 overlaps at ff or at tt, with at least 2.3 ps of dead time at ff and 4.0 ps at tt (scratch, overlap ff and tt with both pairs added to the buffer's netlist). The pairs hold the phases complementary but do not centre the duty: the buffer output still spreads 2.1% (one sigma) about 50%, and the LO frequency is as before (1298 to 1397 MHz at ff against 1295 to 1394 MHz); lo_trim and lo_duty were not rerun with them. A pair twice as strong at P1/N1 latched the buffer and stopped the LO (scratch, sample 23). The merged buffer has one cross-coupled pair after its first stage (LO section below), and the overlap bench, started from the operating point, then finds at most 1.11 ps at ff and none at tt in 40 samples with the 48 um quad, and at most 1.3 ps at ff and none at tt (at least 9.9 ps of dead time) with the 36 um quad (overlap, ff and tt, 2026-12-25); gate_overlap is met.
 
 **Wire loads took 6% from code 63 at ss, -40 C.** The ring's inner nodes had no wire load. With 0.6 fF on every stage output (6 um at 0.1 fF/um), 0.3 fF on every starved rail, 2.5 fF on each mirror gate line and 0.3 fF between buffer stages, the first landing's ring fell from 944.7 to 886.4 MHz at code 63 at ss, 1.5 V, -40 C (scratch, with the DAC and bias). Every ring and buffer attempt below carries these loads.
 
