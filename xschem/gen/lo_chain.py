@@ -8,12 +8,14 @@ sys.path.insert(0, os.path.dirname(__file__))
 from lo_sheet import Sheet  # noqa: E402
 
 P = dict(
-    # dac
-    n_base=6, w_unit=1.6, l_unit=3, w_b0=1.85, w_b1=1.73, w_sw=1,
-    # ring bias
-    lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=8, wn_diode=4, wn_stage=16, ln=0.5,
-    # ring stage
-    wn_inv=2, wp_inv=4, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
+    # dac: base and unit 0.85 of the last landing's (6 fingers, 1.6 um), as the smaller
+    # inverters below need 15% less current for the same frequency: 5 fingers, 1.36 um
+    n_base=5, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
+    # ring bias: nmos branch idac / 4 (4 um pmos against the 16 um diode), its diode
+    # 2 um at the same current density as before, 1:8 to each 16 um stage device
+    lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=4, wn_diode=2, wn_stage=16, ln=0.5,
+    # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), 3.6 x the latch
+    wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
     # wire estimates, ff
     c_out=0.6, c_rail=0.3, c_bias=2.5, c_buf=0.3,
     # buffer
@@ -65,15 +67,18 @@ def ring():
         s.pin(n, k)
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
-    s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 20 ff (2.1 um2 of gate, drains, "
-           "0.6 ff of wire) and moves about 0.6 v to trip the next stage")
-    s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 42 ua / (8 x 20 ff x 0.6 v) = 0.88 ghz at tt, code 19")
+    s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 17 ff (1.63 um2 of gate: next "
+           "inverters 1.05 + 0.23, own latch 0.36; drains; 0.6 ff of wire) and moves about 0.6 v to trip the next stage")
+    s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 36 ua / (8 x 17 ff x 0.6 v) = 0.88 ghz at tt; "
+           "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) and 42 ua")
+    s.text(-400, -700, "supply: mpd idac + mpb idac/4 + four stages 2 idac = 9.25 idac, 333 ua at 36 ua "
+           "(9.5 idac, 405 ua before)")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
            "but mpb (8 um at l 0.5)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
-    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "idac / 2 to the nmos diode")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4 to each stage")
+    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "idac / 4 to the nmos diode: 0.25 idac less supply than idac / 2")
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:8 to each stage; 2 um at l 0.5 keeps the old density")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)
@@ -89,7 +94,7 @@ def ring():
               "2 x idac; l 0.5 for the mirror ratio at 1.98 v, w for 0.15 v vdsat" if first else None)
         s.mos("MB%d" % k, "nfet_01v8", P["wn_stage"], ln, b, "NG", "VSS", "VSS")
         s.mos("MPA%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, p, ip, t, "VDD",
-              "lvt, 4 x the latch: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
+              "lvt, 3.6 x the latch: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
         s.mos("MNA%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, p, ip, b, "VSS")
         s.mos("MPB%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, n, inn, t, "VDD")
         s.mos("MNB%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, n, inn, b, "VSS")
