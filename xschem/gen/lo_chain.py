@@ -8,9 +8,11 @@ sys.path.insert(0, os.path.dirname(__file__))
 from lo_sheet import Sheet  # noqa: E402
 
 P = dict(
-    # dac: base and unit 0.85 of the last landing's (6 fingers, 1.6 um), as the smaller
-    # inverters below need 15% less current for the same frequency: 5 fingers, 1.36 um
-    n_base=5, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
+    # dac: unit 0.85 of the last landing's 1.6 um, as the smaller inverters below need 15%
+    # less current for the same frequency; base 5 fingers of 0.95 um (0.8 of 6 x 1 um): the
+    # smaller ring also spans less from ss, 85 c to ff, -40 c, and 5 x 1 um left code 0 at
+    # ff, -40 c only 2 mhz under 880 against 30 mhz over 960 at code 63, ss, 85 c
+    n_base=5, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
     # ring bias: nmos branch idac / 4 (4 um pmos against the 16 um diode), its diode
     # 2 um at the same current density as before, 1:8 to each 16 um stage device
     lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=4, wn_diode=2, wn_stage=16, ln=0.5,
@@ -34,11 +36,12 @@ def dac():
     s.pin("IDAC", "iopin")
     nb, wu, lu = P["n_base"], P["w_unit"], P["l_unit"]
     unit = 5 * wu / lu
-    ib = 5 * nb
+    ib = 5 * nb * P["w_base"]
     s.text(-400, -800, "i = %g ua + code x %g ua, span %.2f" % (ib, unit / 4, (ib + 63 * unit / 4) / ib))
     s.text(-400, -760, "bits from one %g/%g um unit, %g ua: big enough that the 31 to 32 carry "
            "stays under one lsb of mismatch" % (wu, lu, unit))
-    s.mos("M0", "nfet_01v8", nb, 1, "SBASE", "NBIAS", "VSS", "VSS", "base %g ua, 5 ua/um" % ib, nf=nb)
+    s.mos("M0", "nfet_01v8", nb * P["w_base"], 1, "SBASE", "NBIAS", "VSS", "VSS",
+          "base %g ua, 5 ua/um, %d fingers" % (ib, nb), nf=nb)
     s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch", nf=2)
     # bit 0 and bit 1 are stacks of the unit, widened for the stack's loss against 1/n
     for bit, count, width in ((0, 4, P["w_b0"]), (1, 2, P["w_b1"])):
