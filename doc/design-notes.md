@@ -48,7 +48,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **A standard-threshold PMOS mirror took the DAC's compliance at ss, -40 C (ring attempt 2).** Both rails starved, lvt inverters four times the latch (4/0.35 and 2/0.15 um) and starving devices twice as wide gave a spread of only 1.19 between corners at a fixed current (scratch, 40 uA from an ideal source). With the real DAC the ring's pfet_01v8 diode needed 1.27 V of V_SG at ss, -40 C: IDAC sat at 0.23 V, the DAC left saturation, and the stages' PMOS starving devices ran in triode, which is what had narrowed the spread. The mirror is pfet_01v8_lvt, and IDAC sits at 0.70 V there.
 
-**The ring is current-limited (ring attempt 3).** The final stage has lvt inverters (PMOS 4/0.35, NMOS 2/0.15 um) four times the latch, and starving devices of 32/0.5 um (pfet_01v8_lvt) and 16/0.5 um (nfet_01v8) that carry twice IDAC with about 0.15 V of saturation voltage at ss, 1.5 V. Frequency against IDAC from the sweep deck (`make ring-sweep`: benches/ring_sweep.sp under sweeps/lo_sweep.toml, code 0 with a bench current beside the DAC; plotted in lo_ring_sweep.png):
+**The ring is current-limited (ring attempt 3).** The final stage has lvt inverters (PMOS 4/0.35, NMOS 2/0.15 um) four times the latch, and starving devices of 32/0.5 um (pfet_01v8_lvt) and 16/0.5 um (nfet_01v8) that carry twice IDAC with about 0.15 V of saturation voltage at ss, 1.5 V. Frequency against IDAC from the sweep deck (`make ring-sweep`: benches/ring_sweep.sp under sweeps/lo_sweep.toml, code 0 with a bench current beside the DAC; attempt 3's figures, whose plot ring attempt 4's replaced):
 
 | IDAC, ss, -40 C | f | IDAC, tt, 27 C | f |
 |---|---|---|---|
@@ -89,7 +89,19 @@ The DAC's carry from code 31 to 32 is 0.42 to 1.27 LSB in 40 mismatch samples at
 
 **Ring and DAC drew 361 uA at the tt best code (ring attempt 4).** The current-limited ring of attempt 3 at its tt best code (20, 913.7 MHz) drew 361.4 uA from its supply with the DAC (scratch: lo_path's DAC and ring on their own supply at tt, 1.8 V, 27 C, supply averaged from 60 to 100 ns), against the hand figure of 9.5 IDAC = 405 uA: the stages average less than twice IDAC, because the starving devices leave saturation during the swing. The inverters are now 3/0.35 and 1.5/0.15 um (3.6 times the latch), which takes a node from about 2.06 to 1.63 um2 of gate, and the NMOS mirror branch carries IDAC/4 into a 2 um diode (1:8 to each stage) instead of IDAC/2 into a 4 um one. The hand figure was 17 fF a node, 36 uA of IDAC for 0.88 GHz and 9.25 IDAC = 333 uA; the ring reaches 915.4 MHz at code 16 with about 32 uA (from dac_carry's base and LSB) and the ring and DAC draw 274.0 uA there (the same scratch deck), 8.6 IDAC: 87 uA, 24%, less than attempt 3 at the same frequency, about 157 uW at 1.8 V. The estimate of the node's C dV is about 15% high, as before from taking the whole gate area at full oxide capacitance; the mirror shortfall is the same as in attempt 3. Not run here: the rf bench, so active power with this ring is not measured.
 
-The smaller inverters also narrowed the ring's span: at a fixed IDAC the ring gains most where the current is low, and less at ss, 1.5 V, where the inverters' own delay still counts. With the DAC base and unit both scaled to 0.85 (5 fingers of 1 um, a 1.36/3 um unit) code 0 at ff, 1.98 V, -40 C came to 878.2 MHz, 1.8 MHz under its 880 MHz row, while code 63 at ss, 1.5 V, 85 C stood 30 MHz over 960 at 990.4 MHz (lo_trim, ff and ss; 40 lo_max samples at ss, 961.9 to 1103.6 MHz, sigma 17.4 and 9.3 MHz at -40 and 85 C). The base fingers are now 0.95 um wide: the base is 19.8 to 22.1 uA at tt (dac_carry, 40 samples, against 20.8 to 23.2 uA with 1 um fingers), code 0 at ff, -40 C is 848.1 MHz and code 63 at ss, 85 C 985.0 MHz. The step near the band is unchanged, since the unit is. All 40 lo_max samples reach 1023.0 to 1099.2 MHz at -40 C and 956.1 to 995.9 MHz at 85 C (sigma 17.5 and 9.4 MHz) (lo_max, ss, 1.5 V, `signoff sim -j 4 signoff/watnap.toml lo_max --corner ss`). The mismatch spread of code 63 at ss halved against attempt 3 (sigma 17.4 against 38.7 MHz at -40 C): the stages are more current-limited, and the DAC and mirrors, common to all four stages, set more of the frequency.
+The smaller inverters also narrowed the ring's span: at a fixed IDAC the ring gains most where the current is low, and less at ss, 1.5 V, where the inverters' own delay still counts. With the DAC base and unit both scaled to 0.85 (5 fingers of 1 um, a 1.36/3 um unit) code 0 at ff, 1.98 V, -40 C came to 878.2 MHz, 1.8 MHz under its 880 MHz row, while code 63 at ss, 1.5 V, 85 C stood 30 MHz over 960 at 990.4 MHz (lo_trim, ff and ss; 40 lo_max samples at ss, 961.9 to 1103.6 MHz, sigma 17.4 and 9.3 MHz at -40 and 85 C). The base fingers are now 0.95 um wide: the base is 19.8 to 22.1 uA at tt (dac_carry, 40 samples, against 20.8 to 23.2 uA with 1 um fingers), code 0 at ff, -40 C is 848.1 MHz and code 63 at ss, 85 C 985.0 MHz. The step near the band is unchanged, since the unit is. All 40 lo_max samples reach 1023.0 to 1099.2 MHz at -40 C and 956.1 to 995.9 MHz at 85 C (sigma 17.5 and 9.4 MHz) (lo_max, ss, 1.5 V, `signoff sim -j 4 signoff/watnap.toml lo_max --corner ss`). The sweep deck (`make ring-sweep`, 2026-12-25, plotted in lo_ring_sweep.png) gives, against attempt 3's table above:
+
+| IDAC, ss, -40 C | f | IDAC, tt, 27 C | f |
+|---|---|---|---|
+| 18.1 uA | 597.1 MHz | 21.0 uA | 734.4 MHz |
+| 28.1 uA | 761.6 MHz | 31.0 uA | 902.7 MHz |
+| 38.1 uA | 885.8 MHz | 41.0 uA | 1034.5 MHz |
+| 48.1 uA | 987.1 MHz | 51.0 uA | 1144.9 MHz |
+| 58.1 uA | 1070.9 MHz | 61.0 uA | 1241.5 MHz |
+| 78.1 uA | 1199.0 MHz | 81.0 uA | 1402.2 MHz |
+| 98.0 uA | 1289.6 MHz | 101.0 uA | 1527.7 MHz |
+
+At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 uA (interpolated): 25% less, against the 15% of the scratch sweeps that proposed the sizes. Between codes 55 and 63 d ln f / d ln I is now 0.42 at ss, -40 C and 0.44 at tt (0.58 for attempt 3): the ring tops out sooner, which is the narrower span above. The mismatch spread of code 63 at ss halved against attempt 3 (sigma 17.4 against 38.7 MHz at -40 C): the stages are more current-limited, and the DAC and mirrors, common to all four stages, set more of the frequency.
 
 ## mixer_core, if_load
 
