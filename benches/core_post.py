@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from watnap.measure import MeasureError, crossings, rf_figures, uniform
-from watnap.spice import SimulationError, read_wrdata
+from watnap.spice import SimulationError, read_record
 
 F_RF = 925e6
 R_SOURCE = 100.0
@@ -17,15 +17,7 @@ COLUMNS = ["time", "emf", "v_port", "i_port", "v_if", "r_load", "gate_a", "gate_
 
 
 def load(path):
-    columns = read_wrdata(path)
-    if len(columns) != len(COLUMNS):
-        raise SimulationError("%s has %d columns, not %d" % (path, len(columns), len(COLUMNS)))
-    data = dict(zip(COLUMNS, (np.asarray(column) for column in columns)))
-    time = data["time"]
-    if time[0] > START + 1e-12 or time[-1] < STOP - 1e-12:
-        raise SimulationError("record %g to %g s does not cover the fit window" % (
-            time[0], time[-1]))
-    return data
+    return read_record(path, COLUMNS, START, STOP)
 
 
 def overlap_time(time, gate_a, gate_b, level, f_lo):

@@ -8,7 +8,7 @@ import numpy as np
 
 from benches.core_post import crossing_level, edge_time
 from watnap.measure import MeasureError, crossings, duty_cycle, frequency, uniform
-from watnap.spice import SimulationError, read_wrdata
+from watnap.spice import SimulationError, read_record
 
 START, STOP = 22e-9, 30e-9
 GRID = 0.1e-12
@@ -16,14 +16,7 @@ COLUMNS = ["time", "gate_a", "gate_b", "v_threshold", "lo_a", "lo_b", "ring_p", 
 
 
 def load(path):
-    columns = read_wrdata(path)
-    if len(columns) != len(COLUMNS):
-        raise SimulationError("%s has %d columns, not %d" % (path, len(columns), len(COLUMNS)))
-    data = dict(zip(COLUMNS, (np.asarray(column) for column in columns)))
-    time = data["time"]
-    if time[0] > START + 1e-12 or time[-1] < STOP - 1e-12:
-        raise SimulationError("record %g to %g s does not cover the window" % (time[0], time[-1]))
-    return data
+    return read_record(path, COLUMNS, START, STOP)
 
 
 def dead_time(time, first, second, level, f_lo):

@@ -88,7 +88,7 @@ The IBIAS compliance that stood open here is review row V3 below.
 Review of the first landing
 ---------------------------
 
-The first landing (CI at commit 469d6f9) was reviewed by reading its benches, schematics and CI figures against the requirements. Figures below come from ``signoff sim`` at the corner named, on the schematics with the mixer core extracted, on 2026-12-25, unless the CI run is named.
+The first landing (CI at commit 469d6f9) was reviewed by reading its benches, schematics and CI figures against the requirements. Figures below come from the CI run on a clean clone of commit 23415f4 (2026-12-25; the mixer core extracted, the other blocks from their schematics) unless a ``signoff sim`` run or scratch is named.
 
 .. list-table::
    :header-rows: 1
@@ -107,18 +107,18 @@ The first landing (CI at commit 469d6f9) was reviewed by reading its benches, sc
    * - V2
      - The ring was limited by threshold and headroom, not by its starving current: f grew as I^0.22 at ss, -40 C.
      - high
-     - Both rails starved through lvt mirrors, lvt inverters four times the latch, starving devices of 32/0.5 and 16/0.5 um at twice IDAC (three recorded attempts in the design notes).
-     - ``make ring-sweep``: d ln f / d ln I is 0.58 at code 63 at ss, 1.5 V, -40 C and 0.58 at tt; table and plot in the design notes. lo_trim meets lo_code0_below_band, lo_code63_above_band, lo_step and lo_duty at all six pairs, and lo_max meets lo_reach_mismatch (lowest of 40 samples 1021.2 MHz at -40 C and 1001.2 MHz at 85 C, ss, 1.5 V).
+     - Both rails starved through lvt mirrors, lvt inverters four times the latch, starving devices of 32/0.5 and 16/0.5 um at twice IDAC; then smaller inverters (3/0.35 and 1.5/0.15 um) and an NMOS mirror branch of IDAC/4 for active power (four recorded attempts in the design notes).
+     - ``make ring-sweep``: d ln f / d ln I at code 63 is 0.58 at ss, 1.5 V, -40 C and at tt with the third ring, and 0.42 at ss and 0.44 at tt with the fourth, against 0.22 before; tables and plot in the design notes. CI: lo_trim meets lo_code0_below_band, lo_code63_above_band, lo_step and lo_duty at all six pairs, and lo_max meets lo_reach_mismatch (lowest of 40 samples 1023.0 MHz at -40 C and 956.2 MHz at 85 C, ss, 1.5 V).
    * - V3
      - The IBIAS pin left a real current source 0.39 V at ss, 1.5 V, -40 C, and every bench fed it from an ideal source.
      - high
      - The enable switch left the bias diode's path: the diode sits on the pin, the mirrors' gate line is tied to it, and the bench current is gated off in power-down.
-     - ibias bench (a 10/1 um pfet_01v8 mirror feeds the pin), row ibias_headroom: 0.68 and 0.72 V at ss, -40 and 85 C, 1.00 and 1.04 V at tt, 1.20 and 1.23 V at ff; the delivered current is within 1.9% of 20 uA.
+     - ibias bench (a 10/1 um pfet_01v8 mirror feeds the pin), row ibias_headroom, CI: 0.68 and 0.72 V at ss, -40 and 85 C, 1.00 and 1.03 V at tt, 1.20 and 1.23 V at ff; the delivered current is within 1.9% of 20 uA (signoff sim, ss).
    * - V4
      - Break-before-make was shown only with an ideal complementary LO; the skew between the ring's halves under mismatch was not measured.
      - high
      - A cross-coupled pair after the buffer's first stage makes both phases switch at the crossing of the ring's outputs; rf and lo_max save GB as well as GA.
-     - overlap bench (bias, the top level's LO path and the extracted core, 40 samples), row gate_overlap at ff: OVERLAP_FF. Before the pair: 13 of 40 samples over 5 ps at ff, worst 51.8 ps, and 25 of 40 at tt, worst 84.3 ps. At tt the new design has no overlap in 40 samples (dead time at least 7.5 ps).
+     - overlap bench (bias, the top level's LO path and the extracted core, 40 samples), row gate_overlap at ff, CI: 0 ps in all 40 samples, with 3.4 to 10.2 ps of dead time. Before the pair: 13 of 40 samples over 5 ps at ff, worst 51.8 ps, and 25 of 40 at tt, worst 84.3 ps. At tt the design with the 36 um quad has no overlap in 40 samples either, with at least 9.9 ps of dead time (signoff sim, tt, not a row).
    * - V5
      - Active power counted the bench's bias current twice (36 uW at tt).
      - medium
@@ -128,10 +128,10 @@ The first landing (CI at commit 469d6f9) was reviewed by reading its benches, sc
      - Wake-up was measured at code 0 only.
      - medium
      - The wake deck runs code 0 and code 63 and reports the worse.
-     - wake, row wake_up: WAKE_FIGS.
+     - wake, row wake_up, CI: 230.5, 147.4 and 385.0 ns at tt, ss and ff, code 0 the worse at each (code 63: 188.9, 134.2 and 267.3 ns).
    * - V7
      - Near the band one code was 15 to 18 MHz at tt and ff, and at tt, 85 C a single code lay in band.
      - medium
-     - The current-limited ring and a DAC of base 26.4 uA and LSB 0.81 uA at tt (span 2.9).
-     - lo_trim: the largest step inside 880 to 960 MHz is 10.3 to 17.2 MHz over the six pairs (row lo_step, 20 MHz); 10.3 to 13.9 MHz at ss and tt and 15.0 and 17.2 MHz at ff, above the 10 MHz aimed at, as the design notes record. The best code at tt is 17 and 22, below mid code.
+     - The current-limited ring and a DAC of base about 21 uA and LSB about 0.68 uA at tt (dac_carry, 40 samples).
+     - lo_trim, CI: the largest step inside 880 to 960 MHz is 6.8 to 16.9 MHz over the six pairs (row lo_step, 20 MHz): 6.8 and 8.7 MHz at ss, 11.4 and 14.4 MHz at tt, 12.9 and 16.9 MHz at ff, above the 10 MHz aimed at except at ss. The best code at tt is 12 and 21, below mid code.
 

@@ -102,3 +102,18 @@ def read_wrdata(path):
     if any(len(row) != width for row in rows):
         raise SimulationError("ragged rows in %s" % path)
     return [list(column) for column in zip(*rows)]
+
+
+def read_record(path, names, start, stop):
+    """A wrdata record as named numpy columns, checked to cover start to stop."""
+    import numpy as np
+
+    columns = read_wrdata(path)
+    if len(columns) != len(names):
+        raise SimulationError("%s has %d columns, not %d" % (path, len(columns), len(names)))
+    data = dict(zip(names, (np.asarray(column) for column in columns)))
+    time = data[names[0]]
+    if time[0] > start + 1e-12 or time[-1] < stop - 1e-12:
+        raise SimulationError("record %g to %g s does not cover the window %g to %g s" % (
+            time[0], time[-1], start, stop))
+    return data

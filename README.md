@@ -29,31 +29,43 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 469d6f9 (SIGNOFF OPEN on both configurations, 597 s on 8 cores), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`, on the schematic netlists (no layout is extracted yet). The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
 
-| Figure | Bench | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| Transducer gain (dB) | rf | at least -9, stretch -7 | -5.17 | -5.17 | -5.16 |
-| S11 (dB) | rf | at most -8 | -24.0 | -15.6 | -24.4 |
-| Conversion gain, EMF to IF output (dB) | rf | at least 10 at tt, 6 elsewhere | 17.8 | 18.6 | 16.8 |
-| Active power (mW) | rf | at most 3 at tt | 2.69 | 1.91 | 3.38 |
-| Best trim code, LO (MHz) | rf | | 9, 913.4 | 53, 913.9 | 5, 920.4 |
-| Mixer core alone, transducer gain (dB) | core | at least -9 | -5.24 | -5.19 | -5.31 |
-| LO at the best code, -40 C / 85 C (MHz) | lo_trim | 902 to 928 | 920.1 / 917.4 | 914.5 / 917.8 | 914.1 / 921.9 |
-| LO at code 32, -40 C / 85 C (MHz) | lo_trim | reported | 1151 / 1254 | 826 / 969 | 1289 / 1355 |
-| LO at code 63, 40 mismatch samples, lowest at -40 C / 85 C (MHz) | lo_max | at least 928 | | 919.7 / 1053.7 (unmet) | |
-| Wake-up from EN (ns) | wake | at most 1000 | 290 | 129 | 576 |
-| Power-down current (uA) | pd | at most 1 at ff | | | 0.62 |
-| Common-mode loop phase margin (degrees) | cmfb | at least 45 | 61.9 | 71.9 | 60.2 |
-| IF amplifier gain at 10 MHz (dB) | ifamp | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
+| Figure | Bench | Netlist | Limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| Transducer gain (dB) | rf | core extracted | at least -9, stretch -7 | -5.30 | -5.45 | -5.34 |
+| S11 (dB) | rf | core extracted | at most -8; -10 at ss (review) | -19.4 | -10.4 | -23.7 |
+| Conversion gain, EMF to IF output (dB) | rf | core extracted | at least 10 at tt, 6 elsewhere | 17.7 | 18.3 | 16.6 |
+| Active power (mW) | rf | core extracted | at most 3 at tt | 2.73 | 1.88 | 3.46 |
+| Best trim code, LO (MHz) | rf | core extracted | | 16, 918.5 | 35, 917.3 | 13, 921.3 |
+| Mixer core alone, transducer gain (dB) | core (mixer_core) | extracted | at least -9 | -5.38 | -5.53 | -5.42 |
+| Break-before-make, ideal LO (ps) | core | extracted | at most 5 | 0 | 0 | 0 |
+| Break-before-make, real LO path, 40 samples (ps) | overlap | core extracted | at most 5 at ff | | | 0 (dead time 3.4 to 10.2) |
+| LO at the best code, -40 C / 85 C (MHz) | lo_trim | core extracted | 902 to 928 | 909.5 / 918.1 | 917.1 / 915.4 | 911.0 / 921.4 |
+| Best code, -40 C / 85 C | lo_trim | core extracted | | 12 / 21 | 35 / 45 | 4 / 13 |
+| LO at code 0, -40 C / 85 C (MHz) | lo_trim | core extracted | below 880 | 744 / 710 | 597 / 604 | 848 / 776 |
+| LO at code 63, -40 C / 85 C (MHz) | lo_trim | core extracted | above 960 | 1356 / 1200 | 1078 / 985 | 1511 / 1311 |
+| Largest step in band, -40 C / 85 C (MHz) | lo_trim | core extracted | at most 20 | 14.4 / 11.4 | 8.7 / 6.8 | 16.9 / 12.9 |
+| LO duty at the buffer, -40 C / 85 C (%) | lo_trim | core extracted | 48 to 52 | 51.7 / 51.6 | 50.7 / 51.8 | 50.9 / 51.4 |
+| LO at code 63, 40 mismatch samples, lowest at -40 C / 85 C (MHz) | lo_max | core extracted | at least 928 | | 1023.0 / 956.2 | |
+| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | schematic | 0.1 to 2 | 0.42 to 1.27 | | |
+| Wake-up from EN, worse of code 0 and 63 (ns) | wake | schematic | at most 1000 | 230.5 | 147.4 | 385.0 |
+| Power-down current (uA) | pd | schematic | at most 1 at ff | | | 0.18 |
+| IBIAS headroom below VDD, -40 C / 85 C (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
+| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
+| IF amplifier gain at 10 MHz (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
 
-The LO's code-63 reach at ss, -40 C is the open figure: in 6 of the 40 mismatch samples the ring stops short of 928 MHz, and the nominal ring reaches 944.7 MHz against the design's own target of 960 MHz. These rows, and every part not built yet (the block-LO model, the noise estimate, the frequency search and its logic rows, the drawn mixer core, the planted faults and the datasheet), stand in `signoff/pending` with their figures, and CI prints that list.
+Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search with its prescaler, header and logic rows, the second circuit fault and the logic fault, and the datasheet. The crossings that the specification asks for are in doc/crossings.md.
+
+![mixer_core layout](doc/mixer_core_layout.png)
+
+The drawn mixer core (doc/mixer_core_layout.md): 19.07 x 37.37 um, four 36 um switches in a cross-quad with the LOA and LOB drivers mirrored north and south; DRC clean in Magic and the kit's KLayout deck, LVS clean in netgen (mixer_core run of the same CI).
 
 ## Using it
 
 The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about RF_MINUTES minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, and 11 to 11.6 minutes a corner in the CI run above, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
 
 | Folder | Contents |
 |---|---|
