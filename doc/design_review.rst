@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - The trim range was checked only at its easy ends, and a linear DAC with a span of 2.2 has a first step of 1.9%.
      - high
      - Code 0 below 880 MHz and code 63 above 960 MHz at all six corner and temperature pairs; DAC span at least 2.6; adjacent codes at most 20 MHz apart inside 880 to 960 MHz.
-     - lo_trim at tt, ss and ff, -40 and 85 C (rows lo_code0_below_band, lo_code63_above_band, lo_step). The DAC span is 2.75. Open: code 63 reaches 944.7 MHz at ss, -40 C, under 960 MHz, and the largest step is 20.08 MHz at ff, 85 C; both listed in signoff/pending.
+     - lo_trim at tt, ss and ff, -40 and 85 C (rows lo_code0_below_band, lo_code63_above_band, lo_step). The DAC span is 2.75. Open: code 63 reaches 944.7 MHz at ss, -40 C, under 960 MHz, and the largest step is 20.08 MHz at ff, 85 C; both listed in signoff/pending. Both met since: see V2 and V7 below.
    * - R4
      - A four-stage starved ring may not reach the band at ss, 1.5 V, -40 C.
      - high
      - Four stages kept; minimum-length inverters, wider starving devices, DAC span of at least 2.6; lo_trim at ss -40 C code 63 and ff code 0 was the first run.
-     - First run: 821 MHz at ss, -40 C, code 63; after the changes in the design notes 975 MHz without the top level's wiring (scratch) and 944.7 MHz with it (lo_trim, ss, -40 C). lo_max: 6 of 40 samples under 928 MHz at ss, -40 C (lowest 919.7 MHz); open, listed in signoff/pending.
+     - First run: 821 MHz at ss, -40 C, code 63; after the changes in the design notes 975 MHz without the top level's wiring (scratch) and 944.7 MHz with it (lo_trim, ss, -40 C). lo_max: 6 of 40 samples under 928 MHz at ss, -40 C (lowest 919.7 MHz); open, listed in signoff/pending. Met since: see V2 below.
    * - R5
      - An unstarved latch stalls the ring at ff, -40 C, code 0, and is too weak at ss, 85 C, code 63.
      - medium
