@@ -29,7 +29,7 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes, with the crossings running beside it). CI on a clean clone of a59aff0, which changed only docs, the crossings script, a shared record reader and the pd bench's as_printed key, gave the same figures in 937 s (105 CPU-minutes), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
 
 | Figure | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The drawn mixer core (doc/mixer_core_layout.md): 19.07 x 37.37 um, four 36 um sw
 
 The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, and 11 to 11.6 minutes a corner in the CI run above, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
 
 | Folder | Contents |
 |---|---|
