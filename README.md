@@ -29,7 +29,7 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes, with the crossings running beside it). CI on a clean clone of a59aff0, which changed only docs, the crossings script, a shared record reader and the pd bench's as_printed key, gave the same figures in 937 s (105 CPU-minutes), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes, with the crossings running beside it), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. CI on a clean clone of a59aff0, which changed only docs, the crossings script, a shared record reader and the pd bench's as_printed key, wrote the same values for every row (their values.csv files compared equal) in 937 s (105 CPU-minutes). The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
 
 | Figure | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
