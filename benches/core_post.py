@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from watnap.measure import MeasureError, crossings, rf_figures, uniform
+from watnap.measure import MeasureError, crossings, rf_figures, spans_to_next, uniform
 from watnap.spice import SimulationError, read_record
 
 F_RF = 925e6
@@ -27,11 +27,7 @@ def overlap_time(time, gate_a, gate_b, level, f_lo):
         raise MeasureError("both gates above %.3f V for the whole record" % level)
     rises = crossings(time, both, level, "rise")
     falls = crossings(time, both, level, "fall")
-    total = 0.0
-    for rise in rises:
-        after = falls[falls > rise]
-        if after.size:
-            total += after[0] - rise
+    total = float(np.sum(spans_to_next(rises, falls)))
     periods = (time[-1] - time[0]) * f_lo
     return total / periods
 
@@ -57,12 +53,8 @@ def edge_time(time, gate):
     for edge, first, last in (("rise", level20, level80), ("fall", level80, level20)):
         starts = crossings(time, gate, first, edge)
         ends = crossings(time, gate, last, edge)
-        spans = []
-        for start in starts:
-            after = ends[ends > start]
-            if after.size:
-                spans.append(after[0] - start)
-        if len(spans) < 3:
+        spans = spans_to_next(starts, ends)
+        if spans.size < 3:
             raise MeasureError("fewer than three %s edges" % edge)
         times[edge] = float(np.mean(spans))
     return times["rise"], times["fall"]

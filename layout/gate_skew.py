@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from benches.core_post import START, STOP, load
-from watnap.measure import MeasureError, crossings
+from watnap.measure import MeasureError, crossings, spans_to_next
 from watnap.spice import SimulationError
 
 T_LO = 1 / 915e6  # the bench's tper
@@ -29,14 +29,9 @@ def skew(time, gate_a, gate_b, period):
     for edge in ("fall", "rise"):
         edges_a = crossings(time, gate_a, level, edge)
         edges_b = crossings(time, gate_b, level, edge)
-        spans = []
-        for t_a in edges_a:
-            later = edges_b[edges_b > t_a]
-            if later.size:
-                spans.append(later[0] - t_a - period / 2)
-        if len(spans) < 3:
+        spans = spans_to_next(edges_a, edges_b) - period / 2
+        if spans.size < 3:
             raise MeasureError("fewer than three %s edges to pair" % edge)
-        spans = np.asarray(spans)
         if np.ptp(spans) > period / 4:
             raise MeasureError("%s edges do not pair half a period apart" % edge)
         result[edge] = float(np.mean(spans))

@@ -178,3 +178,9 @@ def test_wrdata_reads_and_measures():
 def test_garbled_wrdata_fails():
     with pytest.raises(SimulationError):
         read_wrdata(CASES / "wrdata_garbled.txt")
+
+
+def test_spans_to_next_pairs_each_start_with_the_first_later_end():
+    # the end at 1.0 equals a start and does not pair with it; the last start has no end
+    spans = measure.spans_to_next([1.0, 2.0, 5.0], [0.5, 1.0, 1.5, 2.5, 3.0])
+    assert list(spans) == pytest.approx([0.5, 0.5])

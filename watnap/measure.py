@@ -39,6 +39,17 @@ def crossings(time, signal, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def spans_to_next(starts, ends):
+    """Time from each start to the first end after it, for sorted crossing times.
+
+    Starts with no later end are left out.
+    """
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    index = np.searchsorted(ends, starts, side="right")
+    keep = index < ends.size
+    return ends[index[keep]] - starts[keep]
+
+
 def frequency(time, signal, level, start=None, stop=None):
     """Mean frequency from the rising crossings inside [start, stop]."""
     edges = crossings(time, signal, level, "rise")
@@ -191,10 +202,7 @@ def average_power(time, supply, vdd):
     supply feeds, bias sources of the bench included, is in it once.
     """
     time, supply = _checked(time, supply)
-    span = time[-1] - time[0]
-    if span <= 0:
-        raise MeasureError("the run has no length")
-    return vdd * np.trapezoid(supply, time) / span
+    return vdd * np.trapezoid(supply, time) / (time[-1] - time[0])
 
 
 def worst(values, pick=max):

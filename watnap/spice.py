@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 TOP = Path(__file__).resolve().parent.parent / "spice" / "watnap.spice"
 
 SPICEINIT = """set num_threads=1
@@ -106,8 +108,6 @@ def read_wrdata(path):
 
 def read_record(path, names, start, stop):
     """A wrdata record as named numpy columns, checked to cover start to stop."""
-    import numpy as np
-
     columns = read_wrdata(path)
     if len(columns) != len(names):
         raise SimulationError("%s has %d columns, not %d" % (path, len(columns), len(names)))
