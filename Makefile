@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf crossings ring-sweep layout layout-png clean
+.PHONY: all netlists schematics deps test rf crossings ring-sweep model-records layout layout-png clean
 all: netlists layout
 
 deps: build/.deps
@@ -68,6 +68,17 @@ crossings: deps netlists layout
 ring-sweep: netlists
 	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
 	python3 doc/plots/ring_sweep.py
+
+# the block-LO model away from its measured point: the model bench at tt, ss and
+# ff, then GT and S11 against RF and IF and GT against switch width and R_L from
+# each corner's parameters; writes doc/model_records.md and doc/model_records.png.
+# Not in CI: about 4 minutes a corner on two cores
+MODEL_RUNS := build/model_records
+model-records: deps netlists layout
+	rm -rf $(MODEL_RUNS)
+	signoff sim -j 2 signoff/watnap.toml model --corner tt,ss,ff --out $(MODEL_RUNS)
+	PYTHONPATH=$(CURDIR) python3 doc/plots/model_records.py $(MODEL_RUNS)/spec/model \
+	  doc/model_records.md doc/model_records.png
 
 clean:
 	rm -rf build

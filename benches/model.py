@@ -68,10 +68,10 @@ set wr_singlescale
 wrdata %(name)s.txt emf v_port i_port v_load gate_a gate_b tap
 .endc"""
 
-# g(V_G) of switch M1 (RFP to IFP, gate GA) with its source and drain DV apart
-# about V_MCM; LOA sweeps the final inverter so that GA runs from VDD to 0,
-# and LOB high holds GB and the crossed switches off. A second deck point
-# drives if_load differentially at the IF for R_L and C_L.
+# g(V_G) of switch M1 (RFP to IFP, gate GA) with DV across it about V_MCM: the
+# sweep of LOA runs GA from VDD to 0 through the final inverter, and LOB high
+# holds GB and the crossed switches off. A second if_load, driven
+# differentially at the IF, gives R_L and C_L.
 SWEEP = """vdd vdd 0 {vdd}
 vloa loa 0 0
 vlob lob 0 {vdd}
@@ -128,9 +128,9 @@ class LoFrequency:
             level, start = self.corner.vdd / 2, SEARCH_STOP - SEARCH_WINDOW
             try:
                 hertz = measure.frequency(time, gate, level, start, SEARCH_STOP)
-                early = measure.frequency(time, gate, level, start, SEARCH_STOP - SEARCH_WINDOW / 2)
-                late = measure.frequency(time, gate, level, SEARCH_STOP - SEARCH_WINDOW / 2,
-                                         SEARCH_STOP)
+                middle = SEARCH_STOP - SEARCH_WINDOW / 2
+                early = measure.frequency(time, gate, level, start, middle)
+                late = measure.frequency(time, gate, level, middle, SEARCH_STOP)
                 if abs(early - late) > 0.01 * hertz:
                     raise measure.MeasureError("frequency drifts in the window")
             except measure.MeasureError as error:
@@ -143,8 +143,8 @@ class LoFrequency:
 
 def sweep(corner, v_mcm):
     name = "model_dc"
-    body = SWEEP % dict(vdd=corner.vdd, high=v_mcm + DV / 2, low=v_mcm - DV / 2, vmcm=v_mcm, step=SWEEP_STEP,
-                        dv=DV, f_if=F_IF, name=name)
+    body = SWEEP % dict(vdd=corner.vdd, high=v_mcm + DV / 2, low=v_mcm - DV / 2, vmcm=v_mcm,
+                        step=SWEEP_STEP, dv=DV, f_if=F_IF, name=name)
     figures = spice.run(corner, name, body, expect=["g_load", "b_load"])
     columns = spice.read_wrdata(corner.directory / (name + "_sweep.txt"))
     if len(columns) != 3:
@@ -203,7 +203,8 @@ def main():
 
     parameters = dict(corner=corner.name, r_source=R_SOURCE, r_load=r_load, c_load=c_load,
                       v_mcm=v_mcm, level=level, start=START, stop=STOP, f_if=rf["f_if"],
-                      sweep="model_dc_sweep.txt", gates="model_gates.txt")
+                      sweep="model_switch.txt", gates="model_gates.txt")
+    np.savetxt(corner.directory / "model_switch.txt", np.column_stack([gate, conductance]))
     np.savetxt(corner.directory / "model_gates.txt",
                np.column_stack([time, record["gate_a"], record["gate_b"]]))
     (corner.directory / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")

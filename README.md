@@ -65,7 +65,7 @@ The drawn mixer core (doc/mixer_core_layout.md): 19.07 x 37.37 um, four 36 um sw
 
 The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) and `make model-records` (the block-LO model's GT and S11 against RF, IF, switch width and R_L, in doc/model_records.md).
 
 | Folder | Contents |
 |---|---|
@@ -74,6 +74,7 @@ On a fresh machine, `make rf` installs the Python packages, netlists the schemat
 | spice/ | `watnap.spice`, the hand-written top level with its estimated wiring |
 | benches/ | plain ngspice decks and the command benches that run ngspice through signoff's header |
 | watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, power, trim search |
+| model/ | the block-LO model (doc/model.md), with its parameters read from the model bench's runs |
 | signoff/ | the configurations, the specification's locked rows and the pending list |
 | crossings/, sweeps/ | configurations and the script for the runs outside CI |
 | tests/ | tests of the measurement code; tests/faults/ holds the planted faults, each a patch that signoff applies to a copy |

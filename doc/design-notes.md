@@ -136,3 +136,21 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 **The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move.
 
 **Crossings.** `make crossings` (doc/crossings.md, written from the runs of 2026-12-25 at commit 23415f4) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core bench's S11 at slow, 1.5 V, 85 C is -10.1 dB (no row on the core bench's S11; rf's s11 row is -8 dB and the review's s11_slow row of -10 dB is judged at ss, -40 C), and the LO duty at slow, 85 C is 51.8%.
+
+## Block-LO model
+
+**The first model run put its IF at 8.07 MHz (model, tt).** The bench first chose its code with lo_trim's runs, which start lo_path from power-down: code 16 read 916.58 MHz there, but the long run, started from its operating point, ran at 918.51 MHz, and the transistors' fit refused an IF outside 9 to 11 MHz. The search now runs 60 ns of the long run's own circuit from its operating point at each code and measures 36 to 60 ns: code 16 reads 918.52 MHz, and the long run's IF is 10.004 MHz at tt, 10.002 at ss and 10.004 at ff. Each search run takes about 14 s at tt against about 25 s for lo_trim's 100 ns runs, and the long run was cut from 400 to 270 ns (fit 120 to 270 ns): on the 400 ns record of the first run the transistors' GT moved by under 0.002 dB between fit windows of 200 to 400, 200 to 350 and 250 to 400 ns.
+
+**Model agreement, three treatments (model, tt, ss, ff, 2026-12-25).** The row model_agreement allows 1.5 dB and the design review (R8) aims at 0.5 dB. All three treatments were computed from the same runs, against the transistors' GT of -5.294, -5.443 and -5.333 dB at tt, ss and ff:
+
+| Treatment | tt | ss | ff |
+|---|---|---|---|
+| 1. static, equation 19 with r_on at a gate at VDD | 0.288 dB | 0.339 dB | 0.210 dB |
+| 2. held IF, equation 18 over the recorded gates and g(V_G) | 0.066 dB | 0.037 dB | 0.073 dB |
+| 3. equation 11 solved in time with the measured C_L (model.gt_error_db) | 0.063 dB | 0.032 dB | 0.070 dB |
+
+The plan expected the static model about 1 dB above the transistors (1.5 dB at ss). It reads 0.2 to 0.34 dB below them, because the final drivers are skewed for break before make: each switch is off for part of its half period, and with C_L holding the IF the average Thevenin conductance loses more than the converted signal does, so the dead time raises the gain. The parasitics that the plan's allowance was for cost less than it assumed. The bench reports treatment 3, which also gives the input resistance.
+
+**Equation 27 read the input resistance 45 to 60% high (model, tt, ss, ff).** With the held conversion gain, equation 27 gives 189, 268 and 165 ohm at tt, ss and ff (S11 -10.2, -6.8 and -12.2 dB), against 118.6, 181.3 and 104.7 ohm on the transistors. The equation is derived with the RF exactly at the LO and in phase with it, where the IF is a DC level and both halves of its re-conversion land on the RF; with a 10 MHz IF the image takes half. The model takes the input impedance from the port current of equation 25 in the time solution instead: 120.1, 185.0 and 105.9 ohm (S11 -20.0, -10.4 and -26.1 dB against -19.4, -10.4 and -23.9 dB). Equation 27 stays in the package for the paper's own case and its Table I.
+
+**The planted model fault needed more than a missing multiplier.** The fault leaves C_L, which the model reads from if_load, far too small. With the capacitor placed as one 25 x 25 um cell instead of eight (1.3 pF), the core bench's S11 at ss moved only from -10.08 to -8.59 dB (core, ss, patched copy), inside the -8 dB limit. With both dimensions typed as 2.5 um (about 0.1 pF) it reads -6.15 dB at ss (input 276.5 - j65.2 ohm) and -9.63 dB at tt (core, ss and tt, patched copy), so the row core_s11 (at most -8 dB on the core bench, the specification's S11 limit on the extracted core and its load) fails at ss. The clean core reads -24.06, -10.08 and -24.18 dB at tt, ss and ff (core, 2026-12-25).
