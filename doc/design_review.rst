@@ -51,12 +51,12 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - A model with static r_on disagrees with the transistors by the row's whole 1.5 dB.
      - medium
      - The model integrates g_T(t) from the simulated gate waveform and g(V_G), and m'(t).
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - Model bench at tt, ss and ff, extracted core (row model_agreement, ``signoff sim signoff/watnap.toml model``, 2026-12-25): model.gt_error_db 0.063, 0.032 and 0.070 dB. Static r_on alone (equation 19) reads 0.29, 0.34 and 0.21 dB below the transistors in the same runs, not 1 to 1.5 dB above, because the final drivers' dead time raises the gain. tests/test_model.py: the paper's Table I at 1/g_max = 9.47 ohm, the 4/pi^2 limit, and the time-varying gain converging to equation 19 as the gate edges shorten to 2 ps.
    * - R9
      - S11 at ss rested on an optional C_L; without it R_in tends to 2 r_on + R_L.
      - high
      - C_L is part of if_load, a 10 pF differential MIM chosen on the S11 bench.
-     - Core deck with C_L removed and in place: at tt 188 - j30 ohm (S11 -9.9 dB) against 94.5 - j9.9 ohm (-24.8 dB); at ss 259 - j46 ohm (-6.8 dB) against 152 - j18 ohm (-13.3 dB) (scratch). Row s11_slow holds rf.s11_db at ss to -10 dB.
+     - Core deck with C_L removed and in place: at tt 188 - j30 ohm (S11 -9.9 dB) against 94.5 - j9.9 ohm (-24.8 dB); at ss 259 - j46 ohm (-6.8 dB) against 152 - j18 ohm (-13.3 dB) (scratch). Row s11_slow holds rf.s11_db at ss to -10 dB. Row core_s11 holds the core bench's S11 (extracted core with its load) to -8 dB at every corner: -24.06, -10.08 and -24.18 dB at tt, ss and ff (core, 2026-12-25); the planted fault if_load_cap (C_L typed at 2.5 um for 25 um) fails it at ss with -6.15 dB.
    * - R10
      - The LO phases overlap at the switches, because complementary phases cross at VDD/2 while the switches conduct above V_MCM + V_th.
      - medium

@@ -8,11 +8,13 @@ from model.blocklo import (
     available_gain,
     average_thevenin_conductance,
     conversion_gain,
+    if_response,
     input_resistance,
     load_transfer,
     m_prime,
     matched_source_load,
     mixing_function,
+    one_period,
     output_impedance,
     reflection_db,
     thevenin_conductance,
@@ -22,8 +24,8 @@ from model.parameters import Parameters, load_parameters
 
 __all__ = [
     "ModelError", "Switching", "SwitchConductance", "Parameters", "load_parameters",
-    "available_gain", "average_thevenin_conductance", "conversion_gain",
-    "input_resistance", "load_transfer", "m_prime", "matched_source_load",
+    "available_gain", "average_thevenin_conductance", "conversion_gain", "if_response",
+    "input_resistance", "one_period", "load_transfer", "m_prime", "matched_source_load",
     "mixing_function", "output_impedance", "reflection_db", "thevenin_conductance",
     "transducer_gain",
 ]

@@ -133,10 +133,6 @@ class Switching:
         return cls(grid, switch(np.interp(grid, time, gate_a)),
                    switch(np.interp(grid, time, gate_b)), periods)
 
-    def at(self, phase_a, phase_b):
-        """The same switching with other conductance records (same grid)."""
-        return Switching(self.time, phase_a, phase_b, self.periods)
-
 
 def thevenin_conductance(g_a, g_b, r_source):
     """g_T(t) seen from the IF port, equation 4.

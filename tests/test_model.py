@@ -162,7 +162,7 @@ def test_gate_record_without_an_edge_fails():
     switch = SwitchConductance.square_law(k=0.035, threshold=0.45, top=1.8)
     time = np.linspace(0, 10e-9, 2001)
     stuck = np.full_like(time, 1.8)
-    _, gate_a, gate_b = trapezoid_gates(30e-12, step=5e-12)
+    _, gate_a, _ = trapezoid_gates(30e-12, step=5e-12)
     with pytest.raises(ModelError, match="rising edges"):
         Switching.from_gates(time, stuck, np.zeros_like(time), switch, 0.9)
     with pytest.raises(ModelError, match="gate b"):

@@ -66,7 +66,7 @@ Model bench, extracted core, `signoff sim signoff/watnap.toml model --corner tt`
 | R_in, model / transistors (ohm) | 120.1 / 118.6 | 185.0 / 181.3 | 105.9 / 104.7 |
 | S11, model / transistors (dB) | -20.0 / -19.4 | -10.4 / -10.4 | -26.1 / -23.9 |
 
-The static model reads 0.2 to 0.35 dB below the transistors, not above them as the budget expected: the skewed final drivers leave each phase off for part of its half period, and while C_L holds the IF the average Thevenin conductance falls faster than the converted signal, so the dead time raises the gain. The recorded gates carry that dead time, and the model then stands 0.03 to 0.07 dB above the transistors. The remainder is what the model leaves out: the switches' own capacitances, the pins' wiring and the 22 pF coupling capacitors in series with the source. The bench takes 2.8 to 3.4 minutes a corner against its 12-minute limit.
+The static model reads 0.2 to 0.35 dB below the transistors, not above them as the budget expected: the skewed final drivers leave each phase off for part of its half period, and while C_L holds the IF the average Thevenin conductance falls faster than the converted signal, so the dead time raises the gain. The recorded gates carry that dead time, and the model then stands 0.03 to 0.07 dB above the transistors. The remainder is what the model leaves out: the switches' own capacitances, the pins' wiring and the 22 pF coupling capacitors in series with the source. The bench took 2.4 minutes a corner in `make model-records` (two corners side by side) and 2.8 to 3.4 minutes a corner beside other simulations, against its 12-minute limit.
 
 ## Records outside CI
 
