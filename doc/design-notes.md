@@ -153,4 +153,4 @@ The plan expected the static model about 1 dB above the transistors (1.5 dB at s
 
 **Equation 27 read the input resistance 45 to 60% high (model, tt, ss, ff).** With the held conversion gain, equation 27 gives 189, 268 and 165 ohm at tt, ss and ff (S11 -10.2, -6.8 and -12.2 dB), against 118.6, 181.3 and 104.7 ohm on the transistors. The equation is derived with the RF exactly at the LO and in phase with it, where the IF is a DC level and both halves of its re-conversion land on the RF; with a 10 MHz IF the image takes half. The model takes the input impedance from the port current of equation 25 in the time solution instead: 120.1, 185.0 and 105.9 ohm (S11 -20.0, -10.4 and -26.1 dB against -19.4, -10.4 and -23.9 dB). Equation 27 stays in the package for the paper's own case and its Table I.
 
-**The planted model fault needed more than a missing multiplier.** The fault leaves C_L, which the model reads from if_load, far too small. With the capacitor placed as one 25 x 25 um cell instead of eight (1.3 pF), the core bench's S11 at ss moved only from -10.08 to -8.59 dB (core, ss, patched copy), inside the -8 dB limit. With both dimensions typed as 2.5 um (about 0.1 pF) it reads -6.15 dB at ss (input 276.5 - j65.2 ohm) and -9.63 dB at tt (core, ss and tt, patched copy), so the row core_s11 (at most -8 dB on the core bench, the specification's S11 limit on the extracted core and its load) fails at ss. The clean core reads -24.06, -10.08 and -24.18 dB at tt, ss and ff (core, 2026-12-25).
+**The planted model fault needed more than a missing multiplier.** The fault leaves C_L, which the model reads from if_load, far too small. With the capacitor placed as one 25 x 25 um cell instead of eight (1.3 pF), the core bench's S11 at ss moved only from -10.08 to -8.59 dB (core, ss, patched copy), inside the -8 dB limit. With both dimensions typed as 2.5 um (about 0.1 pF) it reads -6.15 dB at ss (input 276.5 - j65.2 ohm) and -9.63 dB at tt (core, ss and tt, patched copy), so the row core_s11 (at most -8 dB on the core bench, the specification's S11 limit on the extracted core and its load) fails at ss. The clean core reads -24.06, -10.08 and -24.18 dB at tt, ss and ff (core, 2026-12-25). On the patched copy the model bench reads C_L as 0.126 and 0.150 pF at tt and ss; the model's GT moves from -5.232 to -5.707 dB at tt and from -5.411 to -6.388 dB at ss, and its S11 from -20.0 to -8.3 dB and from -10.4 to -5.9 dB, still within 0.13 dB of the transistors' GT (-5.707 and -6.262 dB). Equation 18, which holds the IF over an LO period, reads -5.217 and -5.388 dB there, 0.5 and 0.9 dB high (model, tt and ss, patched copy, `signoff sim -j 2 signoff/watnap.toml model --corner tt,ss`).

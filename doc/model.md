@@ -25,7 +25,7 @@ Equation 4 assumes that the two phases never conduct together. While both do, th
 
 The time-varying treatment replaces the block LO's g_max by the switch's own g(V_G), read from a DC sweep with source and drain at the switch common mode, and applied to the recorded gate waveforms over whole LO periods. Finite edges, the break-before-make dead time of the skewed final drivers and any overlap are therefore in g_T(t) and m'(t). With a number g_max in place of the record, every function returns the paper's closed form for the ideal block LO.
 
-`if_response` solves equation 11 step by step over the mean LO period of the record, with the RF at f_LO + f_IF and C_L finite, and takes the conversion gain and the port current of equation 25 at their own tones. Equation 18 holds the IF constant over an LO period; with C_L of about 10 pF the two agree within 0.01 dB on gain. They differ on input resistance. Equation 27 is derived with the RF exactly at the LO and in phase with it, where the IF is a DC level and both sidebands of its re-conversion land on the RF. At a 10 MHz IF half of that current goes to the image, so equation 27 reads far too high (189, 268 and 165 ohm at tt, ss and ff against 118.6, 181.3 and 104.7 ohm on the transistors), and the model's S11 comes from `if_response`.
+`if_response` solves equation 11 step by step over the mean LO period of the record, with the RF at f_LO + f_IF and C_L finite, and takes the conversion gain and the port current of equation 25 at their own tones. Equation 18 holds the IF constant over an LO period; with C_L of about 10 pF the two agree within 0.01 dB on gain. With C_L at a hundredth of its value (the planted fault if_load_cap) equation 18 reads 0.5 dB high at tt and 0.9 dB at ss, while the time solution stays within 0.13 dB of the transistors. They differ on input resistance. Equation 27 is derived with the RF exactly at the LO and in phase with it, where the IF is a DC level and both sidebands of its re-conversion land on the RF. At a 10 MHz IF half of that current goes to the image, so equation 27 reads far too high (189, 268 and 165 ohm at tt, ss and ff against 118.6, 181.3 and 104.7 ohm on the transistors), and the model's S11 comes from `if_response`.
 
 ## Parameters from the block runs
 
