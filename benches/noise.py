@@ -1,0 +1,162 @@
+"""Double-sideband noise figure, an estimate from the block-LO model and .noise runs."""
+
+import math
+import sys
+
+from benches.lo_trim import trim_sources
+from model import noise
+from watnap import spice
+from watnap.measure import MeasureError, frequency
+
+F_IF = 10e6
+R_SOURCE = 100.0
+
+# KLU gives wrong .noise results in ngspice 45; these decks use Sparse.
+# ngspice prints noise spectra in V/sqrt(Hz) (A/sqrt(Hz) across the 1 ohm sense)
+SOLVER = ".options sparse\n"
+
+BIAS = """vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ibias vdd ibias 20u
+xbias vdd 0 en ibias eni enb nbias vmcm vicm vocm bias
+"""
+
+SWITCH = BIAS + SOLVER + """
+* static lo: LOA low puts GA high, so M1 (RFP to IFP) conducts and M3 is off
+vloa loa 0 0
+vlob lob 0 {vdd}
+xcore vdd 0 loa lob rfp rfn ifp ifn mixer_core
+* every other terminal at the tap; rfp kept there by a noiseless 1 Mohm
+vifp ifp vmcm 0
+vifn ifn vmcm 0
+vrfn rfn vmcm 0
+rhold rfp vmcm 1meg noisy=0
+itest vmcm rfp dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 %(f)g %(f)g
+let z = v(rfp) - v(ifp)
+let r_on = real(z)
+echo r_on_ohm = $&r_on
+noise v(rfp,ifp) itest lin 1 %(f)g %(f)g
+setplot noise1
+let s_switch = onoise_spectrum
+echo s_switch_v = $&s_switch
+.endc
+"""
+
+LOAD = BIAS + SOLVER + """
+xload 0 ifp ifn vmcm if_load
+itest ifn ifp dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 %(f)g %(f)g
+let z = v(ifp) - v(ifn)
+let z_re = real(z)
+echo z_load_re_ohm = $&z_re
+noise v(ifp,ifn) itest lin 1 %(f)g %(f)g
+setplot noise1
+let s_load = onoise_spectrum
+echo s_load_v = $&s_load
+.endc
+"""
+
+# the quad seen from the IF: an EMF behind 1/<g_T>, split across the pair
+# by an ideal balun; its resistors are noiseless because the model counts
+# the quad's noise itself
+CHAIN = BIAS + SOLVER + """
+vin vin 0 dc 0 ac 1
+ebalunp emfp vmcm vin 0 0.5
+ebalunn emfn vmcm vin 0 -0.5
+rtp emfp mixp %(half)g noisy=0
+rtn emfn mixn %(half)g noisy=0
+xload 0 mixp mixn vmcm if_load
+xamp vdd 0 eni enb nbias vicm vocm mixp mixn ifp ifn if_amp
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+.control
+set num_threads=1
+noise v(ifp,ifn) vin lin 1 %(f)g %(f)g
+setplot noise1
+let s_in = inoise_spectrum
+let s_out = onoise_spectrum
+echo s_chain_in_v = $&s_in
+echo s_chain_out_v = $&s_out
+.endc
+"""
+
+STARVING = BIAS + SOLVER + """
+%(trim)s
+xdac vdd 0 eni enb nbias t0 t1 t2 t3 t4 t5 idac lo_trim_dac
+* the ring's diode held at its running voltage; 1 ohm, noiseless, senses the current
+rsense idac sense 1 noisy=0
+vdiode sense 0 dc %(v_diode)g ac 1
+.control
+set num_threads=1
+op
+let i_dac = i(vdiode)
+echo i_dac_a = $&i_dac
+noise v(idac,sense) vdiode lin 1 %(f)g %(f)g
+setplot noise1
+let s_current = onoise_spectrum
+echo s_current_a = $&s_current
+.endc
+"""
+
+
+def switch_noise(corner):
+    figures = spice.run(corner, "noise_switch", SWITCH % dict(f=F_IF),
+                        expect=["r_on_ohm", "s_switch_v"])
+    return figures["r_on_ohm"], figures["s_switch_v"] ** 2
+
+
+def load_noise(corner):
+    figures = spice.run(corner, "noise_load", LOAD % dict(f=F_IF),
+                        expect=["z_load_re_ohm", "s_load_v"])
+    return figures["z_load_re_ohm"], figures["s_load_v"] ** 2
+
+
+def chain_noise(corner, r_thevenin):
+    figures = spice.run(corner, "noise_chain", CHAIN % dict(f=F_IF, half=r_thevenin / 2),
+                        expect=["s_chain_in_v", "s_chain_out_v"])
+    return figures["s_chain_in_v"] ** 2
+
+
+def starving_noise(corner, code, v_diode):
+    body = STARVING % dict(f=F_IF, trim=trim_sources(code, corner.vdd), v_diode=v_diode)
+    figures = spice.run(corner, "noise_starving_code%02d" % code, body,
+                        expect=["i_dac_a", "s_current_a"])
+    return abs(figures["i_dac_a"]), figures["s_current_a"] ** 2
+
+LO = """
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+ibias vdd ibias pwl(0 0 0.5n 0 0.6n 20u)
+xbias vdd 0 en ibias eni enb nbias vmcm vicm vocm bias
+%(trim)s
+xlo vdd 0 eni enb nbias t0 t1 t2 t3 t4 t5 loa lob lo_path
+xcore vdd 0 loa lob vmcm vmcm vmcm vmcm mixer_core
+.save v(xcore.ga) v(xcore.gb) v(xlo.idac)
+.control
+set num_threads=1
+tran %(step)g %(stop)g 0 %(step)g
+linearize
+wrdata %(name)s.txt v(xcore.ga) v(xcore.gb) v(xlo.idac)
+.endc
+"""
+LO_STOP = 100e-9
+LO_WINDOW = 40e-9
+
+
+def lo_run(corner, code):
+    """Frequency, gate waveforms and the ring's diode voltage at one code."""
+    name = "noise_lo_code%02d" % code
+    body = LO % dict(trim=trim_sources(code, corner.vdd), step=4e-12, stop=LO_STOP, name=name)
+    spice.run(corner, name, body, top=True)
+    record = spice.read_record(corner.directory / (name + ".txt"),
+                               ["time", "ga", "time_b", "gb", "time_i", "idac"],
+                               LO_STOP - LO_WINDOW, LO_STOP)
+    window = record["time"] >= LO_STOP - LO_WINDOW
+    f_lo = frequency(record["time"], record["ga"], corner.vdd / 2,
+                     start=LO_STOP - LO_WINDOW, stop=LO_STOP)
+    return f_lo, record, float(record["idac"][window].mean())
