@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf crossings ring-sweep layout layout-png clean
+.PHONY: all netlists schematics symbol macro deps test rf crossings ring-sweep layout layout-png plots clean
 all: netlists layout
 
 deps: build/.deps
@@ -22,6 +22,17 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@
+
+# the macro in one file for an integrator's simulation: the leaf netlists, then
+# the top level; xschem/watnap.sym includes it. The mixer core here is its
+# schematic; signoff simulates the extracted one
+macro: build/netlist/watnap_macro.spice
+
+build/netlist/watnap_macro.spice: $(NETLISTS) spice/watnap.spice
+	cat $(NETLISTS) spice/watnap.spice > $@
+
+symbol:
+	python3 xschem/gen/symbol.py xschem/watnap.sym
 
 # bias, if_amp and the LO cells are typed out from device lists
 schematics:
@@ -68,6 +79,11 @@ crossings: deps netlists layout
 ring-sweep: netlists
 	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
 	python3 doc/plots/ring_sweep.py
+
+# the datasheet's plots, from the run folders of a whole `signoff run` of both
+# configurations (CI leaves them in build/signoff)
+plots: deps
+	python3 doc/plots/datasheet.py
 
 clean:
 	rm -rf build
