@@ -4,7 +4,8 @@ import math
 import sys
 
 from benches.lo_trim import trim_sources
-from model import noise
+from benches.model import sweep, monotonic
+from model import blocklo, noise
 from watnap import spice
 from watnap.measure import MeasureError, frequency
 
@@ -136,27 +137,98 @@ xbias vdd 0 en ibias eni enb nbias vmcm vicm vocm bias
 %(trim)s
 xlo vdd 0 eni enb nbias t0 t1 t2 t3 t4 t5 loa lob lo_path
 xcore vdd 0 loa lob vmcm vmcm vmcm vmcm mixer_core
-.save v(xcore.ga) v(xcore.gb) v(xlo.idac)
+.save v(xcore.ga) v(xcore.gb) v(xlo.idac) v(vmcm)
 .control
 set num_threads=1
 tran %(step)g %(stop)g 0 %(step)g
 linearize
-wrdata %(name)s.txt v(xcore.ga) v(xcore.gb) v(xlo.idac)
+wrdata %(name)s.txt v(xcore.ga) v(xcore.gb) v(xlo.idac) v(vmcm)
 .endc
 """
 LO_STOP = 100e-9
+# the estimate takes the shape of the gate records, not their frequency, so
+# the LO runs at mid code and the bench needs no trim search
+MID_CODE = 32
 LO_WINDOW = 40e-9
 
 
 def lo_run(corner, code):
-    """Frequency, gate waveforms and the ring's diode voltage at one code."""
+    """Frequency, gate waveforms, the ring's diode voltage and the tap at one code."""
     name = "noise_lo_code%02d" % code
     body = LO % dict(trim=trim_sources(code, corner.vdd), step=4e-12, stop=LO_STOP, name=name)
     spice.run(corner, name, body, top=True)
     record = spice.read_record(corner.directory / (name + ".txt"),
-                               ["time", "ga", "time_b", "gb", "time_i", "idac"],
+                               ["time", "ga", "time_b", "gb", "time_i", "idac", "time_m",
+                                "vmcm"],
                                LO_STOP - LO_WINDOW, LO_STOP)
     window = record["time"] >= LO_STOP - LO_WINDOW
     f_lo = frequency(record["time"], record["ga"], corner.vdd / 2,
                      start=LO_STOP - LO_WINDOW, stop=LO_STOP)
-    return f_lo, record, float(record["idac"][window].mean())
+    return f_lo, record, float(record["idac"][window].mean()), float(record["vmcm"][window].mean())
+
+
+def main():
+    corner = spice.Corner()
+    print(corner.describe(), flush=True)
+    kt = noise.thermal_voltage_density(1.0, corner.temp)
+
+    # LO at mid code and eight codes up: gate records, and f against the
+    # starving current for the ring's FM sensitivity
+    f_lo, record, v_diode, v_mcm = lo_run(corner, MID_CODE)
+    f_up, _, v_diode_up, _ = lo_run(corner, MID_CODE + 8)
+    print("LO %.2f MHz at code %d, %.2f MHz at code %d" % (
+        f_lo / 1e6, MID_CODE, f_up / 1e6, MID_CODE + 8), flush=True)
+
+    # the quad from the model: g(V_G), the gate records, R_L and C_L
+    gate, conductance, r_load, c_load = sweep(corner, v_mcm)
+    switch = blocklo.SwitchConductance(*monotonic(gate, conductance))
+    switching = blocklo.Switching.from_gates(record["time"], record["ga"], record["gb"], switch,
+                                             corner.vdd / 2, LO_STOP - LO_WINDOW, LO_STOP)
+    g_t = blocklo.thevenin_conductance(switching.g_a, switching.g_b, R_SOURCE)
+    gt_mean, gt_square_mean = float(g_t.mean()), float((g_t ** 2).mean())
+    m_prime_0 = abs(float(blocklo.m_prime(switching, R_SOURCE).mean()))
+
+    # one conducting switch: its noise against its resistance
+    r_on, s_switch = switch_noise(corner)
+    excess = noise.switch_excess(s_switch / kt, r_on)
+
+    # the load's resistor noise must be there: ngspice can drop a resistor's noise
+    z_load, s_load = load_noise(corner)
+    load_ratio = s_load / (kt * z_load)
+    if not 0.8 < load_ratio < 1.25:
+        raise spice.SimulationError("if_load makes %.2f of its thermal noise" % load_ratio)
+
+    # if_load and if_amp behind the quad's Thevenin resistance
+    s_chain = chain_noise(corner, 1.0 / gt_mean)
+
+    # LO jitter from the starving current's own noise
+    i_dac, s_current = starving_noise(corner, MID_CODE, v_diode)
+    i_up, _ = starving_noise(corner, MID_CODE + 8, v_diode_up)
+    sensitivity = math.log(f_up / f_lo) / math.log(i_up / i_dac)
+    s_frequency = (sensitivity * f_lo / i_dac) ** 2 * s_current
+    jitter = noise.period_jitter(s_frequency, f_lo)
+    loss = noise.jitter_signal_loss(jitter, f_lo)
+
+    factor = noise.noise_factor_dsb(R_SOURCE, gt_mean, gt_square_mean, m_prime_0, s_chain,
+                                    corner.temp, excess, loss)
+    mixer_only = noise.noise_factor_dsb(R_SOURCE, gt_mean, gt_square_mean, m_prime_0, 0.0,
+                                        corner.temp, excess, loss)
+    print("r_thevenin_ohm = %.2f" % (1 / gt_mean))
+    print("m_prime_0 = %.4f" % m_prime_0)
+    print("r_on_ohm = %.3f" % r_on)
+    print("switch_excess = %.3f" % excess)
+    print("r_load_ohm = %.2f" % r_load)
+    print("load_noise_ratio = %.3f" % load_ratio)
+    print("chain_noise_nv = %.3f" % (math.sqrt(s_chain) * 1e9))
+    print("lo_fm_sensitivity = %.3f" % sensitivity)
+    print("lo_jitter_fs = %.1f" % (jitter * 1e15))
+    print("nf_mixer_db = %.3f" % noise.noise_figure_db(mixer_only))
+    print("nf_dsb_db = %.3f" % noise.noise_figure_db(factor))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, blocklo.ModelError, ValueError) as error:
+        print("noise: %s" % error, file=sys.stderr)
+        sys.exit(1)
