@@ -154,3 +154,9 @@ The plan expected the static model about 1 dB above the transistors (1.5 dB at s
 **Equation 27 read the input resistance 45 to 60% high (model, tt, ss, ff).** With the held conversion gain, equation 27 gives 189, 268 and 165 ohm at tt, ss and ff (S11 -10.2, -6.8 and -12.2 dB), against 118.6, 181.3 and 104.7 ohm on the transistors. The equation is derived with the RF exactly at the LO and in phase with it, where the IF is a DC level and both halves of its re-conversion land on the RF; with a 10 MHz IF the image takes half. The model takes the input impedance from the port current of equation 25 in the time solution instead: 120.1, 185.0 and 105.9 ohm (S11 -20.0, -10.4 and -26.1 dB against -19.4, -10.4 and -23.9 dB). Equation 27 stays in the package for the paper's own case and its Table I.
 
 **The planted model fault needed more than a missing multiplier.** The fault leaves C_L, which the model reads from if_load, far too small. With the capacitor placed as one 25 x 25 um cell instead of eight (1.3 pF), the core bench's S11 at ss moved only from -10.08 to -8.59 dB (core, ss, patched copy), inside the -8 dB limit. With both dimensions typed as 2.5 um (about 0.1 pF) it reads -6.15 dB at ss (input 276.5 - j65.2 ohm) and -9.63 dB at tt (core, ss and tt, patched copy), so the row core_s11 (at most -8 dB on the core bench, the specification's S11 limit on the extracted core and its load) fails at ss. The clean core reads -24.06, -10.08 and -24.18 dB at tt, ss and ff (core, 2026-12-25). On the patched copy the model bench reads C_L as 0.126 and 0.150 pF at tt and ss; the model's GT moves from -5.232 to -5.707 dB at tt and from -5.411 to -6.388 dB at ss, and its S11 from -20.0 to -8.3 dB and from -10.4 to -5.9 dB, still within 0.13 dB of the transistors' GT (-5.707 and -6.262 dB). Equation 18, which holds the IF over an LO period, reads -5.217 and -5.388 dB there, 0.5 and 0.9 dB high (model, tt and ss, patched copy, `signoff sim -j 2 signoff/watnap.toml model --corner tt,ss`).
+
+## Noise
+
+**The double-sideband noise figure is about 27 dB against the stretch row's 12 dB (noise, signoff sim at tt, ss and ff on 2026-12-25, scratch configuration with the noise bench).** The quad alone, with its time-varying Thevenin conductance from the gate records and the switches' own .noise, estimates 1.9, 2.0 and 1.8 dB at tt, ss and ff, near the ideal block LO's pi^2/8 (0.9 dB) plus its switch resistance. The IF chain sets the rest: if_amp and the load, driven through the quad's Thevenin resistance of 166 to 218 ohm, refer 26 to 34 nV/sqrt(Hz) to the source EMF, against the 1.3 nV/sqrt(Hz) of a 100 ohm source. The input pair makes about 70% of the output noise power (.noise, tt: its thermal and flicker noise are about equal at 10 MHz), the pair's gate bias resistors about 20%, and the load resistor under 1%. With a gain of about -5 dB ahead of it, the amplifier would need an input noise near 1.5 nV/sqrt(Hz) for 12 dB, which takes roughly twenty times the pair's transconductance and several mA; active power is 2.73 mW of the 3 mW row at tt. Without an LNA, which the specification leaves out on purpose, the stretch row is out of reach; the row is printed and gates nothing.
+
+**The on-state switch makes less noise than its resistance.** .noise of one conducting switch in the extracted core gives a noise resistance 0.76 to 0.81 times its 22 to 27 ohm (noise, tt, ss, ff). The kit's model computes channel noise from the inversion charge and treats the part of the source and drain resistance that it folds into the channel as silent. The estimate uses the measured ratio; taking it as 1 would move the quad's part by about 0.1 dB and the total by less than 0.01 dB.
