@@ -76,23 +76,24 @@ module freq_search #(
   // lo_div runs up to 189 MHz, and at the slow Liberty corner a flip-flop
   // alone takes 1.5 ns of clock to Q and 0.76 ns of setup out of 5 ns,
   // leaving about two gates. A 12-bit incrementer cannot sit in one cycle
-  // (its carry ripple took 10 ns in the first flow run, a wide AND of the
-  // low bits 5 ns in the second), so the count is kept in 3-bit groups and
-  // every carry is registered a cycle early:
-  //   ones[k]  == (group k == 7), for k >= 1;
-  //   wrap[k]  == (groups k..0 all 7 now): group k + 1 steps at this edge.
-  // Both follow from the present state with at most a 5-input function:
-  // when group 0 is 6 no higher group moves at this edge, so
-  //   wrap[k] <= (group 0 == 6) & ones[1] & ... & ones[k],
-  //   ones[k] <= wrap[k-1] ? (group k == 6) : (group k == 7).
-  // The count is exact at every edge, as the Gray sample needs.
+  // (its carry ripple took 10 ns in the first flow run), so each bit's flip
+  // is registered a cycle early and the count only XORs it in:
+  //   toggle[i] == (bits i-1..0 all ones now): bit i flips at this edge;
+  //   ones[k]   == (3-bit group k == 7 now), for k >= 1.
+  // Bits i-1..0 are all ones after this edge when group 0 is 6 now, the
+  // groups between are 7 and bit i's own lower bits are ones; with group 0
+  // at 6 nothing above it moves at this edge, so each prediction is one
+  // AND of at most five flags and bits (six_now is itself registered):
+  //   six_now      == (group 0 == 6 now),
+  //   toggle[3k+j] <= six_now & ones[1..k-1] & (bits j-1..0 of group k),
+  //   ones[k]      <= (group k == 7 after this edge).
   localparam int NG = CW / 3;
-  logic [CW-1:0] lo_bin, lo_gray;
-  logic [NG-1:0] wrap;
+  logic [CW-1:0] lo_bin, lo_gray, flip;
+  logic [CW-1:2] toggle;
   logic [NG-1:1] ones;
   logic [NG-1:0] ones_to;     // ones_to[k] == &ones[k:1]
-  logic [NG-1:0] step;        // group k steps at this edge
-  assign step = {wrap[NG-2:0], 1'b1};
+  logic          six_now;
+  assign flip       = {toggle, lo_bin[0], 1'b1};
   assign ones_to[0] = 1'b1;
   for (genvar k = 1; k < NG; k++) begin : g_ones_to
     assign ones_to[k] = ones_to[k-1] & ones[k];
@@ -100,21 +101,19 @@ module freq_search #(
   always_ff @(posedge lo_div or negedge rst_lo_n)
     if (!rst_lo_n) begin
       lo_bin  <= '0;
-      wrap    <= '0;
+      toggle  <= '0;
       ones    <= '0;
+      six_now <= 1'b0;
       lo_gray <= '0;
     end else begin
-      // each bit toggles when its group steps and the bits below it in
-      // the group are ones: an AND and an XOR, no enable multiplexer
-      for (int k = 0; k < NG; k++) begin
-        lo_bin[3*k]     <= lo_bin[3*k]     ^ step[k];
-        lo_bin[3*k + 1] <= lo_bin[3*k + 1] ^ (step[k] & lo_bin[3*k]);
-        lo_bin[3*k + 2] <= lo_bin[3*k + 2] ^ (step[k] & lo_bin[3*k] & lo_bin[3*k + 1]);
-      end
-      wrap[0] <= lo_bin[2:0] == 3'd6;
+      lo_bin    <= lo_bin ^ flip;
+      toggle[2] <= lo_bin[1:0] == 2'b10;
+      six_now   <= lo_bin[2:0] == 3'd5;
       for (int k = 1; k < NG; k++) begin
-        ones[k] <= wrap[k-1] ? lo_bin[3*k +: 3] == 3'd6 : lo_bin[3*k +: 3] == 3'd7;
-        wrap[k] <= lo_bin[2:0] == 3'd6 && ones_to[k];
+        toggle[3*k]     <= six_now & ones_to[k-1];
+        toggle[3*k + 1] <= six_now & ones_to[k-1] & lo_bin[3*k];
+        toggle[3*k + 2] <= six_now & ones_to[k-1] & lo_bin[3*k] & lo_bin[3*k + 1];
+        ones[k]         <= lo_bin[3*k + 2] & lo_bin[3*k + 1] & (lo_bin[3*k] ^ toggle[3*k]);
       end
       lo_gray <= lo_bin ^ (lo_bin >> 1);  // Gray of the count one edge late
     end
