@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf crossings ring-sweep layout layout-png clean
+.PHONY: all netlists schematics deps test rf crossings ring-sweep lo-settle ring-curves logic logic-sim logic-flow layout layout-png clean
 all: netlists layout
 
 deps: build/.deps
@@ -68,6 +68,29 @@ crossings: deps netlists layout
 ring-sweep: netlists
 	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
 	python3 doc/plots/ring_sweep.py
+
+# frequency settling after a trim step in a running ring at ss, tt and ff;
+# not in CI (about 6 minutes a corner); the ring model of the logic bench
+# takes the slowest corner's time constant (doc/design-notes.md)
+lo-settle: netlists
+	signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt,ff --out build/lo_settle
+	python3 doc/plots/lo_settle.py build/lo_settle/spec/lo_settle
+
+# the ring curves of the logic bench, from a signoff run's lo_trim folders
+# (the default is CI's build folder); rewrites tests/cases/ring_curves.txt
+LO_TRIM_RUN ?= build/signoff/watnap/spec/lo_trim
+ring-curves:
+	python3 tests/cases/make_ring_curves.py $(LO_TRIM_RUN)
+
+# the frequency search: its Icarus bench and reset test, then its ORFS flow,
+# each judged on its rows
+logic: logic-sim logic-flow
+
+logic-sim:
+	signoff sim signoff/watnap.toml logic_sim --out build/logic
+
+logic-flow:
+	signoff sim signoff/watnap.toml logic_flow --out build/logic
 
 clean:
 	rm -rf build
