@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics deps test rf crossings ring-sweep lo-settle ring-curves logic logic-sim logic-flow layout layout-png clean
+.PHONY: all netlists schematics deps test rf crossings ring-sweep lo-settle ring-curves logic logic-sim logic-flow logic-png layout layout-png clean
 all: netlists layout
 
 deps: build/.deps
@@ -91,6 +91,12 @@ logic-sim:
 
 logic-flow:
 	signoff sim signoff/watnap.toml logic_flow --out build/logic
+
+# the committed picture of the routed logic, from the last logic_flow run
+FLOW_GDS := build/flow/results/sky130hd/freq_search/base/6_final.gds
+logic-png:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make logic-flow"; exit 1; }
+	klayout -b -r layout/render.py -rd gds=$(FLOW_GDS) -rd png=doc/freq_search_layout.png
 
 clean:
 	rm -rf build

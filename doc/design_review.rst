@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, which is not built yet. Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 469d6f9, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, whose logic is now built (rtl/freq_search.sv, doc/freq_search.md). Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 469d6f9, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - A plain SAR search returns the code below 915 MHz: with codes 30, 31 and 32 at 897, 916 and 935 MHz it reports 30, out of band, though 31 is almost exact.
      - high
      - The search compares the last code with the next one up and reports the nearer; the logic bench checks its result against an exhaustive nearest-code search.
-     - The benches' own search (watnap/trim.py) already does this, and tests/test_trim.py holds the case (code 31 is returned). freq_search is not built yet; the rule stands in its row of signoff/pending.
+     - The benches' own search (watnap/trim.py) does this, and tests/test_trim.py holds the case (code 31 is returned). rtl/freq_search.sv counts the last bisection code and the next one up and reports the nearer; the logic_sim bench checks it on 96 ring curves against an exhaustive nearest-code search, within the count's 2 MHz: 0 failures (row logic_bench, ``signoff sim signoff/watnap.toml logic_sim``). The planted fault that reports the bisection's code without the comparison fails 20 of them (``signoff run signoff/watnap.toml --only faults``).
    * - S2
      - The search logic has no valid reset after its switched rail comes up, and its outputs float while the header is off.
      - high
      - CAL_DONE and CODE are clamped low from the unswitched supply while the header is off; reset is held until the rail is up and several REFCLK edges have passed.
-     - Not built yet: the rule stands in signoff/pending (freq_search_power_up).
+     - freq_search holds its reset for four REFCLK edges after rst_n rises (two lo_div edges in the LO domain); its reset test starts with every flip-flop, rst_n and lo_div unknown and finds 0 unknown outputs in three cases (row logic_reset, logic_sim). The rail detector, header and clamps are not built yet: they stand in signoff/pending (freq_search_power_up).
    * - S3
      - No bench runs the transistor-level prescaler, which could drop edges at the highest frequency the search tries, on its rail below the header.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - The search counts right after each trim step, while the starving bias settles; a decaying error can reject the right code.
      - medium
      - Wait at least 1 us after enable and after every code change before counting; the logic bench's ring model settles as slowly as the simulated ring.
-     - Not built yet: the rule stands in signoff/pending (freq_search). The wake deck measures 56 ns from EN to the ring within 1% at tt and code 0; a code step inside a running ring is not simulated yet.
+     - freq_search waits 40 REFCLK cycles (1.25 us) after reset and after every code change, and the logic bench checks the start of every count. ``make lo-settle`` steps the code from 32 to 16 and from 16 to 48 in a running ring: within 0.1% 18.5 to 24.5 ns after the step at ss, tt and ff, time constants 4.0 to 7.0 ns (doc/freq_search.md). The bench's ring model takes 8 ns; it passes up to 300 ns and fails from 1 us (scratch runs of the same bench).
 
 The IBIAS compliance that stood open here is review row V3 below.
 

@@ -55,7 +55,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 23
 | Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
 | IF amplifier gain at 10 MHz (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
 
-Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search with its prescaler, header and logic rows, the second circuit fault and the logic fault, and the datasheet. The crossings that the specification asks for are in doc/crossings.md.
+Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search's prescaler, header and clamps, the second circuit fault, and the datasheet. The frequency search's logic (rtl/freq_search.sv) meets its rows and its planted fault is caught: doc/freq_search.md. The crossings that the specification asks for are in doc/crossings.md.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
@@ -63,9 +63,9 @@ The drawn mixer core (doc/mixer_core_layout.md): 19.07 x 37.37 um, four 36 um sw
 
 ## Using it
 
-The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, Icarus Verilog, Yosys and OpenROAD with the ORFS flow in `$FLOW_HOME` (for the frequency search's logic), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md) and `make ring-sweep` (ring frequency against starving current, in the design notes).
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) and `make lo-settle` (the LO's settling after a trim step in a running ring, in doc/freq_search.md). `make logic` runs the frequency search's Icarus bench and its OpenROAD flow, each judged on its rows.
 
 | Folder | Contents |
 |---|---|
@@ -76,5 +76,8 @@ On a fresh machine, `make rf` installs the Python packages, netlists the schemat
 | watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, power, trim search |
 | signoff/ | the configurations, the specification's locked rows and the pending list |
 | crossings/, sweeps/ | configurations and the script for the runs outside CI |
+| rtl/ | `freq_search.sv`, the start-up frequency search (doc/freq_search.md) |
+| tb/ | its Icarus bench, reset test and ring model, and `logic_sim.sh` that runs them |
+| flow/ | `run.sh`, `config.mk` and `constraint.sdc` that take freq_search through the kit's stock ORFS flow on sky130hd, and `report.tcl` that times it at the slow and fast Liberty corners |
 | tests/ | tests of the measurement code; tests/faults/ holds the planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review (design_review.rst), design notes with each failure met and its fix, the crossings table, the layout and its picture |

@@ -136,3 +136,13 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 **The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move.
 
 **Crossings.** `make crossings` (doc/crossings.md, written from the runs of 2026-12-25 at commit 23415f4) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core bench's S11 at slow, 1.5 V, 85 C is -10.1 dB (no row on the core bench's S11; rf's s11 row is -8 dB and the review's s11_slow row of -10 dB is judged at ss, -40 C), and the LO duty at slow, 85 C is 51.8%.
+
+## freq_search
+
+**The LO settles after a trim step within 25 ns, against a hand estimate of 20 to 50 ns.** The estimate took the DAC's mirror gate and the nbias line (a few hundred fF) through about 10 kohm, a time constant of a few ns. The lo_settle sweep (`make lo-settle`, 2026-12-25, schematic) steps the code from 32 to 16 and from 16 to 48 in a running ring: the frequency is within 0.1% 18.5 to 24.5 ns after the step at ss, tt and ff, with fitted time constants of 4.0 to 7.0 ns, slowest at ff on the downward step; on that step it first falls 6 to 9 MHz past its final value at 10 ns. The search waits 1.25 us, and the logic bench's ring model takes 8 ns; the bench passes up to a model time constant of 300 ns and fails from 1 us (scratch runs of the same bench). doc/freq_search.md has the table.
+
+**The first flow run missed timing by 4.7 ns at the slow corner (logic_flow).** At ss, 1.40 V, -40 C a flip-flop takes 1.5 ns from clock to Q and 0.75 ns of setup, so lo_div at 200 MHz leaves about 2.7 ns for logic. The LO-domain counter's 12-bit carry ran through eleven half-adder cells in 9.8 ns (setup slack -4.68 ns), and in the REFCLK domain one cycle held the Gray-to-binary chain, the subtraction and the whole decision, 36 ns against 31.25 ns (-3.79 ns). The REFCLK side now has a cycle each for the binary conversion, the subtraction and the decision. The counter went through three forms: predicted carries into one wide AND of the low bits (-0.79 ns, the AND synthesised as a chain of four gates); 3-bit groups with registered wrap flags (+0.06 ns, each bit's step synthesised as a half adder and an enable multiplexer, 2.6 ns); and every bit's flip registered a cycle early, which first gave -0.17 ns because Yosys put a half-adder cell ahead of the AND and ABC, given REFCLK's 31.25 ns as its target, chained the rest behind that fixed box. With no adder cells (ADDER_MAP_FILE empty) and the group-0 flag registered too, setup slack is +0.99 ns at the slow corner, and the worst slack is hold, +0.14 ns (logic_flow, 2026-12-25).
+
+**The bench's counter check fired once in 96 curves (logic_sim).** The check compares the LO-domain count at every falling lo_div edge with its last value plus one. When a curve ended, the ring model's pending half period expired with enable already low, toggled lo_div high and set it low again at the same instant; the design counted the zero-width pulse and the checker, running in the same time step, saw the old count. The model now toggles only while enabled.
+
+**Icarus 13 gives $isunknown of a concatenation as 1 for known values.** The reset test's first version counted 4 unknown outputs while printing code 100000 and done 0; `$isunknown({code, done})` returns 1 there, and `$isunknown(code)` alone does not. The reset test tests the XOR reduction against X instead.
