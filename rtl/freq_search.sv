@@ -7,11 +7,12 @@
 // Frequency count: lo_div (LO / 8, up to 189 MHz at code 63, ff, -40 C) is
 // too fast to sample in the 32 MHz clk domain, so a free-running 12-bit
 // counter runs in the lo_div domain and its Gray copy crosses into clk
-// through two flip-flops a bit. A Gray word changes one bit an edge, so a
-// sample taken during a change reads the old or the new count, never a
-// mixture. The count over a window is the difference of two samples taken
-// WINDOW clk cycles apart; both samples see the same two-cycle
-// synchroniser delay, so the window is exactly WINDOW REFCLK periods.
+// through two flip-flops a bit (and a third register for the conversion
+// back to binary). A Gray word changes one bit an edge, so a sample taken
+// during a change reads the old or the new count, never a mixture. The
+// count over a window is the difference of two samples taken WINDOW clk
+// cycles apart; both samples see the same three-cycle delay, so the window
+// is exactly WINDOW REFCLK periods.
 //
 // Window: WINDOW = 256 REFCLK cycles = 8 us holds 256 / 32 MHz * f_LO / 8
 // = f_LO / 1 MHz lo_div edges, so the count reads the LO in MHz and 915 MHz
@@ -31,8 +32,9 @@
 // trial code counts at most 915 (higher code is higher frequency); then
 // the last kept code r and r + 1 are counted and the nearer to 915 MHz is
 // reported, a tie to the lower code. With no bit kept, r = 0 has not been
-// counted yet and is counted first. 6 + 2 counts of 9.25 us each: the
-// search ends about 75 us after reset.
+// counted yet and is counted first. Each count takes WAIT + WINDOW + 1
+// cycles, 9.28 us; six to eight counts end the search 56 to 74 us after
+// reset, 65 us in most cases (seven counts).
 //
 // Settling: every count starts WAIT REFCLK cycles after the code changes
 // (and after reset, which follows enable). WAIT = 40 cycles = 1.25 us, at
@@ -190,47 +192,47 @@ module freq_search #(
           end else timer <= timer + 1'b1;
 
         DECIDE: begin
-            // a cycle for the comparisons; the code changes here and the
-            // settling wait counts from here
-            state <= SETTLE;
-            case (phase)
-              BISECT: begin
-                if (keep) begin
-                  kept_counted <= 1'b1;
-                  count_kept   <= count;
-                end
-                kept      <= kept_next;
-                trial_bit <= trial_bit >> 1;
-                if (trial_bit != 6'b000001)
-                  code <= kept_next | (trial_bit >> 1);
-                else if (kept_next == 6'd63) begin
-                  // every trial at most 915 MHz: no code above to compare
-                  state <= FINISHED;
-                  code  <= kept_next;
-                  done  <= 1'b1;
-                end else if (keep || kept_counted) begin
-                  // r is counted: count the next code up
-                  phase <= UPPER;
-                  code  <= kept_next + 1'b1;
-                end else begin
-                  // nothing kept: code 0 is not counted yet
-                  phase <= LOWER;
-                  code  <= kept_next;
-                end
-              end
-              LOWER: begin
+          // a cycle for the comparisons; the code changes here and the
+          // settling wait counts from here
+          state <= SETTLE;
+          case (phase)
+            BISECT: begin
+              if (keep) begin
                 kept_counted <= 1'b1;
                 count_kept   <= count;
-                phase        <= UPPER;
-                code         <= kept + 1'b1;
               end
-              default: begin  // UPPER: the nearer of r and r + 1, a tie to r
+              kept      <= kept_next;
+              trial_bit <= trial_bit >> 1;
+              if (trial_bit != 6'b000001)
+                code <= kept_next | (trial_bit >> 1);
+              else if (kept_next == 6'd63) begin
+                // every trial at most 915 MHz: no code above to compare
                 state <= FINISHED;
+                code  <= kept_next;
                 done  <= 1'b1;
-                code  <= dist_up < dist_kept ? kept + 1'b1 : kept;
+              end else if (keep || kept_counted) begin
+                // r is counted: count the next code up
+                phase <= UPPER;
+                code  <= kept_next + 1'b1;
+              end else begin
+                // nothing kept: code 0 is not counted yet
+                phase <= LOWER;
+                code  <= kept_next;
               end
-            endcase
-          end
+            end
+            LOWER: begin
+              kept_counted <= 1'b1;
+              count_kept   <= count;
+              phase        <= UPPER;
+              code         <= kept + 1'b1;
+            end
+            default: begin  // UPPER: the nearer of r and r + 1, a tie to r
+              state <= FINISHED;
+              done  <= 1'b1;
+              code  <= dist_up < dist_kept ? kept + 1'b1 : kept;
+            end
+          endcase
+        end
 
         default: ;  // FINISHED: hold code and done until the rail goes down
       endcase
