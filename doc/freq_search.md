@@ -38,9 +38,9 @@ Each count takes 9.28 us (the wait, the window and a cycle to decide). Seven cou
 | Area | 14491 um2 of die (about 120 x 120 um), 13453 um2 of cells with fill | logic_flow |
 | Leakage at the fast Liberty corner (ff, 1.95 V, 100 C), every cell | 8.07 uW, 4.14 uA from 1.95 V | logic_flow |
 | Arrival spread of the 12 Gray bits at the synchroniser, slow corner | 0.160 ns against 5.3 ns of lo_div | logic_flow |
-| Planted fault (no comparison with the next code up) | caught: 20 failed curves, logic_bench 20 against at most 0 | `signoff run signoff/watnap.toml --only faults`, 2026-12-25: PASS, 2 of 2 items, 222 s |
+| Planted fault (no comparison with the next code up) | caught: 20 failed curves, logic_bench 20 against at most 0 | `signoff run signoff/watnap.toml --only faults` at commit 9449423, 2026-12-25: PASS, 2 of 2 items, 204 s |
 
-logic_sim and logic_flow figures: `signoff sim signoff/watnap.toml logic_sim --out build/logic` and `signoff sim signoff/watnap.toml logic_flow --out build/logic` (`make logic`), 2026-12-25, at the commit that added this page. logic_sim takes about 30 s of one core; logic_flow about 3 minutes of wall time and 3.5 CPU-minutes (NUM_CORES 2, OR_SEED 42).
+logic_sim and logic_flow figures: `signoff sim signoff/watnap.toml logic_sim --out build/logic` and `signoff sim signoff/watnap.toml logic_flow --out build/logic` (`make logic`), 2026-12-25, at commit 9449423 (the same figures as at 3b91c63, which differs only in comments). logic_sim takes about 30 s of one core; logic_flow about 3 minutes of wall time and 3.5 CPU-minutes (NUM_CORES 2, OR_SEED 42).
 
 The leakage is the logic's own on its rail: with the header off, the header's off current sets what it draws from VDD.
 
