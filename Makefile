@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: all netlists schematics symbol macro deps test rf crossings ring-sweep model-records layout layout-png plots clean
+.PHONY: all netlists schematics symbol macro deps test rf crossings ring-sweep model-records lo-settle ring-curves logic logic-sim logic-flow logic-png layout layout-png plots clean
 all: netlists layout
 
 deps: build/.deps
@@ -95,6 +95,35 @@ model-records: deps netlists layout
 # configurations (CI leaves them in build/signoff)
 plots: deps
 	python3 doc/plots/datasheet.py
+
+# frequency settling after a trim step in a running ring at ss, tt and ff;
+# not in CI (about 6 minutes a corner); the ring model of the logic bench
+# takes the slowest corner's time constant (doc/design-notes.md)
+lo-settle: netlists
+	signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt,ff --out build/lo_settle
+	python3 doc/plots/lo_settle.py build/lo_settle/spec/lo_settle
+
+# the ring curves of the logic bench, from a signoff run's lo_trim folders
+# (the default is CI's build folder); rewrites tests/cases/ring_curves.txt
+LO_TRIM_RUN ?= build/signoff/watnap/spec/lo_trim
+ring-curves:
+	python3 tests/cases/make_ring_curves.py $(LO_TRIM_RUN)
+
+# the frequency search: its Icarus bench and reset test, then its ORFS flow,
+# each judged on its rows
+logic: logic-sim logic-flow
+
+logic-sim:
+	signoff sim signoff/watnap.toml logic_sim --out build/logic
+
+logic-flow:
+	signoff sim signoff/watnap.toml logic_flow --out build/logic
+
+# the committed picture of the routed logic, from the last logic_flow run
+FLOW_GDS := build/flow/results/sky130hd/freq_search/base/6_final.gds
+logic-png:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make logic-flow"; exit 1; }
+	klayout -b -r layout/render.py -rd gds=$(FLOW_GDS) -rd png=doc/freq_search_layout.png
 
 clean:
 	rm -rf build

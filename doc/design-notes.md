@@ -160,3 +160,13 @@ The plan expected the static model about 1 dB above the transistors (1.5 dB at s
 **The double-sideband noise figure is about 27 dB against the stretch row's 12 dB (noise, signoff sim at tt, ss and ff on 2026-12-25, scratch configuration with the noise bench).** The quad alone, with its time-varying Thevenin conductance from the gate records and the switches' own .noise, estimates 1.9, 2.0 and 1.8 dB at tt, ss and ff, near the ideal block LO's pi^2/8 (0.9 dB) plus its switch resistance. The IF chain sets the rest: if_amp and the load, driven through the quad's Thevenin resistance of 166 to 218 ohm, refer 26 to 34 nV/sqrt(Hz) to the source EMF, against the 1.3 nV/sqrt(Hz) of a 100 ohm source. The input pair makes about 70% of the output noise power (.noise, tt: its thermal and flicker noise are about equal at 10 MHz), the pair's gate bias resistors about 20%, and the load resistor under 1%. With a gain of about -5 dB ahead of it, the amplifier would need an input noise near 1.5 nV/sqrt(Hz) for 12 dB, which takes roughly twenty times the pair's transconductance and several mA; active power is 2.73 mW of the 3 mW row at tt. Without an LNA, which the specification leaves out on purpose, the stretch row is out of reach; the row is printed and gates nothing.
 
 **The on-state switch makes less noise than its resistance.** .noise of one conducting switch in the extracted core gives a noise resistance 0.76 to 0.81 times its 22 to 27 ohm (noise, tt, ss, ff). The kit's model computes channel noise from the inversion charge and treats the part of the source and drain resistance that it folds into the channel as silent. The estimate uses the measured ratio; taking it as 1 would move the quad's part by about 0.1 dB and the total by less than 0.01 dB.
+
+## freq_search
+
+**The LO settles after a trim step within 25 ns, against a hand estimate of 20 to 50 ns.** The estimate took the DAC's mirror gate and the nbias line (a few hundred fF) through about 10 kohm, a time constant of a few ns. The lo_settle sweep (`make lo-settle`, 2026-12-25, schematic) steps the code from 32 to 16 and from 16 to 48 in a running ring: the frequency is within 0.1% 18.5 to 24.5 ns after the step at ss, tt and ff, with fitted time constants of 4.0 to 7.0 ns, slowest at ff on the downward step; on that step it first falls 6 to 9 MHz past its final value at 10 ns. The search waits 1.25 us, and the logic bench's ring model takes 8 ns; the bench passes up to a model time constant of 300 ns and fails from 1 us (scratch runs of the same bench). doc/freq_search.md has the table.
+
+**The first flow run missed timing by 4.7 ns at the slow corner (logic_flow).** At ss, 1.40 V, -40 C a flip-flop takes 1.5 ns from clock to Q and 0.75 ns of setup, so lo_div at 200 MHz leaves about 2.7 ns for logic. The LO-domain counter's 12-bit carry ran through eleven half-adder cells in 9.8 ns (setup slack -4.68 ns), and in the REFCLK domain one cycle held the Gray-to-binary chain, the subtraction and the whole decision, 36 ns against 31.25 ns (-3.79 ns). The REFCLK side now has a cycle each for the binary conversion, the subtraction and the decision. The counter went through three forms: predicted carries into one wide AND of the low bits (-0.79 ns, the AND synthesised as a chain of four gates); 3-bit groups with registered wrap flags (+0.06 ns, each bit's step synthesised as a half adder and an enable multiplexer, 2.6 ns); and every bit's flip registered a cycle early, which first gave -0.17 ns because Yosys put a half-adder cell ahead of the AND and ABC, given REFCLK's 31.25 ns as its target, chained the rest behind that fixed box. With no adder cells (ADDER_MAP_FILE empty) and the group-0 flag registered too, setup slack is +0.99 ns at the slow corner, and the worst slack is hold, +0.14 ns (logic_flow, 2026-12-25).
+
+**The bench's counter check fired once in 96 curves (logic_sim).** The check compares the LO-domain count at every falling lo_div edge with its last value plus one. When a curve ended, the ring model's pending half period expired with enable already low, toggled lo_div high and set it low again at the same instant; the design counted the zero-width pulse and the checker, running in the same time step, saw the old count. The model now toggles only while enabled.
+
+**Icarus 13 gives $isunknown of a concatenation as 1 for known values.** The reset test's first version counted 4 unknown outputs while printing code 100000 and done 0; `$isunknown({code, done})` returns 1 there, and `$isunknown(code)` alone does not. The reset test tests the XOR reduction against X instead.
