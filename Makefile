@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-CELLS := bias lo_trim_dac lo_ring lo_buffer mixer_core if_load if_amp
+CELLS := bias lo_trim_dac lo_ring lo_buffer mixer_core if_load if_amp lo_prescaler search_supply
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
@@ -28,6 +28,7 @@ schematics:
 	python3 xschem/gen/bias.py xschem/bias.sch
 	python3 xschem/gen/if_amp.py xschem/if_amp.sch
 	python3 xschem/gen/lo_chain.py
+	python3 xschem/gen/search.py
 
 # mixer_core drawn by its Magic script; the GDS stays in build/ (never committed).
 # magic ends a failed script with status 0, so the old GDS goes first and the new one must exist

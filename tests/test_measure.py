@@ -184,3 +184,43 @@ def test_spans_to_next_pairs_each_start_with_the_first_later_end():
     # the end at 1.0 equals a start and does not pair with it; the last start has no end
     spans = measure.spans_to_next([1.0, 2.0, 5.0], [0.5, 1.0, 1.5, 2.5, 3.0])
     assert list(spans) == pytest.approx([0.5, 0.5])
+
+
+def clock_edges(frequency, stop, delay=0.0):
+    return np.arange(1, int(stop * frequency)) / frequency + delay
+
+
+def test_edges_per_period_of_a_divider_by_8():
+    lo = clock_edges(1.2e9, 100e-9)
+    divided = lo[3::8] + 150e-12
+    counts = measure.edges_per_period(lo, divided[divided < lo[-1]])
+    assert counts.size >= 10
+    assert np.all(counts == 8)
+
+
+def test_edges_per_period_catches_a_lost_and_a_doubled_edge():
+    lo = clock_edges(1.0e9, 60e-9)
+    divided = list(lo[2::8] + 100e-12)
+    lost = divided[:3] + divided[4:]
+    assert sorted(measure.edges_per_period(lo, np.array(lost)[:-1]))[-1] == 16
+    doubled = sorted(divided + [divided[2] + 4e-9])
+    counts = measure.edges_per_period(lo, np.array(doubled)[:-1])
+    assert sorted(counts)[:2] == [4, 4]
+
+
+def test_edges_per_period_by_4_reads_4_not_8():
+    lo = clock_edges(1.0e9, 50e-9)
+    counts = measure.edges_per_period(lo, lo[1::4][:-1] + 50e-12)
+    assert np.all(counts == 4)
+
+
+def test_edges_per_period_rejects_bad_input():
+    lo = clock_edges(1.0e9, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_period(lo, lo[:1])
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_period(lo[10:], lo[::8])
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_period(lo, lo[::8][::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_period([], lo[::8])

@@ -50,6 +50,23 @@ def spans_to_next(starts, ends):
     return ends[index[keep]] - starts[keep]
 
 
+def edges_per_period(fast, slow):
+    """Edges of fast within each period of slow, from sorted crossing times.
+
+    Each period runs from one slow edge to the next; a fast edge at its end
+    counts in it, one at its start in the one before. The fast edges must
+    reach past both ends of the slow ones, so that no period is cut short.
+    """
+    fast, slow = np.asarray(fast, dtype=float), np.asarray(slow, dtype=float)
+    if slow.ndim != 1 or slow.size < 2:
+        raise MeasureError("need at least two slow edges, one whole period")
+    if np.any(np.diff(slow) <= 0) or (fast.size > 1 and np.any(np.diff(fast) <= 0)):
+        raise MeasureError("edge times must be strictly increasing")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges do not cover the slow periods")
+    return np.diff(np.searchsorted(fast, slow, side="right"))
+
+
 def frequency(time, signal, level, start=None, stop=None):
     """Mean frequency from the rising crossings inside [start, stop]."""
     edges = crossings(time, signal, level, "rise")

@@ -45,14 +45,25 @@ class Sheet:
 
     def mos(self, name, model, w, l, d, g, s, b, note=None, nf=1):
         x, y = self.spot()
+        self.mos_at(x, y, name, model, w, l, d, g, s, b, note, nf)
+
+    def mos_at(self, x, y, name, model, w, l, d, g, s, b, note=None, nf=1):
+        """A device at x, y; a pin given as None is left for a wire to reach."""
         self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=%d mult=1 %s "
                           "model=%s spiceprefix=X}" % (model, x, y, name, l, w, nf, GEOM, model))
         if model.startswith("nfet"):
-            self.label(x + 20, y - 30, d); self.label(x + 20, y + 30, s)
+            pins = ((x + 20, y - 30, d), (x + 20, y + 30, s))
         else:
-            self.label(x + 20, y + 30, d); self.label(x + 20, y - 30, s)
-        self.label(x - 20, y, g); self.label(x + 20, y, b)
+            pins = ((x + 20, y + 30, d), (x + 20, y - 30, s))
+        for px, py, net in pins + ((x - 20, y, g), (x + 20, y, b)):
+            if net is not None:
+                self.label(px, py, net)
         self._aside(note, x + 60, y - 20)
+
+    def line(self, *points):
+        """Wires through the points in turn; a net joins where ends meet."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.lines.append("N %d %d %d %d {}" % (x1, y1, x2, y2))
 
     def res(self, name, p, m, b, w, l, note=None):
         x, y = self.spot()
