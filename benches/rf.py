@@ -37,7 +37,20 @@ ccp srcp rfp 22p
 ccn srcn rfn 22p
 cifp ifp 0 0.5p
 cifn ifn 0 0.5p
-xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn watnap
+* cal low: the radio listens with its stored code; its 32 mhz reference runs
+* through 100 ohm with 1 ns edges; the search's outputs loaded as pins
+rcal cal 0 100
+vrefclk refsrc 0 pulse(0 {vdd} 2n 1n 1n 14.625n 31.25n)
+rrefclk refsrc refclk 100
+cdone cal_done 0 0.5p
+ccode0 code0 0 0.5p
+ccode1 code1 0 0.5p
+ccode2 code2 0 0.5p
+ccode3 code3 0 0.5p
+ccode4 code4 0 0.5p
+ccode5 code5 0 0.5p
+xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 rfp rfn ifp ifn
++ refclk cal cal_done code0 code1 code2 code3 code4 code5 watnap
 * a second load at the corner's resistance, for R_L
 itest testn testp 100u
 vtap testtap 0 0.25

@@ -35,6 +35,7 @@ BENCHES = [
     ("IF amplifier", "ifamp"),
     ("IF amplifier CMFB", "cmfb"),
     ("whole circuit, powered down", "pd"),
+    ("prescaler and search rail", "lo_prescaler"),
 ]
 
 ROW = re.compile(r"^row (\S+), (.*)$")

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - The search logic's leakage alone uses the power-down row, and the pd deck cannot see it.
      - high
      - The search and prescaler sit behind a pfet_01v8_hvt header that EN and CAL open; the code leaves on CODE[5:0].
-     - Not built yet: listed in signoff/pending (logic_header). pd at ff, 85 C without it: 0.62 uA.
+     - pd with the header, clamps and code mux at transistor level, EN and CAL low: 0.179 uA at ff, 1.98 V, 85 C against 0.177 uA without them. The 200 um hvt header leaks about 1.1 nA, and the rail is held at 7 uV (``signoff sim signoff/watnap.toml pd --corner ff``, row powerdown_current).
    * - R8
      - A model with static r_on disagrees with the transistors by the row's whole 1.5 dB.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - The search logic has no valid reset after its switched rail comes up, and its outputs float while the header is off.
      - high
      - CAL_DONE and CODE are clamped low from the unswitched supply while the header is off; reset is held until the rail is up and several REFCLK edges have passed.
-     - Not built yet: the rule stands in signoff/pending (freq_search_power_up).
+     - CODE and CAL_DONE come from AND gates on VDD with EN and CAL, and the logic's output nets are clamped low. In power-down they sit at most 0.04 uV above VSS (pd, ff). rst_n is held low until 7.5 to 30 ns after CAL, by which time the rail has been within 5% of VDD since 0.6 to 1.3 ns after CAL (lo_prescaler, six pairs). The logic's synchroniser that waits for REFCLK edges is not built yet and stands in signoff/pending (freq_search_power_up).
    * - S3
      - No bench runs the transistor-level prescaler, which could drop edges at the highest frequency the search tries, on its rail below the header.
      - high
      - A bench and row at every corner and both temperature ends: ring, buffer, header and prescaler at the highest frequency, exactly one output cycle for eight LO cycles.
-     - Not built yet: the rule stands in signoff/pending (lo_prescaler).
+     - The lo_prescaler bench and row run bias, lo_path, the mixer core, the header opened by EN and CAL, and the code mux set to 63 by stand-ins for the logic. missed_edges is 0 at all six pairs, with LO at 985 to 1511 MHz (``signoff sim signoff/watnap.toml lo_prescaler``, tt, ss and ff). It is also 0 at the crossings. Driven alone, the prescaler divides up to 2.0 GHz at ss, -40 C (scratch).
    * - S4
      - The search counts right after each trim step, while the starving bias settles; a decaying error can reject the right code.
      - medium

@@ -64,6 +64,8 @@ cwire_ifp IFP VSS 15f
 cwire_ifn IFN VSS 15f
 * search: prescaler to logic 100 um, code to the dac 150 um a bit, pins 50 um
 cwire_lo_div lo_div VSS 10f
+* refclk pin to the logic, 200 um
+cwire_refclk REFCLK VSS 20f
 cwire_dac0 dac0 VSS 15f
 cwire_dac1 dac1 VSS 15f
 cwire_dac2 dac2 VSS 15f

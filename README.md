@@ -9,10 +9,16 @@ Watnap is the 915 MHz front end of a battery sensor radio's wake-up receiver, a 
                  ▲            ▲
              lo_buffer        └── V_MCM follower ◄──┐
                  ▲                                   │
- TRIM[5:0] ► lo_trim_dac ► lo_ring                   │
+ TRIM[5:0] ► code mux ► lo_trim_dac ► lo_ring        │
                  ▲                                   │
  IBIAS, EN ─► bias ──────────────────────────────────┘
+
+ LOA ──► lo_prescaler ──► freq_search ──► code mux, CODE[5:0], CAL_DONE
+         (LO/8)           ▲ REFCLK
+ EN, CAL ──► search_supply: hvt header (switched rail), rail reset, output clamps
 ```
+
+The frequency search and its prescaler run on a switched rail behind a pfet_01v8_hvt header, which is open only while EN and CAL are both high. The search then drives the trim DAC through the code mux in place of TRIM and leaves its result on CODE[5:0] with CAL_DONE. When CAL falls the rail is discharged, CODE and CAL_DONE are held low by gates on the unswitched supply, and the DAC takes TRIM again, so the radio stores the code and drives it back on TRIM. The prescaler's input is a small inverter on LOA, matched by a dummy on LOB, so that the LO sees the same load with the header on or off.
 
 The switches sit at a common mode of about 0.25 V, set by the centre tap of the shunt res_high_po load and driven by a source follower in the bias block. That low common mode gives the switches about 0.4 V more gate overdrive than a quad DC-coupled to the IF pair could have, which holds their conductance at the slow corner without more LO drive. The switch conductance and the load are sized together from the block-LO analysis of "Analytical passive mixer power gain models" (section V) for transducer power gain rather than voltage gain.
 
@@ -23,9 +29,13 @@ The switches sit at a common mode of about 0.25 V, set by the centre tap of the 
 | VDD, VSS | supply | 1.5 to 1.98 V |
 | RFP, RFN | input | 100 ohm differential RF; DC sits at V_MCM, so drive through coupling capacitors of at most 22 pF a pin or a floating balun winding |
 | EN | input | CMOS enable, high is active |
-| TRIM[5:0] | input | static binary oscillator trim word; a higher code is a higher frequency |
+| TRIM[5:0] | input | static binary oscillator trim word; a higher code is a higher frequency; ignored while EN and CAL are both high |
 | IBIAS | input | 20 uA sunk into the pin from a source tied to VDD, gated off in power-down |
 | IFP, IFN | output | differential IF, common mode VDD/2, each loaded by up to 0.5 pF |
+| REFCLK | input | the radio's 32 MHz reference clock, CMOS levels; it reaches only the search logic |
+| CAL | input | CMOS, high together with EN to run a frequency search; low while receiving |
+| CAL_DONE | output | high once the search has finished and CODE holds its result; low while EN or CAL is low; loaded by up to 0.5 pF |
+| CODE[5:0] | output | the search's result (SPICE pins CODE0 to CODE5), the trim code nearest 915 MHz; low while EN or CAL is low; each loaded by up to 0.5 pF |
 
 ## Results
 
@@ -55,7 +65,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 23
 | Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
 | IF amplifier gain at 10 MHz (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
 
-Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search with its prescaler, header and logic rows, the second circuit fault and the logic fault, and the datasheet. The crossings that the specification asks for are in doc/crossings.md.
+Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search's logic with its reset synchroniser and logic rows (the prescaler, header, clamps and code mux are built and have their own bench, lo_prescaler, which the CI run above predates), the second circuit fault and the logic fault, and the datasheet. The crossings that the specification asks for are in doc/crossings.md.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
@@ -69,9 +79,9 @@ On a fresh machine, `make rf` installs the Python packages, netlists the schemat
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one leaf schematic for each block; `xschem/gen/` holds the scripts that type out bias.sch, if_amp.sch and the LO chain's sheets from their device lists, through one sheet helper |
+| xschem/ | one leaf schematic for each block; `xschem/gen/` holds the scripts that type out bias.sch, if_amp.sch, the LO chain's sheets and the search's lo_prescaler.sch and search_supply.sch from their device lists, through one sheet helper |
 | layout/ | `mixer_core.tcl`, the Magic script that draws the mixer core (`make layout`; the GDS stays in build/) |
-| spice/ | `watnap.spice`, the hand-written top level with its estimated wiring |
+| spice/ | `watnap.spice`, the hand-written top level with its estimated wiring, and the view of the search logic while its rail is off (its leakage and input load) |
 | benches/ | plain ngspice decks and the command benches that run ngspice through signoff's header |
 | watnap/ | measurement code: tone fit, S11 and gain, frequency, settling, power, trim search |
 | signoff/ | the configurations, the specification's locked rows and the pending list |

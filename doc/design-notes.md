@@ -123,6 +123,20 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 
 **A failed layout script still ended with status 0.** Magic in batch reports a Tcl error, abandons the script and quits normally, which would leave an old GDS for sign-off. `make layout` removes the GDS first and requires the script's closing "wrote" line in its log.
 
+## lo_prescaler, search_supply
+
+The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the previous stage's output, on the search's switched rail (VDDS). It is clocked through a 0.42/0.84 um inverter on LOA, matched by a dummy inverter on LOB that drives the same gate area, so the two phases keep equal loads. search_supply holds the pfet_01v8_hvt header (200 um, 20 fingers), the NAND of EN and CAL that drives it, a discharge device and a 2 pF MOS decap on the rail, and the rail reset. The reset is an RC charged from the rail through a 0.42/2 um pfet and followed by two inverters. It also holds the isolation gates on VDD that give CODE[5:0] and CAL_DONE (the logic's outputs ANDed with EN and CAL) and the code mux, which computes d = code + !sel . trim. Every PMOS on VDD in it is hvt. The logic itself is not simulated: spice/watnap.spice gives the unpowered logic as 1.95 Mohm of rail leakage (about 1 uA at 1.95 V, the kit's fast Liberty estimate for some 40 flip-flops and 130 gates) and the gate load of its inputs. search_supply clamps the logic's output nets low while the header is off.
+
+**Hand calculation against the runs.** A 10 um pfet_01v8_hvt passes 32 uA at 20 mV at ss, -40 C (6.3 kohm um, the worst of ss and tt, both ends) and leaks 5.6 pA/um off at ff, 1.98 V, 85 C (scratch, one device). A 0.15 um pfet_01v8 leaks 44 nA/um there, so no such device sits on VDD. For 200 um this gives 31 ohm on and 1.1 nA off. The logic's average current was estimated at 150 uA: about 0.9 pC a REFCLK edge at 32 MHz, a 12-bit counter at LO/8 up to 190 MHz, and 60 uA for the prescaler. The lo_prescaler bench loads the rail with that 150 uA as 12 kohm. There the header drops 4.8 to 5.8 mV on average and 8.5 to 11.9 mV at peak at the six pairs, against 5 to 7 mV by hand. In power-down the macro draws 0.1791 uA at ff, 1.98 V, 85 C, against 0.1772 uA without the search (pd, ff, before and after), so the header, clamps and mux add 1.9 nA. The rail sits at 7 uV there, held by the discharge device, so the header has the whole supply across it. The rail reset was estimated at about 1 uA into 0.13 pF, so some 100 ns after the rail, but that took 0.8 V of overdrive where the pfet has 1.35 V at tt. The pfet passes 5 to 15 uA, and rst_n rises 7.5 to 29.7 ns after CAL, while the rail is within 5% of VDD 0.6 to 1.3 ns after CAL (lo_prescaler, six pairs). That is still ten times the rail's rise. The logic's own synchroniser adds its REFCLK edges after that.
+
+**The prescaler at code 63 (lo_prescaler).** At all six pairs every output period held exactly eight LO periods (missed_edges 0), over 5 to 7 output periods in the 25 to 70 ns window. The LO ran at 1356 / 1201 MHz at tt (-40 / 85 C), 1078 / 985 MHz at ss and 1511 / 1312 MHz at ff, which agrees with lo_trim's code 63 to 0.1%, and the outputs at 169.5 / 150.1, 134.8 / 123.2 and 188.9 / 163.9 MHz (`signoff sim signoff/watnap.toml lo_prescaler --corner tt`, and likewise ss and ff, 2026-12-25). At the crossings, fast at 1.5 V (-40 C: 1288 MHz; 85 C: 1157 MHz), slow at 1.5 V and 85 C, and both passives crossings, no edge was missed either (`signoff sim signoff/watnap.toml lo_prescaler --corner ff --at vdd=1.5 --at temp=-40 -j 1`, and the others alike; `signoff sim crossings/passives.toml lo_prescaler --corner ss_rc_low`, and ff_rc_high; 2026-12-25). doc/crossings.md was not written again. Alone, driven by a 60 ps edged clock through 50 ohm into 90 fF, the prescaler divides correctly up to 2.0 GHz at ss, -40 C (it fails at 2.5 GHz), up to at least 2.5 GHz at ss, 85 C and up to at least 3.5 GHz at ff, -40 C (scratch decks, 40 ns, 1.5 to 3.5 GHz). That is 1.85 times the highest LO at ss, -40 C.
+
+**The ring settles within about 25 ns of a code step.** In the lo_prescaler bench the mux steps the DAC from code 0 to 63 about 2.5 ns after CAL, in a ring that is already running. At ss the ring is within 0.1% of its final frequency 25 ns later at -40 C and 30 ns later at 85 C, with a 12% overshoot at -40 C (1209 MHz 3 ns after the step). The bench counts from 25 ns on. The search's 1 us wait (review S4) covers this step many times over.
+
+**The tap barely moves the LO (scratch).** The overlap bench's deck was run with the prescaler added on LOA and LOB, its rail held off through 1 kohm and then on through 31 ohm, beside the deck as committed, at tt, ss and ff (schematic core). f_LO at code 32 was the same to 0.1 MHz in all three (1058.0, 895.86 and 1088.6 MHz), overlap stayed 0, and the dead time moved by at most 0.9 ps (33.6, 94.0 and 20.0 ps). The duty of LOA and LOB moved by at most 0.06%. lo_trim, lo_max and overlap keep the lo_path level without the tap.
+
+**ngspice stopped at a REFCLK edge in the wake bench.** With REFCLK as a 0.5 ns edged clock through 100 ohm, the wake run at tt stopped with "timestep too small" at 95.75 ns, a REFCLK edge just before EN rises. The reported node was the trim source's branch, at whichever edge fell in the 90 to 100 ns span, and it stopped there even with the trim pins behind 1 kohm. A 5 ps step limit avoided the stop but would make the 2 us runs about four times longer. The cause inside the solver was not found. With 1 ns edges, which is what a radio's buffered 32 MHz reference gives, the run goes through. 20 fF of wire on the REFCLK pin alone did not help, but the top level now carries it as the pin's wiring. Every bench now drives REFCLK with 1 ns edges.
+
 ## Benches
 
 **The IF of the rf run left its window at ff (rf, ff).** The trim search reads each code from a 70 ns run of lo_path that starts from power-down; at ff, code 5 read 921.9 MHz there but settled at 920.4 MHz in the whole circuit started from its operating point, so the IF came out at 11.54 MHz and the run failed its 10 +/- 1 MHz window. The rf bench now measures the chosen code's LO in a short whole-circuit run (150 to 250 ns) and places the RF tone 10 MHz above that: the IF is 10.00 MHz at ff.
