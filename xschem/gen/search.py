@@ -74,7 +74,8 @@ def prescaler():
            "the tap's 0.42 um nfet gives about 30 ps edges at tt, 70 ps at ss, 1.5 v, -40 c, against "
            "a 330 ps half period at 1.51 ghz (ff, -40 c, code 63)")
     s.text(-400, -720, "a tspc stage toggles when a, b and q each settle inside a half period: 3 x about "
-           "40 ps at tt; the later stages run at half and a quarter of that rate")
+           "40 ps at tt; the later stages run at half and a quarter of that rate; run alone, it divides "
+           "up to 2.0 ghz at ss, -40 c, 1.85 x the highest lo there")
     s.text(-400, -700, "header off: the rail sits near vss, the tap's pmos never conducts and its nmos "
            "only holds ck1 low, so loa sees the same gate either way")
     for k, (clock, out) in enumerate((("CK1", "Q1"), ("Q1", "Q2"), ("Q2", "Q3"))):
@@ -123,7 +124,8 @@ def supply():
     s.text(-400, -780, "header on: 6.3 kohm um at ss, -40 c (10 um pass 32 ua at 20 mv, the worst of "
            "ss, tt and ff), so 200 um is 31 ohm: the logic's 150 ua average (40 flops and 130 gates, "
            "some 0.9 pc a refclk edge at 32 mhz, a 12-bit counter at lo/8 up to 190 mhz, the "
-           "prescaler's 60 ua) drops 5 mv; a 3 ma edge is carried by the decap")
+           "prescaler's 60 ua) drops 5 mv; a 3 ma edge is carried by the decap; "
+           "run: 4.8 to 5.8 mv, 12 mv peak (lo_prescaler, six pairs)")
     s.text(-400, -760, "header off: 5.6 pa/um at ff, 1.98 v, 85 c, so 1.1 na; every pmos on vdd is hvt "
            "(a 0.15 um pfet_01v8 leaks 44 na/um there)")
     s.text(-400, -740, "reset: rc charges from the rail through 0.42/2 um, 5 to 15 ua into 0.13 pf, so "
