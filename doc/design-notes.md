@@ -135,7 +135,7 @@ The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the 
 
 **The tap barely moves the LO (scratch).** The overlap bench's deck was run with the prescaler added on LOA and LOB, its rail held off through 1 kohm and then on through 31 ohm, beside the deck as committed, at tt, ss and ff (schematic core). f_LO at code 32 was the same to 0.1 MHz in all three (1058.0, 895.86 and 1088.6 MHz), overlap stayed 0, and the dead time moved by at most 0.9 ps (33.6, 94.0 and 20.0 ps). The duty of LOA and LOB moved by at most 0.06%. lo_trim, lo_max and overlap keep the lo_path level without the tap.
 
-**The whole circuit with the search's blocks in place.** With CAL held low through 100 ohm, REFCLK running and CODE and CAL_DONE loaded by 0.5 pF each, the rf bench at tt (core extracted) gives GT -5.299 dB, S11 -19.34 dB, conversion gain 17.69 dB and 2.736 mW at code 16 and 918.53 MHz. The CI figures without the search's blocks are -5.30 dB, -19.4 dB, 17.7 dB and 2.73 mW at the same code and frequency (`signoff sim signoff/watnap.toml rf --corner tt`, 2026-12-25). The LO's two 0.42/0.84 um taps cost about 4 fF x (1.8 V)^2 x 918 MHz = 12 uW. Wake-up takes 231.8 ns at tt and 378.5 ns at ff (code 63: 186.5 and 268.0 ns), against 230.5 and 385.0 ns (188.9 and 267.3 ns) in CI without them (`signoff sim signoff/watnap.toml wake --corner tt`, and ff, 2026-12-25). The tap's settling time, which sets both figures, is read against the record's last 200 ns.
+**The whole circuit with the search's blocks in place.** With CAL held low through 100 ohm, REFCLK running and CODE and CAL_DONE loaded by 0.5 pF each, the rf bench at tt (core extracted) gives GT -5.299 dB, S11 -19.34 dB, conversion gain 17.69 dB and 2.736 mW at code 16 and 918.53 MHz. The CI figures without the search's blocks are -5.30 dB, -19.4 dB, 17.7 dB and 2.73 mW at the same code and frequency (`signoff sim signoff/watnap.toml rf --corner tt`, 2026-12-25). The LO's two 0.42/0.84 um taps cost about 4 fF x (1.8 V)^2 x 918 MHz = 12 uW. Wake-up takes 231.8, 147.3 and 378.5 ns at tt, ss and ff (code 63: 186.5, 133.2 and 268.0 ns), against 230.5, 147.4 and 385.0 ns (188.9, 134.2 and 267.3 ns) in CI without them (`signoff sim signoff/watnap.toml wake --corner tt`, and ss and ff, 2026-12-25). The tap's settling time, which sets both figures, is read against the record's last 200 ns.
 
 **ngspice stopped at a REFCLK edge in the wake bench.** With REFCLK as a 0.5 ns edged clock through 100 ohm, the wake run at tt stopped with "timestep too small" at 95.75 ns, a REFCLK edge just before EN rises. The reported node was the trim source's branch, at whichever edge fell in the 90 to 100 ns span, and it stopped there even with the trim pins behind 1 kohm. A 5 ps step limit avoided the stop but would make the 2 us runs about four times longer. The cause inside the solver was not found. With 1 ns edges, which is what a radio's buffered 32 MHz reference gives, the run goes through. 20 fF of wire on the REFCLK pin alone did not help, but the top level now carries it as the pin's wiring. Every bench now drives REFCLK with 1 ns edges.
 
