@@ -22,6 +22,20 @@ ibias vdd ibias 20u
 xbias vdd 0 en ibias eni enb nbias vmcm vicm vocm bias
 """
 
+# impedance and open-circuit noise across one port, driven by itest
+PORT = """.control
+set num_threads=1
+ac lin 1 %(f)g %(f)g
+let z = v(%(plus)s) - v(%(minus)s)
+let z_re = real(z)
+echo z_re_ohm = $&z_re
+noise v(%(plus)s,%(minus)s) itest lin 1 %(f)g %(f)g
+setplot noise1
+let density = onoise_spectrum
+echo noise_v = $&density
+.endc
+"""
+
 SWITCH = BIAS + SOLVER + """
 * static lo: LOA low puts GA high, so M1 (RFP to IFP) conducts and M3 is off
 vloa loa 0 0
@@ -33,34 +47,12 @@ vifn ifn vmcm 0
 vrfn rfn vmcm 0
 rhold rfp vmcm 1meg noisy=0
 itest vmcm rfp dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 %(f)g %(f)g
-let z = v(rfp) - v(ifp)
-let r_on = real(z)
-echo r_on_ohm = $&r_on
-noise v(rfp,ifp) itest lin 1 %(f)g %(f)g
-setplot noise1
-let s_switch = onoise_spectrum
-echo s_switch_v = $&s_switch
-.endc
-"""
+""" + PORT % dict(f=F_IF, plus="rfp", minus="ifp")
 
 LOAD = BIAS + SOLVER + """
 xload 0 ifp ifn vmcm if_load
 itest ifn ifp dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 %(f)g %(f)g
-let z = v(ifp) - v(ifn)
-let z_re = real(z)
-echo z_load_re_ohm = $&z_re
-noise v(ifp,ifn) itest lin 1 %(f)g %(f)g
-setplot noise1
-let s_load = onoise_spectrum
-echo s_load_v = $&s_load
-.endc
-"""
+""" + PORT % dict(f=F_IF, plus="ifp", minus="ifn")
 
 # the quad seen from the IF: an EMF behind 1/<g_T>, split across the pair
 # by an ideal balun; its resistors are noiseless because the model counts
@@ -105,16 +97,10 @@ echo s_current_a = $&s_current
 """
 
 
-def switch_noise(corner):
-    figures = spice.run(corner, "noise_switch", SWITCH % dict(f=F_IF),
-                        expect=["r_on_ohm", "s_switch_v"])
-    return figures["r_on_ohm"], figures["s_switch_v"] ** 2
-
-
-def load_noise(corner):
-    figures = spice.run(corner, "noise_load", LOAD % dict(f=F_IF),
-                        expect=["z_load_re_ohm", "s_load_v"])
-    return figures["z_load_re_ohm"], figures["s_load_v"] ** 2
+def port_noise(corner, name, deck):
+    """Resistance across a port and its noise density, V^2/Hz."""
+    figures = spice.run(corner, name, deck, expect=["z_re_ohm", "noise_v"])
+    return figures["z_re_ohm"], figures["noise_v"] ** 2
 
 
 def chain_noise(corner, r_thevenin):
@@ -189,11 +175,11 @@ def main():
     m_prime_0 = abs(float(blocklo.m_prime(switching, R_SOURCE).mean()))
 
     # one conducting switch: its noise against its resistance
-    r_on, s_switch = switch_noise(corner)
+    r_on, s_switch = port_noise(corner, "noise_switch", SWITCH)
     excess = noise.switch_excess(s_switch / kt, r_on)
 
     # the load's resistor noise must be there: ngspice can drop a resistor's noise
-    z_load, s_load = load_noise(corner)
+    z_load, s_load = port_noise(corner, "noise_load", LOAD)
     load_ratio = s_load / (kt * z_load)
     if not 0.8 < load_ratio < 1.25:
         raise spice.SimulationError("if_load makes %.2f of its thermal noise" % load_ratio)
