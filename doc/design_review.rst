@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, whose logic is now built (rtl/freq_search.sv, doc/freq_search.md). Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 469d6f9, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff).
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan side by side and working concrete cases through it by hand. A second reading of the plan added the cases S1 to S4 for the frequency search, whose logic is now built (rtl/freq_search.sv, doc/freq_search.md). Each finding below names the run or test that closes it. Figures come from ``signoff run`` in CI at commit 469d6f9, or from ``signoff sim``, on the schematics, at the corner named, unless marked scratch (a private deck run once outside signoff). R7, R8 and S1 to S4 were closed on the ``signoff sim`` runs that they name; the CI run on a clean clone of commit 18758d3 (2026-12-25, SIGNOFF PASS for both configurations) gave the same figures for their rows: powerdown_current 0.179 uA at ff, model_agreement 0.063, 0.032 and 0.070 dB at tt, ss and ff, lo_prescaler 0 at all six pairs, logic_bench and logic_reset 0, and the logic fault caught.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,8 @@ def gain_and_match():
                   label="whole circuit (rf)")
         gain.plot(x, [core[("core_transducer_gain", c)] for c in CORNERS], "s--",
                   label="core, bench LO (core)")
-        match.plot(x, [watnap[("s11", c)] for c in CORNERS], "o-", label="rf")
+        match.plot(x, [watnap[("s11", c)] for c in CORNERS], "o-", label="whole circuit (rf)")
+        match.plot(x, [watnap[("core_s11", c)] for c in CORNERS], "s--", label="core, bench LO (core)")
     except KeyError as missing:
         fail("values.csv has no %s" % (missing,))
     gain.axhline(-9, color="r", lw=1, label="limit")

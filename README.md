@@ -39,33 +39,25 @@ The frequency search and its prescaler run on a switched rail behind a pfet_01v8
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23415f4 with an empty HOME (SIGNOFF PASS for mixer_core and SIGNOFF OPEN for watnap, every open item on the pending list; 1205 s on 8 cores, 114 CPU-minutes, with the crossings running beside it), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. CI on a clean clone of a59aff0, which changed only docs, the crossings script, a shared record reader and the pd bench's as_printed key, wrote the same values for every row (their values.csv files compared equal) in 937 s (105 CPU-minutes). The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics. The Netlist column says which. The column gives the corner: tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; the trim benches and IBIAS run each process corner at -40 C and 85 C, and show both. The bench that printed each figure is named in the second column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 18758d3 with an empty HOME (2026-12-25: SIGNOFF PASS for both mixer_core and watnap; 1486 s on 8 cores), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics, and the Netlist column says which. tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; rows judged at both temperature ends show -40 C / 85 C. The datasheet (doc/datasheet.md) has every row, the design review's rows beside them, and the plots.
 
 | Figure | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | Transducer gain (dB) | rf | core extracted | at least -9, stretch -7 | -5.30 | -5.45 | -5.34 |
-| S11 (dB) | rf | core extracted | at most -8; -10 at ss (review) | -19.4 | -10.4 | -23.7 |
+| S11 (dB) | rf | core extracted | at most -8; -10 at ss (review) | -19.3 | -10.5 | -23.7 |
 | Conversion gain, EMF to IF output (dB) | rf | core extracted | at least 10 at tt, 6 elsewhere | 17.7 | 18.3 | 16.6 |
-| Active power (mW) | rf | core extracted | at most 3 at tt | 2.73 | 1.88 | 3.46 |
-| Best trim code, LO (MHz) | rf | core extracted | | 16, 918.5 | 35, 917.3 | 13, 921.3 |
-| Mixer core alone, transducer gain (dB) | core (mixer_core) | extracted | at least -9 | -5.38 | -5.53 | -5.42 |
-| Break-before-make, ideal LO (ps) | core | extracted | at most 5 | 0 | 0 | 0 |
-| Break-before-make, real LO path, 40 samples (ps) | overlap | core extracted | at most 5 at ff | | | 0 (dead time 3.4 to 10.2) |
-| LO at the best code, -40 C / 85 C (MHz) | lo_trim | core extracted | 902 to 928 | 909.5 / 918.1 | 917.1 / 915.4 | 911.0 / 921.4 |
-| Best code, -40 C / 85 C | lo_trim | core extracted | | 12 / 21 | 35 / 45 | 4 / 13 |
-| LO at code 0, -40 C / 85 C (MHz) | lo_trim | core extracted | below 880 | 744 / 710 | 597 / 604 | 848 / 776 |
-| LO at code 63, -40 C / 85 C (MHz) | lo_trim | core extracted | above 960 | 1356 / 1200 | 1078 / 985 | 1511 / 1311 |
-| Largest step in band, -40 C / 85 C (MHz) | lo_trim | core extracted | at most 20 | 14.4 / 11.4 | 8.7 / 6.8 | 16.9 / 12.9 |
-| LO duty at the buffer, -40 C / 85 C (%) | lo_trim | core extracted | 48 to 52 | 51.7 / 51.6 | 50.7 / 51.8 | 50.9 / 51.4 |
-| LO at code 63, 40 mismatch samples, lowest at -40 C / 85 C (MHz) | lo_max | core extracted | at least 928 | | 1023.0 / 956.2 | |
-| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | schematic | 0.1 to 2 | 0.42 to 1.27 | | |
-| Wake-up from EN, worse of code 0 and 63 (ns) | wake | schematic | at most 1000 | 230.5 | 147.4 | 385.0 |
-| Power-down current (uA) | pd | schematic | at most 1 at ff | | | 0.18 |
-| IBIAS headroom below VDD, -40 C / 85 C (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
-| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
-| IF amplifier gain at 10 MHz (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
+| Active power (mW) | rf | core extracted | at most 3 at tt | 2.74 | | |
+| LO at the best code (MHz) | lo_trim | core extracted | 902 to 928 | 909.5 / 918.1 | 917.1 / 915.4 | 911.0 / 921.4 |
+| LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core extracted | at least 928 | | 1023.0 / 956.2 | |
+| Wake-up from EN, worse of code 0 and 63 (ns) | wake | schematic | at most 1000 | 231.8 | 147.3 | 378.5 |
+| Power-down current (uA) | pd | schematic, with the search's header | at most 1 at ff | | | 0.179 |
+| Model transducer gain against the transistors (dB) | model | model, core extracted | at most 1.5 | 0.063 | 0.032 | 0.070 |
+| Double-sideband noise figure, estimate (dB) | noise | model and .noise | stretch, at most 12 | 26.7 | 26.3 | 27.7 |
+| Prescaler output periods that are not eight LO periods, code 63 | lo_prescaler | core extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Frequency search: failed checks; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
+| Frequency search: worst slack, slow and fast Liberty (ns); route violations | logic_flow | routed | at least 0; 0 | 0.145, 0.157; 0 | | |
 
-Every row is met. The thinnest margins are S11 at ss (-10.4 dB against the review's -10 dB: the 36 um switches that bring active power under 3 mW raise the input resistance at ss), the LO duty at ss, 85 C (51.8% against 52%) and active power (2.73 mW against 3 mW). Open, and printed by CI from `signoff/pending`: the block-LO model, the noise estimate, the frequency search's prescaler, header and clamps, the second circuit fault, and the datasheet. The frequency search's logic (rtl/freq_search.sv) meets its rows and its planted fault is caught: doc/freq_search.md. The crossings that the specification asks for are in doc/crossings.md.
+Every binding row is met, and so are the design review's own rows (datasheet). The noise figure, a stretch row that gates nothing, is 26 to 28 dB against 12 dB: without an LNA, the IF amplifier's input noise follows a passive gain of about -5 dB (doc/design-notes.md, Noise). The thinnest margins are S11 at ss (-10.5 dB against the review's -10 dB), the core's S11 at ss (-10.1 dB against -8 dB) and the LO duty at ss, 85 C (51.8% against 52%). All four planted faults were caught in the same run. The crossings that the specification asks for are in doc/crossings.md.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
@@ -75,11 +67,11 @@ The drawn mixer core (doc/mixer_core_layout.md): 19.07 x 37.37 um, four 36 um sw
 
 The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, Icarus Verilog, Yosys and OpenROAD with the ORFS flow in `$FLOW_HOME` (for the frequency search's logic), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) `make model-records` (the block-LO model's GT and S11 against RF, IF, switch width and R_L, in doc/model_records.md) and `make lo-settle` (the LO's settling after a trim step in a running ring, in doc/freq_search.md). `make logic` runs the frequency search's Icarus bench and its OpenROAD flow, each judged on its rows.
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the mixer core and runs the main job, the rf bench at the typical corner, with the core extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row; it takes about 6 (the rf bench at tt took 6.1 minutes on an idle core, `make rf` on 2026-12-25 before the core was drawn, 8.3 to 8.6 minutes a corner in CI on a clean clone of a59aff0, whose simulations share the cores) minutes on one core. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) `make model-records` (the block-LO model's GT and S11 against RF, IF, switch width and R_L, in doc/model_records.md) and `make lo-settle` (the LO's settling after a trim step in a running ring, in doc/freq_search.md). `make logic` runs the frequency search's Icarus bench and its OpenROAD flow, each judged on its rows. `make plots` draws the datasheet's plots from the run folders that a whole `signoff run` of both configurations leaves in build/signoff. To place the macro in an xschem schematic, use xschem/watnap.sym: it netlists the `watnap` subcircuit and includes build/netlist/watnap_macro.spice, which `make macro` writes.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one leaf schematic for each block; `xschem/gen/` holds the scripts that type out bias.sch, if_amp.sch, the LO chain's sheets and the search's lo_prescaler.sch and search_supply.sch from their device lists, through one sheet helper |
+| xschem/ | one leaf schematic for each block, and the macro's symbol watnap.sym (typed out by `xschem/gen/symbol.py`); `xschem/gen/` holds the scripts that type out bias.sch, if_amp.sch, the LO chain's sheets and the search's lo_prescaler.sch and search_supply.sch from their device lists, through one sheet helper |
 | layout/ | `mixer_core.tcl`, the Magic script that draws the mixer core (`make layout`; the GDS stays in build/) |
 | spice/ | `watnap.spice`, the hand-written top level with its estimated wiring, and the view of the search logic while its rail is off (its leakage and input load) |
 | benches/ | plain ngspice decks and the command benches that run ngspice through signoff's header |
@@ -91,4 +83,4 @@ On a fresh machine, `make rf` installs the Python packages, netlists the schemat
 | tb/ | its Icarus bench, reset test and ring model, and `logic_sim.sh` that runs them |
 | flow/ | `run.sh`, `config.mk` and `constraint.sdc` that take freq_search through the kit's stock ORFS flow on sky130hd, and `report.tcl` that times it at the slow and fast Liberty corners |
 | tests/ | tests of the measurement code; tests/faults/ holds the planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review (design_review.rst), design notes with each failure met and its fix, the crossings table, the layout and its picture |
+| doc/ | the datasheet (datasheet.md) and its plots, drawn by doc/plots/datasheet.py; the design review (design_review.rst); design notes with each failure met and its fix; the model, the frequency search, the crossings table and the layouts with their pictures |

@@ -151,9 +151,9 @@ The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the 
 
 **Run lengths of the overlap and wake benches.** The overlap bench first ran to 45 ns and measured 30 to 45 ns; the ring is within 0.1% of its final frequency from 33 ns at ff (scratch, a record from 0 ns), and the duty of ff sample 23 is the same to four digits from 40 to 150 ns (scratch). The bench runs to 40 ns and measures 32 to 40 ns (about ten periods): 15 to 17 s a sample, about 11 CPU-minutes for the 40 samples at ff. At ss the ring needs about 17 ns from EN to run at 825 MHz (scratch, ss), inside the same window. The wake bench now runs two 2 us transients, code 0 and code 63, in one deck: 5.5, 6.5 and 6.5 minutes at ss, tt and ff against its 30. Cutting the record to 1.5 us would move the tap's settling time by 10 ns at ff and to 1.2 us by 37 ns (the same waveforms cut short, tt, ss, ff), always earlier, because the tap's final value is read from the record's last 200 ns; the record stays at 2 us.
 
-**The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move.
+**The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move. With the frequency search's blocks in the top level (150 more transistors: the header, rail reset, output gates and code mux of search_supply, and the prescaler), every whole-circuit transient became about 1.85 times slower: a 150 ns run of the rf deck took 42.7 s before and 78.8 s after on an idle core, 71.8 s of it without the prescaler (scratch, 2026-12-25). In the CI run on a clean clone of 18758d3 (1486 s wall) the rf bench took 843, 852 and 839 s at tt, ss and ff, and wake 754, 750 and 738 s against its 30 minutes. The 700 ns run alone took 365 s on an idle core, with or without REFCLK running. rf's limit is now 30 minutes, so that the bench stays under half of it; the two shortenings above are still open.
 
-**Crossings.** `make crossings` (doc/crossings.md, written from the runs of 2026-12-25 at commit 23415f4) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core bench's S11 at slow, 1.5 V, 85 C is -10.1 dB (no row on the core bench's S11; rf's s11 row is -8 dB and the review's s11_slow row of -10 dB is judged at ss, -40 C), and the LO duty at slow, 85 C is 51.8%.
+**Crossings.** `make crossings` (doc/crossings.md) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. The runs of 2026-12-25 at commit 23415f4 gave the ibias, lo_trim, ifamp and cmfb entries; pd (now with the search's header and clamps), core (now with the row core_s11) and the new lo_prescaler bench were run again at commit d34a51e, and the table was written from both (`crossings/run.py --reuse`). Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core's S11 at slow, 1.5 V, 85 C is -10.1 dB against the -8 dB of row core_s11, and the LO duty at slow, 85 C is 51.8%.
 
 ## Block-LO model
 
@@ -175,7 +175,7 @@ The plan expected the static model about 1 dB above the transistors (1.5 dB at s
 
 ## Noise
 
-**The double-sideband noise figure is about 27 dB against the stretch row's 12 dB (noise, signoff sim at tt, ss and ff on 2026-12-25, scratch configuration with the noise bench).** The quad alone, with its time-varying Thevenin conductance from the gate records and the switches' own .noise, estimates 1.9, 2.0 and 1.8 dB at tt, ss and ff, near the ideal block LO's pi^2/8 (0.9 dB) plus its switch resistance. The IF chain sets the rest: if_amp and the load, driven through the quad's Thevenin resistance of 166 to 218 ohm, refer 26 to 34 nV/sqrt(Hz) to the source EMF, against the 1.3 nV/sqrt(Hz) of a 100 ohm source. The input pair makes about 70% of the output noise power (.noise, tt: its thermal and flicker noise are about equal at 10 MHz), the pair's gate bias resistors about 20%, and the load resistor under 1%. With a gain of about -5 dB ahead of it, the amplifier would need an input noise near 1.5 nV/sqrt(Hz) for 12 dB, which takes roughly twenty times the pair's transconductance and several mA; active power is 2.73 mW of the 3 mW row at tt. Without an LNA, which the specification leaves out on purpose, the stretch row is out of reach; the row is printed and gates nothing.
+**The double-sideband noise figure is about 27 dB against the stretch row's 12 dB (noise, signoff sim at tt, ss and ff on 2026-12-25, scratch configuration with the noise bench).** The quad alone, with its time-varying Thevenin conductance from the gate records and the switches' own .noise, estimates 1.9, 2.0 and 1.8 dB at tt, ss and ff, near the ideal block LO's pi^2/8 (0.9 dB) plus its switch resistance. The IF chain sets the rest: if_amp and the load, driven through the quad's Thevenin resistance of 166 to 218 ohm, refer 26 to 34 nV/sqrt(Hz) to the source EMF, against the 1.3 nV/sqrt(Hz) of a 100 ohm source. The input pair makes about 70% of the output noise power (.noise, tt: its thermal and flicker noise are about equal at 10 MHz), the pair's gate bias resistors about 20%, and the load resistor under 1%. With a gain of about -5 dB ahead of it, the amplifier would need an input noise near 2 nV/sqrt(Hz) for 12 dB, some thirty times less noise power, which takes roughly thirty times the pair's transconductance and several mA; active power is 2.73 mW of the 3 mW row at tt. Without an LNA, which the specification leaves out on purpose, the stretch row is out of reach; the row is printed and gates nothing.
 
 **The on-state switch makes less noise than its resistance.** .noise of one conducting switch in the extracted core gives a noise resistance 0.76 to 0.81 times its 22 to 27 ohm (noise, tt, ss, ff). The kit's model computes channel noise from the inversion charge and treats the part of the source and drain resistance that it folds into the channel as silent. The estimate uses the measured ratio; taking it as 1 would move the quad's part by about 0.1 dB and the total by less than 0.01 dB.
 

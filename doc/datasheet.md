@@ -1,0 +1,207 @@
+# Watnap: 915 MHz wake-up receiver front end
+
+Watnap is a hard macro on SKY130 that converts a 915 MHz signal from a 100 ohm differential port to a differential IF near 10 MHz. It has no LNA: the RF port drives a passive double-balanced NMOS quad directly, and the quad is switched by a 50% block LO from a trimmed current-starved ring oscillator. The quad works into a shunt res_high_po load whose centre tap holds the switches at about 0.25 V, and an AC-coupled IF amplifier drives the IF pins. The macro is meant to be strobed: EN wakes it in under 0.4 us, and with EN low it draws under 0.2 uA at the fast corner. A start-up frequency search, run once with CAL against the radio's reference clock, finds the trim code nearest 915 MHz.
+
+Every figure in this datasheet comes from simulation, on the schematics of the blocks and the extracted netlist of the drawn mixer core, or from the block-LO model where so marked. Nothing has been measured on silicon.
+
+## Block diagram
+
+```
+ RFP/RFN ──► mixer_core ──► if_load ──► if_amp ──► IFP/IFN
+ (100 ohm)   quad + final    R_L, C_L,   AC-coupled pair,
+             LO drivers      tap         PMOS loads, CMFB
+                 ▲            ▲
+             lo_buffer        └── V_MCM follower ◄──┐
+                 ▲                                   │
+ TRIM[5:0] ► code mux ► lo_trim_dac ► lo_ring        │
+                 ▲                                   │
+ IBIAS, EN ─► bias ──────────────────────────────────┘
+
+ LOA ──► lo_prescaler ──► freq_search ──► code mux, CODE[5:0], CAL_DONE
+         (LO/8)           ▲ REFCLK
+ EN, CAL ──► search_supply: hvt header (switched rail), rail reset, output clamps
+```
+
+| Block | Function |
+|---|---|
+| mixer_core | four nfet_01v8_lvt switches of 36 um and their final LO inverters, skewed so that each phase turns off before the other turns on; drawn in Magic |
+| if_load | R_L of about 144 ohm differential in res_high_po, split at a centre tap that sets the switch common mode, and C_L of about 10 pF |
+| if_amp | MIM-coupled NMOS pair with PMOS loads and a common-mode loop, about 27 dB at 10 MHz into 0.5 pF a side |
+| lo_ring, lo_trim_dac | four pseudo-differential current-starved stages with cross-coupled latches; a six-bit current DAC sets the starving current |
+| lo_buffer | one inverter chain a phase with a cross-coupled pair that centres the phases |
+| bias | mirrors IBIAS, makes V_MCM through a source follower and every other bias, and parks every node in power-down |
+| lo_prescaler, freq_search, search_supply | divide-by-8 at transistor level, the search logic (SystemVerilog, 662 cells of sky130_fd_sc_hd), and the hvt header, rail reset, output gates and code mux of their switched rail |
+
+## Pins
+
+| Pin | SPICE pins | Direction | Function |
+|---|---|---|---|
+| VDD, VSS | VDD, VSS | supply | 1.5 to 1.98 V |
+| RFP, RFN | RFP, RFN | input | 100 ohm differential RF. DC sits at V_MCM, so drive through coupling capacitors of at most 22 pF a pin or from a floating balun winding |
+| EN | EN | input | CMOS enable, high is active |
+| IBIAS | IBIAS | input | 20 uA sunk into the pin from a source tied to VDD (at least 0.5 V of compliance below VDD is left to it); gate it off in power-down |
+| TRIM[5:0] | T5 to T0 | input | static binary trim word; a higher code is a higher LO frequency; ignored while EN and CAL are both high |
+| IFP, IFN | IFP, IFN | output | differential IF, common mode VDD/2, each loaded by up to 0.5 pF |
+| REFCLK | REFCLK | input | the radio's 32 MHz reference clock, CMOS levels; it reaches only the search logic |
+| CAL | CAL | input | high together with EN to run a frequency search; low while receiving |
+| CAL_DONE | CAL_DONE | output | high once the search has finished; low while EN or CAL is low; up to 0.5 pF |
+| CODE[5:0] | CODE5 to CODE0 | output | the search's result; low while EN or CAL is low; up to 0.5 pF each |
+
+The SPICE subcircuit `watnap` in spice/watnap.spice takes its pins in the order VDD VSS EN IBIAS T0 to T5 RFP RFN IFP IFN REFCLK CAL CAL_DONE CODE0 to CODE5.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.5 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Bias current into IBIAS | 20 uA from a current source tied to VDD |
+| RF source | 100 ohm differential, coupled through at most 22 pF a pin |
+| RF frequency | 902 to 928 MHz, with the LO at the best trim code and the IF at 10 MHz |
+| IF load | at most 0.5 pF a pin |
+| REFCLK | 32 MHz, needed only while CAL is high |
+
+The corners of the tables below are tt (typical devices, 1.8 V, 27 C), ss (slow devices, high resistors and capacitors, 1.5 V, -40 C) and ff (fast devices, low resistors and capacitors, 1.98 V, 85 C). The trim and IBIAS figures are given at both temperature ends of each process corner.
+
+## Characteristics
+
+Every figure in this section comes from one CI run (`.ci/run`, that is `signoff run` on signoff/watnap.toml and signoff/mixer_core.toml) on a clean clone of commit 18758d3, 2026-12-25. The Netlist column says whether the mixer core was simulated from its extracted layout or the blocks from their schematics; model marks the block-LO model. Gain, S11 and the model's agreement are at the best trim code with the IF at 10 MHz. Where a row is judged at both temperature ends, the two figures are given as -40 C / 85 C.
+
+### Specification
+
+| Row | Bench | Netlist | Limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| Transducer gain, 100 ohm source to the IF load (dB) | rf | core extracted | at least -9 | -5.30 | -5.45 | -5.34 |
+| Transducer gain, stretch (dB) | rf | core extracted | at least -7 | -5.30 | -5.45 | -5.34 |
+| S11 against 100 ohm (dB) | rf | core extracted | at most -8 | -19.3 | -10.5 | -23.7 |
+| LO at the best code (MHz) | lo_trim | core extracted | 902 to 928 | 909.5 / 918.1 | 917.1 / 915.4 | 911.0 / 921.4 |
+| LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core extracted | at least 928 | | 1023.0 / 956.2 | |
+| Wake-up from EN, worse of codes 0 and 63 (ns) | wake | schematic | at most 1000 | 231.8 | 147.3 | 378.5 |
+| Power-down current (uA) | pd | schematic | at most 1 at ff | | | 0.179 |
+| Active power (mW) | rf | core extracted | at most 3 at tt | 2.74 | 1.89 | 3.47 |
+| Model transducer gain against the transistors (dB) | model | model and core extracted | at most 1.5 | 0.063 | 0.032 | 0.070 |
+| Double-sideband noise figure, estimate, stretch (dB) | noise | model and schematic | at most 12 | 26.7 | 26.3 | 27.7 |
+| Conversion gain, EMF to IF output (dB) | rf | core extracted | at least 10 at tt, 6 elsewhere | 17.7 | 18.3 | 16.6 |
+| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
+| Search bench failures; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
+| Worst slack at the slow and fast Liberty corners (ns); route violations | logic_flow | routed | at least 0; 0 | 0.145, 0.157; 0 | | |
+
+### Design rows
+
+| Row | Bench | Netlist | Limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| Mixer core alone, bench LO, transducer gain (dB) | core (mixer_core) | extracted | at least -9 | -5.38 | -5.53 | -5.42 |
+| Mixer core alone, S11 (dB) | core | extracted | at most -8 | -24.1 | -10.1 | -24.2 |
+| Both switch pairs conducting, bench LO (ps) | core | extracted | at most 5 | 0 | 0 | 0 |
+| Both switch gates above threshold, real LO, 40 samples (ps) | overlap | core extracted | at most 5 at ff | | | 0 |
+| S11 at ss, with 2 dB of margin (dB) | rf | core extracted | at most -10 | | -10.5 | |
+| Conversion gain at tt, with margin (dB) | rf | core extracted | at least 11.5 | 17.7 | | |
+| LO at code 0 (MHz) | lo_trim | core extracted | at most 880 | 744 / 710 | 597 / 604 | 848 / 776 |
+| LO at code 63 (MHz) | lo_trim | core extracted | at least 960 | 1356 / 1200 | 1078 / 985 | 1511 / 1311 |
+| LO at mid code 32, reported (MHz) | lo_trim | core extracted | | 1120 / 1001 | 894 / 848 | 1245 / 1086 |
+| Largest step between codes in 880 to 960 MHz (MHz) | lo_trim | core extracted | at most 20 | 14.4 / 11.4 | 8.7 / 6.8 | 16.9 / 12.9 |
+| LO duty at the buffer (%) | lo_trim | core extracted | 48 to 52 | 51.7 / 51.6 | 50.7 / 51.8 | 50.9 / 51.4 |
+| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | schematic | 0.1 to 2 | 0.42 to 1.27 | | |
+| Prescaler output periods not exactly 8 LO periods, code 63 | lo_prescaler | core extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| IBIAS headroom below VDD (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
+| IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
+| IF amplifier low-frequency gain (dB) | ifamp | schematic | at least 30 | 33.2 | 32.6 | 33.3 |
+
+Active power at ss and ff is given for reference; the specification sets it at tt alone. The prescaler divides code 63's LO of 985 to 1511 MHz down to 123 to 189 MHz. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run: a dropped digit in an IF coupling capacitor (if_amp_gain), C_L of the IF load at a hundredth of its value (core_s11), one switch's gate on the wrong phase in the layout (LVS), and the search without its comparison with the next code up (logic_bench).
+
+### Other figures
+
+| Figure | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Best trim code, LO in the whole circuit (MHz) | rf | 16, 918.5 | 35, 917.3 | 13, 921.3 |
+| R_L, differential (ohm) | rf | 144.2 | 159.5 | 127.2 |
+| C_L, differential (pF) | model | 10.1 | 11.4 | 9.0 |
+| Switch on-resistance, gate at VDD (ohm) | model | 23.3 | 26.7 | 22.3 |
+| Switch common mode V_MCM (V) | model | 0.252 | 0.224 | 0.256 |
+| Input impedance, transistors (ohm) | model | 118.6 - j14.3 | 181.3 - j25.3 | 104.7 - j12.2 |
+| Wake-up at code 0: tap, IF common mode, LO (ns) | wake | 231.8, 132.7, 63.5 | 147.3, 128.9, 68.8 | 378.5, 134.6, 62.6 |
+| Search rail within 5% of VDD after CAL; rail reset released (ns) | lo_prescaler | 0.72, 11.2 / 0.80, 13.8 | 1.27, 29.7 / 1.27, 28.1 | 0.58, 7.5 / 0.64, 9.6 |
+| LO period jitter, estimate (fs) | noise | 1789 | 2002 | 1827 |
+
+## Gain and match
+
+![Transducer gain and S11 over the corners](gain_s11.png)
+
+The transducer gain is nearly flat over the corners because the switch conductance and R_L move together: R_L follows the output-match condition of the block LO, R_L = R_S + 2 r_on. S11 is worst at ss, where r_on is largest and V_MCM lowest. The model carries both figures away from the tested point: against RF frequency the gain moves by 0.05 dB from 850 to 980 MHz, and against IF it falls by 1 dB at about 100 MHz, where C_L and the output conductance set a pole (doc/model_records.md, `make model-records`).
+
+## Trim and the frequency search
+
+![LO frequency against trim code at the six corner and temperature pairs](trim_curve.png)
+
+The LO frequency rises monotonically with the trim code. At every process corner and both temperature ends, code 0 lies below 880 MHz and code 63 above 960 MHz, and adjacent codes near the band are at most 17 MHz apart, so that some code lies in 902 to 928 MHz.
+
+To find the code, raise EN and then CAL with REFCLK running. The header opens the search's rail within 1.3 ns, the rail reset releases the logic 7.5 to 30 ns after CAL, and the logic holds its own reset for four REFCLK edges more. It bisects the trim word from code 32 and then compares the last code below 915 MHz with the next one up, counting the prescaled LO for 8 us after a wait of 1.25 us at each code, so that the starving bias has settled (it settles to 0.1% within 25 ns of a code step). CAL_DONE rises 56 to 74 us after CAL, with CODE holding the code whose LO is nearest 915 MHz; where two codes lie within 2 MHz of the same distance from 915 MHz, the count's resolution, either may be reported. Store CODE while CAL_DONE is high, drop CAL, and drive the code on TRIM from then on; CODE and CAL_DONE fall about 10 ns after CAL (at ss, the slowest case). The search's details are in doc/freq_search.md.
+
+## Wake-up and power-down
+
+![Wake-up from EN at tt](wake.png)
+
+With EN low, the IBIAS current gated off and CAL low, every node is parked at a rail: the switch common mode at VSS, the IF outputs at VDD, the ring with its phases apart. When EN and IBIAS rise, the bias settles first, the LO is within 1% of its frequency 63 to 69 ns after EN, and the follower charges the tap and both 22 pF coupling capacitors. The macro is awake when the LO is within 1% of its settled frequency and the IF common mode within 20 mV of its final value; the figure is the later of the two, at the worse of codes 0 and 63. The switch common mode, which charges the coupling capacitors through the follower, settles last and sets the figure at every corner.
+
+| Corner | Wake-up, code 0 / code 63 (ns) | Power-down current (uA) |
+|---|---|---|
+| tt | 231.8 / 186.5 | |
+| ss | 147.3 / 133.2 | |
+| ff | 378.5 / 268.0 | 0.179 |
+
+The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it; every PMOS that is off with VDD across it is a long or high-threshold device. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
+
+## The block-LO model
+
+The model in `model/` is the block-LO analysis of "Analytical passive mixer power gain models" (Lont et al., ISCAS 2010) with a time-varying switch conductance: g(V_G) from a DC sweep of a switch, applied to the gate waveforms recorded at the switches, gives g_T(t) and m'(t), and R_L and C_L come from the IF load at the same corner. It gives the transducer and available gain, the conversion gain, the input impedance (by solving the IF node in time, since equation 27 of the paper assumes a zero IF) and the output impedance. doc/model.md lists every function beside its equation and shows how to load a corner's parameters from a run of the model bench:
+
+```python
+import math
+
+from model import load_parameters, blocklo
+
+parameters = load_parameters("build/signoff/watnap/spec/model/tt")
+switching = parameters.switching()
+solved = blocklo.if_response(switching, parameters.r_source, parameters.r_load,
+                             parameters.c_load, parameters.f_if)
+gain_db = 10 * math.log10(blocklo.transducer_gain(solved["conversion_gain"],
+                                                  parameters.r_source, parameters.r_load))
+```
+
+![Model against transistors](model.png)
+
+At each corner the model bench runs its own trim search, one transient of the bias, LO path, extracted core and IF load with the 100 ohm source, the switch's DC sweep and an AC run of the load; the transistors' gain comes from the same transient as the gate records. The model reads the transistors' transducer gain within 0.07 dB at every corner (row model_agreement allows 1.5 dB), and S11 within 0.6 dB at tt and ss and 2.2 dB at ff, where both are below -23 dB. The static block-LO equations with the switch's on-resistance alone read 0.2 to 0.35 dB low, because the final drivers' break-before-make dead time raises the gain.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate, made by the bench noise at each corner. The quad's own noise comes from the model: the source's noise, switched by the block LO, arrives at the IF whole, folded from every odd harmonic, and the conducting switches add their own, scaled by the noise-to-resistance ratio that .noise of one switch in the extracted core gives (0.76 to 0.81). The IF load and amplifier are run in .noise behind the quad's average Thevenin resistance, and the load's resistor noise is checked to be present. The LO's period jitter, from .noise of the ring's starving current, is about 1.8 ps and takes under 0.001 dB of the wanted signal. The quad alone estimates about 2 dB; the IF amplifier's input pair and its gate bias resistors set the rest.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Quad's average Thevenin resistance (ohm) | 174.3 | 218.0 | 166.5 |
+| Switch noise resistance over on-resistance | 0.785 | 0.813 | 0.763 |
+| IF chain's noise referred to the source EMF (nV/sqrt(Hz)) | 28.6 | 26.4 | 34.3 |
+| Noise figure of the quad alone, DSB (dB) | 1.87 | 2.03 | 1.84 |
+| Noise figure, DSB (dB) | 26.7 | 26.3 | 27.7 |
+
+The stretch row of 12 dB is not met. With no LNA the IF amplifier's noise, about 13 nV/sqrt(Hz) at its input, follows a passive gain of about -5 dB, and it would have to fall to about 2 nV/sqrt(Hz), some thirty times less noise power and so roughly thirty times the input pair's transconductance, several mA, to reach 12 dB; the macro has 0.26 mW left of its 3 mW at tt.
+
+## Layout
+
+![The drawn mixer core](mixer_core_layout.png)
+
+The mixer core is 19.07 x 37.37 um: the four switches in a cross-quad with the two phases' final drivers mirrored north and south, inside a guard ring (doc/mixer_core_layout.md). It is clean in DRC (Magic and the kit's KLayout deck) and in LVS (netgen), and every bench that holds it simulates its extracted netlist, capacitance only. The other analog blocks are schematics with estimated wire loads. The search logic is routed by the kit's stock OpenROAD flow on sky130hd (about 120 x 120 um, doc/freq_search.md).
+
+## Using the macro in a schematic
+
+xschem/watnap.sym is the macro's symbol, with the pins above. It netlists an instance of `watnap` and an `.include` of build/netlist/watnap_macro.spice, which `make macro` writes: the leaf netlists and the top level in one file. The mixer core in that file is its schematic; `signoff extract signoff/mixer_core.toml mixer_core` writes its extracted netlist, which the benches use. The search logic has no transistor view in SPICE: its subcircuit there is its load while its rail is off (its leakage and its input pins), which is all that a simulation with CAL low needs.
+
+## Not met
+
+Every binding row of the specification is met at every corner, and both configurations end SIGNOFF PASS. One stretch row is not met:
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| Double-sideband noise figure, an estimate from the model and .noise | at most 12 dB | 26.3 dB at ss (26.7 dB at tt) | the IF amplifier's input noise after a passive mixer with no LNA; see Noise above |
+
+Stretch rows are printed and gate nothing. The other stretch row, an extracted transducer gain of at least -7 dB, is met with -5.45 dB at worst.
