@@ -129,6 +129,8 @@ The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the 
 
 **Hand calculation against the runs.** A 10 um pfet_01v8_hvt passes 32 uA at 20 mV at ss, -40 C (6.3 kohm um, the worst of ss and tt, both ends) and leaks 5.6 pA/um off at ff, 1.98 V, 85 C (scratch, one device). A 0.15 um pfet_01v8 leaks 44 nA/um there, so no such device sits on VDD. For 200 um this gives 31 ohm on and 1.1 nA off. The logic's average current was estimated at 150 uA: about 0.9 pC a REFCLK edge at 32 MHz, a 12-bit counter at LO/8 up to 190 MHz, and 60 uA for the prescaler. The lo_prescaler bench loads the rail with that 150 uA as 12 kohm. There the header drops 4.8 to 5.8 mV on average and 8.5 to 11.9 mV at peak at the six pairs, against 5 to 7 mV by hand. In power-down the macro draws 0.1791 uA at ff, 1.98 V, 85 C, against 0.1772 uA without the search (pd, ff, before and after), so the header, clamps and mux add 1.9 nA. The rail sits at 7 uV there, held by the discharge device, so the header has the whole supply across it. The rail reset was estimated at about 1 uA into 0.13 pF, so some 100 ns after the rail, but that took 0.8 V of overdrive where the pfet has 1.35 V at tt. The pfet passes 5 to 15 uA, and rst_n rises 7.5 to 29.7 ns after CAL, while the rail is within 5% of VDD 0.6 to 1.3 ns after CAL (lo_prescaler, six pairs). That is still ten times the rail's rise. The logic's own synchroniser adds its REFCLK edges after that.
 
+**The logic draws more than the header was sized for.** The header was sized for 150 uA of logic current, from the review's 40 flip-flops and 130 gates. The routed search has about 150 flip-flops in 662 cells, and the flow's vectorless power estimate (logic_flow's final report, 2026-12-25) is 0.32 mW at the slow view (about 0.23 mA at 1.40 V) and 0.86 mW at the fast view (about 0.44 mA at 1.95 V). Through the header's 31 ohm at ss, -40 C that is about 7 mV of average drop, about 0.5% of the rail, against the 4.8 to 5.8 mV that the lo_prescaler bench measures with 150 uA standing in. The header was left as drawn; no bench runs the routed logic's current through it.
+
 **CAL falling (scratch).** search_supply was run alone with EN high, CAL high from 1 to 60 ns, the logic's outputs at 63 through 2 kohm and TRIM at 21. While CAL was high the DAC bits, CODE and CAL_DONE were at VDD. After CAL fell at 60 ns, the header's gate passed half the supply 4.5 ns later at ss and 2.0 ns later at ff, through the NAND's 1 um hvt pull-ups into the header's 0.35 pF. rst_n was below 0.1 V 7.3 and 3.4 ns after CAL, CODE 10.4 and 5.2 ns after it, and the rail 23.6 ns after it. The DAC bits were back at TRIM's 21 (a scratch deck under `signoff sim`, ss and ff). The logic is therefore held in reset before its rail falls.
 
 **The prescaler at code 63 (lo_prescaler).** At all six pairs every output period held exactly eight LO periods (missed_edges 0), over 5 to 7 output periods in the 25 to 70 ns window. The LO ran at 1356 / 1201 MHz at tt (-40 / 85 C), 1078 / 985 MHz at ss and 1511 / 1312 MHz at ff, which agrees with lo_trim's code 63 to 0.1%, and the outputs at 169.5 / 150.1, 134.8 / 123.2 and 188.9 / 163.9 MHz (`signoff sim signoff/watnap.toml lo_prescaler --corner tt`, and likewise ss and ff, 2026-12-25). At the crossings, fast at 1.5 V (-40 C: 1288 MHz; 85 C: 1157 MHz), slow at 1.5 V and 85 C, and both passives crossings, no edge was missed either (`signoff sim signoff/watnap.toml lo_prescaler --corner ff --at vdd=1.5 --at temp=-40 -j 1`, and the others alike; `signoff sim crossings/passives.toml lo_prescaler --corner ss_rc_low`, and ff_rc_high; 2026-12-25). doc/crossings.md was not written again. Alone, driven by a 60 ps edged clock through 50 ohm into 90 fF, the prescaler divides correctly up to 2.0 GHz at ss, -40 C (it fails at 2.5 GHz), up to at least 2.5 GHz at ss, 85 C and up to at least 3.5 GHz at ff, -40 C (scratch decks, 40 ns, 1.5 to 3.5 GHz). That is 1.85 times the highest LO at ss, -40 C.
