@@ -179,6 +179,8 @@ The plan expected the static model about 1 dB above the transistors (1.5 dB at s
 
 **The double-sideband noise figure is about 27 dB against the stretch row's 12 dB (noise, signoff sim at tt, ss and ff on 2026-12-25, scratch configuration with the noise bench).** The quad alone, with its time-varying Thevenin conductance from the gate records and the switches' own .noise, estimates 1.9, 2.0 and 1.8 dB at tt, ss and ff, near the ideal block LO's pi^2/8 (0.9 dB) plus its switch resistance. The IF chain sets the rest: if_amp and the load, driven through the quad's Thevenin resistance of 166 to 218 ohm, refer 26 to 34 nV/sqrt(Hz) to the source EMF, against the 1.3 nV/sqrt(Hz) of a 100 ohm source. The input pair makes about 70% of the output noise power (.noise, tt: its thermal and flicker noise are about equal at 10 MHz), the pair's gate bias resistors about 20%, and the load resistor under 1%. With a gain of about -5 dB ahead of it, the amplifier would need an input noise near 2 nV/sqrt(Hz) for 12 dB, some thirty times less noise power, which takes roughly thirty times the pair's transconductance and several mA; active power is 2.73 mW of the 3 mW row at tt. Without an LNA, which the specification leaves out on purpose, the stretch row is out of reach; the row is printed and gates nothing.
 
+**The jitter estimate is a lower bound.** The noise bench takes the LO's period jitter from .noise of the starving current alone: bias and lo_trim_dac driving the ring's diode held at its running voltage, scaled by the ring's own d ln f / d ln I from two codes (0.47 at tt). It gives 1.8 to 2.0 ps (noise, tt, ss, ff). The ring's stage and latch devices are not in it, because the ring has no operating point to run .noise about. Jitter moves only the wanted signal in this estimate, since the switched source noise stays white whatever the edges do; ten times the estimate would take 0.05 dB from the wanted signal.
+
 **The on-state switch makes less noise than its resistance.** .noise of one conducting switch in the extracted core gives a noise resistance 0.76 to 0.81 times its 22 to 27 ohm (noise, tt, ss, ff). The kit's model computes channel noise from the inversion charge and treats the part of the source and drain resistance that it folds into the channel as silent. The estimate uses the measured ratio; taking it as 1 would move the quad's part by about 0.1 dB and the total by less than 0.01 dB.
 
 ## freq_search
