@@ -174,7 +174,7 @@ At each corner the model bench runs its own trim search, one transient of the bi
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate, made by the bench noise at each corner. The quad's own noise comes from the model: the source's noise, switched by the block LO, arrives at the IF whole, folded from every odd harmonic, and the conducting switches add their own, scaled by the noise-to-resistance ratio that .noise of one switch in the extracted core gives (0.76 to 0.81). The IF load and amplifier are run in .noise behind the quad's average Thevenin resistance, and the load's resistor noise is checked to be present. The LO's period jitter, from .noise of the ring's starving current, is about 1.8 ps and takes under 0.001 dB of the wanted signal. The quad alone estimates about 2 dB; the IF amplifier's input pair and its gate bias resistors set the rest.
+ngspice has no periodic noise analysis, so the noise figure is an estimate, made by the bench noise at each corner. The quad's own noise comes from the model: the source's noise, switched by the block LO, arrives at the IF whole, folded from every odd harmonic, and the conducting switches add their own, scaled by the noise-to-resistance ratio that .noise of one switch in the extracted core gives (0.76 to 0.81). The IF load and amplifier are run in .noise behind the quad's average Thevenin resistance, and the load's resistor noise is checked to be present. The LO's period jitter, from .noise of the ring's starving current, is about 1.8 to 2.0 ps and takes under 0.001 dB of the wanted signal; the ring's own stage devices are not in that estimate. The quad alone estimates about 2 dB; the IF amplifier's input pair and its gate bias resistors set the rest.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
