@@ -39,7 +39,7 @@ The frequency search and its prescaler run on a switched rail behind a pfet_01v8
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 18758d3 with an empty HOME (2026-12-25: SIGNOFF PASS for both mixer_core and watnap; 1486 s on 8 cores), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics, and the Netlist column says which. tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; rows judged at both temperature ends show -40 C / 85 C. The datasheet (doc/datasheet.md) has every row, the design review's rows beside them, and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 18758d3 with an empty HOME (2026-12-25: SIGNOFF PASS for both mixer_core and watnap; 1486 s on 8 cores), that is `signoff run signoff/watnap.toml` and `signoff run signoff/mixer_core.toml`. The mixer core is drawn (layout/mixer_core.tcl) and every bench that holds it simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics, and the Netlist column says which. tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; rows judged at both temperature ends show -40 C / 85 C. The datasheet (doc/datasheet.md) has every row, the design review's rows beside them, and the plots. A second CI run on a clean clone of b9d6505, whose changes since were the datasheet and its plots, the docs, the rf bench's time limit and the emptied pending list, was green too in 1265 s, and its values.csv files are equal to the first run's.
 
 | Figure | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|

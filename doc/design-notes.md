@@ -153,7 +153,7 @@ The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the 
 
 **Run lengths of the overlap and wake benches.** The overlap bench first ran to 45 ns and measured 30 to 45 ns; the ring is within 0.1% of its final frequency from 33 ns at ff (scratch, a record from 0 ns), and the duty of ff sample 23 is the same to four digits from 40 to 150 ns (scratch). The bench runs to 40 ns and measures 32 to 40 ns (about ten periods): 15 to 17 s a sample, about 11 CPU-minutes for the 40 samples at ff. At ss the ring needs about 17 ns from EN to run at 825 MHz (scratch, ss), inside the same window. The wake bench now runs two 2 us transients, code 0 and code 63, in one deck: 5.5, 6.5 and 6.5 minutes at ss, tt and ff against its 30. Cutting the record to 1.5 us would move the tap's settling time by 10 ns at ff and to 1.2 us by 37 ns (the same waveforms cut short, tt, ss, ff), always earlier, because the tap's final value is read from the record's last 200 ns; the record stays at 2 us.
 
-**The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move. With the frequency search's blocks in the top level (150 more transistors: the header, rail reset, output gates and code mux of search_supply, and the prescaler), every whole-circuit transient became about 1.85 times slower: a 150 ns run of the rf deck took 42.7 s before and 78.8 s after on an idle core, 71.8 s of it without the prescaler (scratch, 2026-12-25). In the CI run on a clean clone of 18758d3 (1486 s wall) the rf bench took 843, 852 and 839 s at tt, ss and ff, and wake 754, 750 and 738 s against its 30 minutes. The 700 ns run alone took 365 s on an idle core, with or without REFCLK running. rf's limit is now 30 minutes, so that the bench stays under half of it; the two shortenings above are still open.
+**The rf bench is the longest serial path of CI.** In the CI run on a clean clone of 23415f4 (2026-12-25: 1205 s wall on 8 cores, 114 CPU-minutes for both configurations), during which `make crossings` ran two more simulations on the same machine, the rf bench took 651, 694 and 668 s at tt, ss and ff, over half of its 20-minute limit (600 s). In the CI run on a clean clone of a59aff0 with nothing else running (937 s wall, 105 CPU-minutes) it took 504, 500 and 513 s, under half; on an idle core it took 6.1 minutes at tt (`make rf`, before the core was drawn). Its time is one serial path: a trim search of about eight short lo_path runs, a 250 ns settling run and the 700 ns whole-circuit run. In the first of those CI runs the other benches stayed under half their limits: lo_trim 5.3 to 6.5 minutes a temperature (limit 20), wake 7.2 to 7.5 minutes (limit 30), core about 1 minute, lo_max and overlap under 35 s a sample. The margin is thin on a loaded or slower machine: the search could start from the code that the same corner's lo_trim run found, or the long run could be shortened once a comparison with the 700 ns run shows that its figures do not move. With the frequency search's blocks in the top level (150 more transistors: the header, rail reset, output gates and code mux of search_supply, and the prescaler), every whole-circuit transient became about 1.85 times slower: a 150 ns run of the rf deck took 42.7 s before and 78.8 s after on an idle core, 71.8 s of it without the prescaler (scratch, 2026-12-25). In the CI run on a clean clone of 18758d3 (1486 s wall) the rf bench took 843, 852 and 839 s at tt, ss and ff, and wake 754, 750 and 738 s against its 30 minutes. The 700 ns run alone took 365 s on an idle core, with or without REFCLK running. rf's limit is now 30 minutes, so that the bench stays under half of it; in the CI run on a clean clone of b9d6505 (1265 s wall) it took 688, 682 and 688 s. The two shortenings above are still open.
 
 **Crossings.** `make crossings` (doc/crossings.md) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. The runs of 2026-12-25 at commit 23415f4 gave the ibias, lo_trim, ifamp and cmfb entries; pd (now with the search's header and clamps), core (now with the row core_s11) and the new lo_prescaler bench were run again at commit d34a51e, and the table was written from both (`crossings/run.py --reuse`). Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core's S11 at slow, 1.5 V, 85 C is -10.1 dB against the -8 dB of row core_s11, and the LO duty at slow, 85 C is 51.8%.
 
