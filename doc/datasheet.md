@@ -127,7 +127,7 @@ Active power at ss and ff is given for reference; the specification sets it at t
 
 ![Transducer gain and S11 over the corners](gain_s11.png)
 
-The transducer gain is nearly flat over the corners because the switch conductance and R_L move together: R_L follows the output-match condition of the block LO, R_L = R_S + 2 r_on. S11 is worst at ss, where r_on is largest and V_MCM lowest. The model carries both figures away from the tested point: against RF frequency the gain moves by 0.05 dB from 850 to 980 MHz, and against IF it falls by 1 dB at about 100 MHz, where C_L and the output conductance set a pole (doc/model_records.md, `make model-records`).
+The transducer gain is nearly flat over the corners because the switch conductance and R_L move together: R_L follows the output-match condition of the block LO, R_L = R_S + 2 r_on. S11 is worst at ss, where r_on is largest and V_MCM lowest. The model carries both figures away from the tested point: against RF frequency the gain moves by 0.05 dB from 850 to 980 MHz, and against IF it falls by 0.6 to 1.5 dB at 100 MHz (1.0 dB at tt), where C_L and the output conductance set a pole (doc/model_records.md, `make model-records`).
 
 ## Trim and the frequency search
 
@@ -149,7 +149,7 @@ With EN low, the IBIAS current gated off and CAL low, every node is parked at a 
 | ss | 147.3 / 133.2 | |
 | ff | 378.5 / 268.0 | 0.179 |
 
-The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it; every PMOS that is off with VDD across it is a long or high-threshold device. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
+The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it. The PMOS devices that sit off with VDD across them are long-channel or pfet_01v8_hvt, because a 0.15 um pfet_01v8 leaks about 44 nA/um at that corner. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
 
 ## The block-LO model
 
