@@ -149,7 +149,7 @@ With EN low, the IBIAS current gated off and CAL low, every node is parked at a 
 | ss | 147.3 / 133.2 | |
 | ff | 378.5 / 268.0 | 0.179 |
 
-The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it. The PMOS devices that sit off with VDD across them are long-channel or pfet_01v8_hvt, because a 0.15 um pfet_01v8 leaks about 44 nA/um at that corner. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
+The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it. A 0.15 um pfet_01v8 that is off with VDD across it leaks about 44 nA/um at that corner, so the wide PMOS devices that are, the final LO drivers and the gates of the search rail on VDD, are pfet_01v8_hvt. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
 
 ## The block-LO model
 
