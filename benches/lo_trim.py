@@ -2,7 +2,7 @@
 
 import sys
 
-from watnap.measure import MeasureError, duty_cycle, frequency
+from watnap.measure import MeasureError, duty_cycle, steady_frequency
 from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step
 
@@ -58,12 +58,8 @@ class Oscillator:
         time, gate, buffered = columns[0], columns[1], columns[3]
         level = corner.vdd / 2
         try:
-            hertz = frequency(time, gate, level, start=STOP - WINDOW, stop=STOP)
             # a ring that stops or starts late inside the window is not running
-            early = frequency(time, gate, level, start=STOP - WINDOW, stop=STOP - WINDOW / 2)
-            late = frequency(time, gate, level, start=STOP - WINDOW / 2, stop=STOP)
-            if abs(early - late) > 0.01 * hertz:
-                raise MeasureError("frequency drifts in the window")
+            hertz = steady_frequency(time, gate, level, STOP - WINDOW, STOP)
             # the LO's duty is the buffer's; the skewed final drivers narrow each gate
             # pulse on purpose, for break before make
             self.duty[code] = 100 * duty_cycle(time, buffered, level, start=STOP - WINDOW,

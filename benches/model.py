@@ -127,12 +127,7 @@ class LoFrequency:
             time, gate = record["time"], record["gate_a"]
             level, start = self.corner.vdd / 2, SEARCH_STOP - SEARCH_WINDOW
             try:
-                hertz = measure.frequency(time, gate, level, start, SEARCH_STOP)
-                middle = SEARCH_STOP - SEARCH_WINDOW / 2
-                early = measure.frequency(time, gate, level, start, middle)
-                late = measure.frequency(time, gate, level, middle, SEARCH_STOP)
-                if abs(early - late) > 0.01 * hertz:
-                    raise measure.MeasureError("frequency drifts in the window")
+                hertz = measure.steady_frequency(time, gate, level, start, SEARCH_STOP)
             except measure.MeasureError as error:
                 print("code %d: no oscillation (%s), counted as 0 MHz" % (code, error))
                 hertz = 0.0

@@ -224,3 +224,26 @@ def test_edges_per_period_rejects_bad_input():
         measure.edges_per_period(lo, lo[::8][::-1])
     with pytest.raises(measure.MeasureError):
         measure.edges_per_period([], lo[::8])
+
+
+def square_wave(time, frequency):
+    return np.where((time * frequency) % 1 < 0.5, 1.8, 0.0)
+
+
+def test_steady_frequency_of_a_running_clock():
+    time = np.arange(0, 40e-9, 1e-12)
+    signal = square_wave(time, 915e6)
+    assert measure.steady_frequency(time, signal, 0.9, 0, 40e-9) == pytest.approx(915e6, rel=1e-3)
+
+
+def test_steady_frequency_refuses_a_drifting_clock_either_way():
+    time = np.arange(0, 40e-9, 1e-12)
+    first, second = square_wave(time, 900e6), square_wave(time, 930e6)
+    speeding = np.where(time < 20e-9, first, second)
+    slowing = np.where(time < 20e-9, second, first)
+    for signal in (speeding, slowing):
+        with pytest.raises(measure.MeasureError):
+            measure.steady_frequency(time, signal, 0.9, 0, 40e-9)
+    # 3.3% apart passes a looser bound
+    assert measure.steady_frequency(time, speeding, 0.9, 0, 40e-9, drift=0.05) == pytest.approx(
+        915e6, rel=0.02)

@@ -79,6 +79,21 @@ def frequency(time, signal, level, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def steady_frequency(time, signal, level, start, stop, drift=0.01):
+    """Mean frequency over [start, stop], which must agree between its halves.
+
+    A ring that starts late or stops inside the window reads differently in
+    its two halves; more than drift of the mean between them raises.
+    """
+    hertz = frequency(time, signal, level, start, stop)
+    middle = (start + stop) / 2
+    early = frequency(time, signal, level, start, middle)
+    late = frequency(time, signal, level, middle, stop)
+    if abs(early - late) > drift * hertz:
+        raise MeasureError("frequency drifts in the window")
+    return hertz
+
+
 def duty_cycle(time, signal, level, start=None, stop=None):
     """Share of each period spent above level, averaged over whole periods."""
     rises = crossings(time, signal, level, "rise")
