@@ -57,7 +57,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 18
 | Frequency search: failed checks; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
 | Frequency search: worst slack, slow and fast Liberty (ns); route violations | logic_flow | routed | at least 0; 0 | 0.145, 0.157; 0 | | |
 
-Every binding row is met, and so are the design review's own rows (datasheet). The noise figure, a stretch row that gates nothing, is 26 to 28 dB against 12 dB: without an LNA, the IF amplifier's input noise follows a passive gain of about -5 dB (doc/design-notes.md, Noise). The thinnest margins are S11 at ss (-10.5 dB against the review's -10 dB), the core's S11 at ss (-10.1 dB against -8 dB) and the LO duty at ss, 85 C (51.8% against 52%). All four planted faults were caught in the same run. The crossings that the specification asks for are in doc/crossings.md.
+Every binding row is met, and so are the design review's own rows (datasheet). The noise figure, a stretch row that gates nothing, is 26 to 28 dB against 12 dB: without an LNA, the IF amplifier's input noise follows a passive gain of about -5 dB (doc/design-notes.md, Noise). It stands in `signoff/pending`, the list of what is not met, which CI prints. The thinnest margins are S11 at ss (-10.5 dB against the review's -10 dB), the core's S11 at ss (-10.1 dB against -8 dB) and the LO duty at ss, 85 C (51.8% against 52%). All four planted faults were caught in the same run. The crossings that the specification asks for are in doc/crossings.md.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
