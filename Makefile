@@ -41,22 +41,26 @@ schematics:
 	python3 xschem/gen/lo_chain.py
 	python3 xschem/gen/search.py
 
-# mixer_core drawn by its Magic script; the GDS stays in build/ (never committed).
-# magic ends a failed script with status 0, so the old GDS goes first and the new one must exist
+# each drawn cell by its Magic script, layout/CELL.tcl; the GDS stays in build/
+# (never committed). magic ends a failed script with status 0, so the old GDS
+# goes first and the new one must exist
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/mixer_core.gds
+DRAWN := $(filter-out lib,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl </dev/null >build/layout/mixer_core.log 2>&1 \
-	  || { cat build/layout/mixer_core.log; exit 1; }
-	@grep -q 'mixer_core: wrote' build/layout/mixer_core.log || { cat build/layout/mixer_core.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@grep -q '$*: wrote' build/layout/$*.log || { cat build/layout/$*.log; exit 1; }
 	@test -s $@
 
-# the committed picture of the layout, rendered headless with the kit's layer colours
-layout-png: build/layout/mixer_core.gds
-	klayout -b -r layout/render.py -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png
+# the committed pictures of the layouts, rendered headless with the kit's layer colours
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds
+	klayout -b -r layout/render.py -rd gds=$< -rd png=$@
 
 test: deps netlists
 	python3 -m pytest -q tests

@@ -1,47 +1,10 @@
 # mixer_core drawn from the kit's device generators: writes build/layout/mixer_core.gds
-# (or $MIXER_CORE_GDS). `make layout` runs it from the project root as
+# (or $LAYOUT_GDS). `make layout` runs it from the project root as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
 # DRC, LVS and extraction are signoff's (signoff run signoff/mixer_core.toml).
 # all sizes in um, origin at the centre of the switch array
 
-if {[info exists env(MIXER_CORE_GDS)]} {
-    set out $env(MIXER_CORE_GDS)
-} else {
-    set out build/layout/mixer_core.gds
-}
-
-drc off
-snap internal
-
-proc iu {v} { return [expr {round($v * 200.0)}] }
-
-# paint one rectangle; s = -1 turns it through 180 degrees about the origin
-proc R {layer x1 y1 x2 y2 {s 1}} {
-    set xa [iu [expr {$s * $x1}]]; set xb [iu [expr {$s * $x2}]]
-    set ya [iu [expr {$s * $y1}]]; set yb [iu [expr {$s * $y2}]]
-    box values [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
-    paint $layer
-}
-
-# via1 with its metals 0.03 um longer in y (via.5a)
-proc V1 {x1 y1 x2 y2 {s 1}} {
-    R m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}] $s
-    R m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}] $s
-    R via1 $x1 $y1 $x2 $y2 $s
-}
-
-proc place {cell name x y {orient 0}} {
-    select clear
-    getcell $cell $orient child 0 0 parent [iu $x] [iu $y]
-    identify $name
-}
-
-proc pin {name layer index x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # switch unit: nfet_01v8_lvt 4 x 4.5 um / 0.15, two units a switch (36 um, nf 8 in all).
 # 4.5 um fingers keep the gate poly at 30 squares, about 1.4 kohm; with poly bars at
@@ -289,7 +252,4 @@ pin RFN m3 6 -8.5 -0.5 -7.5 0.5
 pin IFP m3 7 6.1 -0.5 7.1 0.5
 pin IFN m3 8 7.5 -0.5 8.5 0.5
 
-file mkdir [file dirname $out]
-gds write $out
-puts "mixer_core: wrote $out"
-quit -noprompt
+finish mixer_core

@@ -18,8 +18,6 @@ P = dict(
     lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=4, wn_diode=2, wn_stage=16, ln=0.5,
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), 3.6 x the latch
     wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
-    # wire estimates, ff
-    c_out=0.6, c_rail=0.3, c_bias=2.5, c_buf=0.3,
     # buffer
     buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.42, 0.42), xc_at=1,
 )
@@ -71,7 +69,7 @@ def ring():
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
     s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 17 ff (1.63 um2 of gate: next "
-           "inverters 1.05 + 0.23, own latch 0.36; drains; 0.6 ff of wire) and moves about 0.6 v to trip the next stage")
+           "inverters 1.05 + 0.23, own latch 0.36; drains; wiring, drawn) and moves about 0.6 v to trip the next stage")
     s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 36 ua / (8 x 17 ff x 0.6 v) = 0.88 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) and 42 ua")
     s.text(-400, -700, "supply: mpd idac + mpb idac/4 + four stages 2 idac = 9.25 idac, 333 ua at 36 ua "
@@ -111,12 +109,6 @@ def ring():
         s.mos("MPK%d" % k, "pfet_01v8", P["wp_park"] if first else 0.42, 0.25, p, "ENI", "VDD", "VDD",
               "park high; l 0.25 for leakage; wider on p1 to start" if first else None)
         s.mos("MPJ%d" % k, "pfet_01v8", 0.42, 0.25, n, "ENI", "VDD", "VDD")
-        s.wire("CP%d" % k, p, P["c_out"], "stage output, %g um" % (10 * P["c_out"]) if first else None)
-        s.wire("CN%d" % k, n, P["c_out"])
-        s.wire("CT%d" % k, t, P["c_rail"], "starved rail, %g um" % (10 * P["c_rail"]) if first else None)
-        s.wire("CB%d" % k, b, P["c_rail"])
-    s.wire("CIDAC", "IDAC", P["c_bias"], "mirror gates across the four stages, %g um" % (10 * P["c_bias"]))
-    s.wire("CNG", "NG", P["c_bias"])
     s.write(os.path.join(OUT, "lo_ring.sch"))
 
 
@@ -139,9 +131,6 @@ def buffer():
                   {1: "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss",
                    2: "13 um, not 12: lifts the duty 1.2% at ss, -40 c, where the pmos is weakest"}.get(i)
                   if side == "P" else None)
-            if not last:
-                s.wire("C%s%d" % (side, i + 1), nxt, P["c_buf"],
-                       "stage to stage, %g um" % (10 * P["c_buf"]) if side == "P" and i == 0 else None)
             prev = nxt
     # a slow ring edge against a corner-dependent trip point moved the duty 46 to 54%
     wn, wp = P["xc"]
