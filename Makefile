@@ -7,11 +7,17 @@ XHOME := $(CURDIR)/build/xhome
 .PHONY: all netlists schematics symbol macro deps test rf crossings ring-sweep model-records lo-settle ring-curves logic logic-sim logic-flow logic-png layout layout-png plots clean
 all: netlists layout
 
-deps: build/.deps
+# every python step runs from a virtual environment under build/, since a
+# distribution's own python3 refuses pip installs into itself
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-build/.deps: requirements.txt
-	@mkdir -p build
-	python3 -m pip install -q -r requirements.txt
+deps: $(VENV)/.deps
+
+$(VENV)/.deps: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -81,7 +87,7 @@ crossings: deps netlists layout
 	python3 crossings/run.py
 
 # ring frequency against starving current at ss, 1.5 V, -40 C and at tt; not in CI
-ring-sweep: netlists
+ring-sweep: deps netlists
 	signoff sim -j 2 sweeps/lo_sweep.toml ring_sweep --corner ss,tt
 	python3 doc/plots/ring_sweep.py
 
@@ -104,14 +110,14 @@ plots: deps
 # frequency settling after a trim step in a running ring at ss, tt and ff;
 # not in CI (about 6 minutes a corner); the ring model of the logic bench
 # takes the slowest corner's time constant (doc/design-notes.md)
-lo-settle: netlists
+lo-settle: deps netlists
 	signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt,ff --out build/lo_settle
 	python3 doc/plots/lo_settle.py build/lo_settle/spec/lo_settle
 
 # the ring curves of the logic bench, from a signoff run's lo_trim folders
 # (the default is CI's build folder); rewrites tests/cases/ring_curves.txt
 LO_TRIM_RUN ?= build/signoff/watnap/spec/lo_trim
-ring-curves:
+ring-curves: deps
 	python3 tests/cases/make_ring_curves.py $(LO_TRIM_RUN)
 
 # the frequency search: its Icarus bench and reset test, then its ORFS flow,
