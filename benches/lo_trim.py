@@ -4,7 +4,7 @@ import sys
 
 from watnap.measure import MeasureError, duty_cycle, steady_frequency
 from watnap.spice import Corner, SimulationError, read_wrdata, run
-from watnap.trim import TrimError, best_code, largest_step
+from watnap.trim import TrimError, best_code, largest_step, range_ends
 
 BAND = (880.0, 960.0)
 STOP = 100e-9
@@ -86,8 +86,11 @@ def main():
     print(corner.describe())
     f = Oscillator(corner)
     try:
-        f_min, f_mid, f_max = f(0), f(32), f(63)
+        f(0), f(63)
+        f_mid = f(32)
         best, _ = best_code(lambda code: f(code) * 1e6)
+        f_min, f_max = (hertz / 1e6 for hertz in
+                        range_ends({code: mhz * 1e6 for code, mhz in f.seen.items()}))
         # steps measured: best-1/best, best/best+1, and the carries 15/16,
         # 31/32, 47/48 when interpolation puts them near the band
         pairs = [(best - 1, best), (best, best + 1)]

@@ -1,6 +1,6 @@
 import pytest
 
-from watnap.trim import TrimError, best_code, largest_step
+from watnap.trim import TrimError, best_code, largest_step, range_ends
 
 
 def linear(code):
@@ -60,3 +60,23 @@ def test_largest_step_in_either_order():
 def test_largest_step_needs_a_pair_in_band():
     with pytest.raises(TrimError):
         largest_step({0: 700e6, 63: 1100e6})
+
+
+def test_range_ends_of_a_running_ring():
+    assert range_ends({0: 700e6, 32: 900e6, 63: 1100e6}) == (700e6, 1100e6)
+
+
+def test_dead_code_zero_fails_at_the_range_end():
+    _, seen = best_code(lambda code: 0.0 if code < 10 else 700e6 + code * 5e6)
+    with pytest.raises(TrimError, match="code 0 does not oscillate"):
+        range_ends(seen)
+
+
+def test_dead_top_code_fails_at_the_range_end():
+    with pytest.raises(TrimError, match="code 63 does not oscillate"):
+        range_ends({0: 700e6, 63: 0.0})
+
+
+def test_unmeasured_end_fails():
+    with pytest.raises(TrimError, match="code 63 was not measured"):
+        range_ends({0: 700e6})

@@ -45,6 +45,23 @@ def best_code(frequency_of, target=TARGET_HZ, codes=CODES):
     return chosen, seen
 
 
+def range_ends(seen, codes=CODES):
+    """Frequencies of code 0 and the top code, each of which must oscillate.
+
+    A dead code counts as 0 Hz inside the search, where it only steers the
+    bisection; at the ends of the range it would read as a frequency below
+    any band, so there it is a failure.
+    """
+    ends = []
+    for code in (0, codes - 1):
+        if code not in seen:
+            raise TrimError("code %d was not measured" % code)
+        if not seen[code] > 0:
+            raise TrimError("code %d does not oscillate" % code)
+        ends.append(seen[code])
+    return tuple(ends)
+
+
 def largest_step(seen, low=880e6, high=960e6):
     """Largest frequency step between adjacent measured codes inside [low, high]."""
     steps = [seen[code + 1] - seen[code] for code in sorted(seen)
