@@ -247,3 +247,80 @@ def test_steady_frequency_refuses_a_drifting_clock_either_way():
     # 3.3% apart passes a looser bound
     assert measure.steady_frequency(time, speeding, 0.9, 0, 40e-9, drift=0.05) == pytest.approx(
         915e6, rel=0.02)
+
+
+def ring_start(t_on, stall=None, gap=None):
+    """A 1 GHz gate from 1.8 V, silent until t_on, then 40 ns of growing swing.
+
+    Its amplitude doubles every 2 ns from 10 mV about 0.9 V until it clips at
+    the rails; stall cuts the swing to 0.2 V from that time, gap makes the one
+    period holding it a small one.
+    """
+    time = np.arange(0, 80e-9, 2e-12)
+    grow = np.clip(0.01 * 2 ** ((time - t_on) / 2e-9), 0, 2.0)
+    wave = 0.9 + 0.9 * grow * np.sin(2 * np.pi * 1e9 * (time - t_on))
+    wave = np.where(time < t_on, 1.8, np.clip(wave, 0, 1.8))
+    if stall is not None:
+        wave = np.where(time > stall, 0.9 + 0.1 * np.sin(2 * np.pi * 1e9 * time), wave)
+    if gap is not None:
+        inside = (time > gap) & (time < gap + 1e-9)
+        wave = np.where(inside, 0.9 + 0.1 * np.sin(2 * np.pi * 1e9 * time), wave)
+    return time, wave
+
+
+def test_full_swing_start_of_a_growing_ring():
+    # 10 mV to 0.72 V of amplitude (the 10% and 90% levels' distance from
+    # mid-rail) takes log2(72) x 2 ns = 12.34 ns; the first fall through 0.18 V
+    # in a full period follows within one period
+    time, wave = ring_start(10e-9)
+    start = measure.full_swing_start(time, wave, 0.18, 1.62, start=2e-9)
+    assert 8e-9 + 12.3e-9 < start < 8e-9 + 12.34e-9 + 1.01e-9
+
+
+def test_full_swing_start_moves_with_the_start():
+    early = measure.full_swing_start(*ring_start(10e-9), 0.18, 1.62, start=2e-9)
+    late = measure.full_swing_start(*ring_start(20e-9), 0.18, 1.62, start=2e-9)
+    assert late - early == pytest.approx(10e-9, abs=1.01e-9)
+
+
+def test_full_swing_start_from_another_reference():
+    time, wave = ring_start(10e-9)
+    assert (measure.full_swing_start(time, wave, 0.18, 1.62, start=2e-9)
+            - measure.full_swing_start(time, wave, 0.18, 1.62, start=5e-9)) == pytest.approx(3e-9)
+
+
+def test_a_stalling_ring_fails():
+    with pytest.raises(measure.MeasureError, match="last"):
+        measure.full_swing_start(*ring_start(10e-9, stall=50e-9), 0.18, 1.62)
+
+
+def test_a_short_period_after_the_start_fails():
+    with pytest.raises(measure.MeasureError, match="short again"):
+        measure.full_swing_start(*ring_start(10e-9, gap=40e-9), 0.18, 1.62)
+
+
+def test_a_ring_that_never_starts_fails():
+    time = np.arange(0, 80e-9, 2e-12)
+    with pytest.raises(measure.MeasureError, match="no full-swing"):
+        measure.full_swing_start(time, np.full(time.size, 1.8), 0.18, 1.62)
+
+
+def test_full_swing_start_refuses_garbled_input():
+    time, wave = ring_start(10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.full_swing_start(time, wave[:-3], 0.18, 1.62)
+    with pytest.raises(measure.MeasureError):
+        measure.full_swing_start(time, wave, 1.62, 0.18)
+    wave = wave.copy()
+    wave[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.full_swing_start(time, wave, 0.18, 1.62)
+
+
+def test_a_ripple_at_the_high_level_is_no_fault():
+    time, wave = ring_start(10e-9)
+    rippled = wave.copy()
+    edge = np.nonzero((time > 30e-9) & (wave > 1.62))[0][0]
+    rippled[edge + 3:edge + 6] = 1.6
+    assert measure.full_swing_start(time, rippled, 0.18, 1.62, start=2e-9) == pytest.approx(
+        measure.full_swing_start(time, wave, 0.18, 1.62, start=2e-9))

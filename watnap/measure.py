@@ -136,6 +136,42 @@ def settling_time(time, signal, final, tolerance, start=0.0):
     return max(crossing - start, 0.0)
 
 
+def full_swing_start(time, signal, low, high, start=0.0, periods=5):
+    """Start of the first period that swings from below low to above high.
+
+    A period runs from one fall through low to the next; it is full when the
+    signal rises through high inside it. Every period from the first full one
+    to the end of the record must be full and no more than 1.5 times as long
+    as the one before it, at least periods
+    of them, and the last must end within two periods of the record's end, so
+    that a ring that stalls, or swings full only now and then, raises instead
+    of passing.
+    """
+    time, signal = _checked(time, signal)
+    if not low < high:
+        raise MeasureError("low must lie under high")
+    falls = crossings(time, signal, low, "fall")
+    rises = crossings(time, signal, high, "rise")
+    falls = falls[falls >= start]
+    full = np.array([np.any((rises > first) & (rises < second))
+                     for first, second in zip(falls[:-1], falls[1:])], dtype=bool)
+    if not np.any(full):
+        raise MeasureError("no full-swing period after %.3g s" % start)
+    first = int(np.argmax(full))
+    if full.size - first < periods:
+        raise MeasureError("fewer than %d full-swing periods" % periods)
+    # a fall hidden by a short swing merges two periods into one twice as long
+    # as the one before it; a starting ring's periods only shorten. A ripple
+    # at high on one edge is no fault, so rises are not counted
+    lengths = np.diff(falls[first:])
+    if not np.all(full[first:]) or np.any(lengths[1:] > 1.5 * lengths[:-1]):
+        raise MeasureError("the swing falls short again after the first full period")
+    period = float(np.median(lengths))
+    if time[-1] - falls[-1] > 2 * period:
+        raise MeasureError("no full-swing period in the last %.3g s" % (time[-1] - falls[-1]))
+    return float(falls[first] - start)
+
+
 def uniform(time, signals, start, stop, step):
     """Resample signals onto a uniform grid inside [start, stop]."""
     time = np.asarray(time, dtype=float)
