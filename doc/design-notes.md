@@ -157,6 +157,10 @@ The prescaler divides LOA by 8 in three TSPC toggle stages, each clocked by the 
 
 **Crossings.** `make crossings` (doc/crossings.md) ran each block's shortest bench at slow, 1.5 V, 85 C; fast, 1.5 V, 85 C; fast, 1.5 V, -40 C; slow with resistors and capacitors low; and fast with them high. The runs of 2026-12-25 at commit 23415f4 gave the ibias, lo_trim, ifamp and cmfb entries; pd (now with the search's header and clamps), core (now with the row core_s11) and the new lo_prescaler bench were run again at commit d34a51e, and the table was written from both (`crossings/run.py --reuse`). Every row that those benches carry is met there, and every block works. The first run of the table read the power-down current at fast, 1.5 V, -40 C (0.18 nA) as a figure without its prefix; the pd bench now declares the figure as printed. Closest to a limit: the core's S11 at slow, 1.5 V, 85 C is -10.1 dB against the -8 dB of row core_s11, and the LO duty at slow, 85 C is 51.8%.
 
+**lo_trim passed a ring that stalls at code 0 (review W1).** The trim search counts a code that does not oscillate as 0 MHz, so that the bisection can step past it, and lo_trim printed that 0 MHz as f_min_mhz, which meets lo_code0_below_band's maximum of 880 MHz: a ring stalled at code 0, the case of review R5 at ff, -40 C, would have passed. The 0 MHz rule now stays inside the search. lo_trim measures codes 0 and 63 first and takes them through watnap.trim.range_ends, which fails the bench when either end does not oscillate or was not measured (tests/test_trim.py: a dead code 0 after a search, a dead code 63, an end never measured).
+
+**`make deps` stopped on a distribution's python3 (review W5).** pip refuses to install into a python3 that Debian manages (externally managed environment), so on a fresh machine with that python3 first on PATH neither `make rf` nor `make test` got past set-up. `make deps` now builds a virtual environment in build/venv and installs requirements.txt there, the Makefile puts build/venv/bin first on PATH for every recipe, and .ci/run does the same after `make deps`, so that signoff's command benches and post scripts run the same python. .ci/run installs python3-venv where the system's python3 has no venv module.
+
 ## Block-LO model
 
 **The first model run put its IF at 8.07 MHz (model, tt).** The bench first chose its code with lo_trim's runs, which start lo_path from power-down: code 16 read 916.58 MHz there, but the long run, started from its operating point, ran at 918.51 MHz, and the transistors' fit refused an IF outside 9 to 11 MHz. The search now runs 60 ns of the long run's own circuit from its operating point at each code and measures 36 to 60 ns: code 16 reads 918.52 MHz, and the long run's IF is 10.004 MHz at tt, 10.002 at ss and 10.004 at ff. Each search run takes about 14 s at tt against about 25 s for lo_trim's 100 ns runs, and the long run was cut from 400 to 270 ns (fit 120 to 270 ns): on the 400 ns record of the first run the transistors' GT moved by under 0.002 dB between fit windows of 200 to 400, 200 to 350 and 250 to 400 ns.
