@@ -16,8 +16,10 @@ P = dict(
     # ring bias: nmos branch idac / 4 (4 um pmos against the 16 um diode), its diode
     # 2 um at the same current density as before, 1:8 to each 16 um stage device
     lp=0.5, wp_diode=16, wp_stage=32, wp_nbranch=4, wn_diode=2, wn_stage=16, ln=0.5,
-    # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), 3.6 x the latch
-    wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
+    # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15); latch pmos
+    # 0.42 um, not 0.84: with 3 ff of drawn wiring a node the weaker latch gave 7% more
+    # at ss, 85 c, 60 ua (scratch), and its gates are 1.2 ff less load
+    wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.42, wp_park=1.5,
     # buffer
     buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.42, 0.42), xc_at=1,
 )
@@ -69,7 +71,7 @@ def ring():
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
     s.text(-400, -760, "stage current 2 x idac on both rails; a node is about 17 ff (1.63 um2 of gate: next "
-           "inverters 1.05 + 0.23, own latch 0.36; drains; wiring, drawn) and moves about 0.6 v to trip the next stage")
+           "inverters 1.05 + 0.23, own latch 0.21; drains; wiring, drawn) and moves about 0.6 v to trip the next stage")
     s.text(-400, -740, "f = 2 idac / (8 c dv) = 2 x 36 ua / (8 x 17 ff x 0.6 v) = 0.88 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) and 42 ua")
     s.text(-400, -700, "supply: mpd idac + mpb idac/4 + four stages 2 idac = 9.25 idac, 333 ua at 36 ua "
@@ -95,7 +97,7 @@ def ring():
               "2 x idac; l 0.5 for the mirror ratio at 1.98 v, w for 0.15 v vdsat" if first else None)
         s.mos("MB%d" % k, "nfet_01v8", P["wn_stage"], ln, b, "NG", "VSS", "VSS")
         s.mos("MPA%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, p, ip, t, "VDD",
-              "lvt, 3.6 x the latch: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
+              "lvt, 7 x the latch pmos: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
         s.mos("MNA%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, p, ip, b, "VSS")
         s.mos("MPB%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, n, inn, t, "VDD")
         s.mos("MNB%d" % k, "nfet_01v8_lvt", P["wn_inv"], 0.15, n, inn, b, "VSS")
