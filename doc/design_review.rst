@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
    * - R5
      - An unstarved latch stalls the ring at ff, -40 C, code 0, and is too weak at ss, 85 C, code 63.
      - medium
-     - The latch runs on its stage's starved rails, so its strength tracks the code; power-down holds P and N apart; a code that does not oscillate counts as 0 MHz in the search.
+     - The latch runs on its stage's starved rails, so its strength tracks the code; a code that does not oscillate counts as 0 MHz in the search. In power-down every ring node is parked at VDD; the wider park device on P1 separates P from N when EN releases the park (corrected after review W2, below).
      - lo_trim at ff, -40 C (code 0 at 770.4 MHz) and ss, 85 C (code 63 at 1076.7 MHz) oscillates. The LO duty is measured at the buffer output (lo_duty); the wake deck shows the ring running 56 ns after EN at tt.
    * - R6
      - The centre tap settled through 25 kohm, 3.5 us to 20 mV at ss, -40 C.

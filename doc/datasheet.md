@@ -141,7 +141,7 @@ To find the code, raise EN and then CAL with REFCLK running. The header opens th
 
 ![Wake-up from EN at tt](wake.png)
 
-With EN low, the IBIAS current gated off and CAL low, every node is parked at a rail: the switch common mode at VSS, the IF outputs at VDD, the ring with its phases apart. When EN and IBIAS rise, the bias settles first, the LO is within 1% of its frequency 63 to 69 ns after EN, and the follower charges the tap and both 22 pF coupling capacitors. The macro is awake when the LO is within 1% of its settled frequency and the IF common mode within 20 mV of its final value; the figure is the later of the two, at the worse of codes 0 and 63. The switch common mode, which charges the coupling capacitors through the follower, settles last and sets the figure at every corner.
+With EN low, the IBIAS current gated off and CAL low, every node is parked at a rail: the switch common mode at VSS, the IF outputs at VDD, every ring node at VDD. When EN and IBIAS rise, the bias settles first, the LO is within 1% of its frequency 63 to 69 ns after EN, and the follower charges the tap and both 22 pF coupling capacitors. The macro is awake when the LO is within 1% of its settled frequency and the IF common mode within 20 mV of its final value; the figure is the later of the two, at the worse of codes 0 and 63. The switch common mode, which charges the coupling capacitors through the follower, settles last and sets the figure at every corner.
 
 | Corner | Wake-up, code 0 / code 63 (ns) | Power-down current (uA) |
 |---|---|---|

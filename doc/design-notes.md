@@ -42,7 +42,7 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **Wire loads took 6% from code 63 at ss, -40 C.** The ring's inner nodes had no wire load. With 0.6 fF on every stage output (6 um at 0.1 fF/um), 0.3 fF on every starved rail, 2.5 fF on each mirror gate line and 0.3 fF between buffer stages, the first landing's ring fell from 944.7 to 886.4 MHz at code 63 at ss, 1.5 V, -40 C (scratch, with the DAC and bias). Every ring and buffer attempt below carries these loads.
 
-**A ring parked with P equal to N stayed in its common-mode state.** With every ring node parked high and the stages released together, all eight nodes fell to 0.32 V and stayed there at tt, 85 C and ss, 85 C (scratch): the state is symmetric, so nothing in a nominal run breaks it. The park device on P1 is 1.5 um wide against 0.42 um elsewhere, and the extra drain capacitance starts the ring at every corner. In power-down both starving mirrors are off, so the parked nodes meet no fight through the rails, and the enable switches of the first landing's stage 1 are gone.
+**A ring parked with P equal to N stayed in its common-mode state.** With every ring node parked high and the stages released together, all eight nodes fell to 0.32 V and stayed there at tt, 85 C and ss, 85 C (scratch): the state is symmetric, so nothing in a nominal run breaks it. The park device on P1 is 1.5 um wide against 0.42 um elsewhere, and the extra drain capacitance starts the ring at every corner. In power-down both starving mirrors are off, so the parked nodes meet no fight through the rails, and the enable switches of the first landing's stage 1 are gone. What holds P and N apart after EN is not the parked state itself, in which every node sits at VDD, but the release: when ENI rises, the park devices' gate overlap kicks each stage output above VDD, and the wider device on P1 kicks P1 about 85 mV further than N1 (2.14 against 2.06 V at ff, -40 C, code 0; scratch, the ring_start deck with the ring's nodes saved). The ring then waits for its starving bias: NBIAS rises in about 12 ns, the DAC pulls IDAC down over the next 10 ns, and NG follows through MPB and MND, so the first full-swing period at the switch gate comes 33.6 ns after EN at ff, -40 C, 33.3 ns at tt, 85 C and 37.4 ns at ss, 85 C (ring_start, schematic LO path, nominal). In 40 fixed-seed samples from power-down with no initial condition every sample started, from 32.5 to 36.6 ns at ff, -40 C, 32.5 to 36.6 ns at tt, 85 C and 36.3 to 40.2 ns at ss, 85 C, against the wake-up budget's 50 ns (`signoff sim -j 3 signoff/watnap.toml ring_start --corner ff --at temp=-40` and the same at tt and ss with `--at temp=85`, 2026-12-25, schematic LO cells): the kick is several times the stage devices' threshold mismatch, and the start is set by the bias, so no larger asymmetry was needed (review W2). The rows ring_start_cold and ring_start_hot hold it.
 
 **Starving only the NMOS side put the LO duty at 24 to 42% (ring attempt 1).** lvt inverters with their PMOS straight from VDD and NMOS-side starving reached 877.9 MHz at code 63 at ss, -40 C, but the fast rising and slow falling ring edges met the buffer's first inverter off its trip point: the duty at the buffer output was 23.6 to 42.3% over the six corner and temperature pairs, and ss, 85 C and tt, -40 C did not oscillate at code 63 (scratch). The stages are starved on both rails again.
 
