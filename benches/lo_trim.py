@@ -7,7 +7,9 @@ from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step, range_ends
 
 BAND = (880.0, 960.0)
-STOP = 100e-9
+# code 0 at ss, -40 c settles to 1% only some 80 ns after EN, on 16 ua of starving
+# current into the doubled mirrors' gates; the window is the record's last 40 ns
+STOP = 150e-9
 WINDOW = 40e-9
 STEP = 4e-12
 
@@ -40,8 +42,9 @@ def trim_sources(code, vdd):
 
 
 class Oscillator:
-    def __init__(self, corner):
+    def __init__(self, corner, stop=STOP):
         self.corner = corner
+        self.stop = stop
         self.seen = {}
         self.duty = {}
 
@@ -50,7 +53,8 @@ class Oscillator:
             return self.seen[code]
         corner = self.corner
         name = "lo_trim_code%02d" % code
-        body = DECK % dict(trim=trim_sources(code, corner.vdd), step=STEP, stop=STOP, name=name)
+        stop = self.stop
+        body = DECK % dict(trim=trim_sources(code, corner.vdd), step=STEP, stop=stop, name=name)
         run(corner, name, body, top=True)
         columns = read_wrdata(corner.directory / (name + ".dat"))
         if len(columns) != 4:
@@ -59,11 +63,11 @@ class Oscillator:
         level = corner.vdd / 2
         try:
             # a ring that stops or starts late inside the window is not running
-            hertz = steady_frequency(time, gate, level, STOP - WINDOW, STOP)
+            hertz = steady_frequency(time, gate, level, stop - WINDOW, stop)
             # the LO's duty is the buffer's; the skewed final drivers narrow each gate
             # pulse on purpose, for break before make
-            self.duty[code] = 100 * duty_cycle(time, buffered, level, start=STOP - WINDOW,
-                                               stop=STOP)
+            self.duty[code] = 100 * duty_cycle(time, buffered, level, start=stop - WINDOW,
+                                               stop=stop)
             mhz = hertz / 1e6
         except MeasureError as exc:
             print("code %d: no oscillation (%s), counted as 0 MHz" % (code, exc))

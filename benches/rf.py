@@ -114,7 +114,8 @@ def main():
     corner = spice.Corner()
     print(corner.describe(), flush=True)
     print("trim search: one short run of the LO path a code", flush=True)
-    oscillator = Oscillator(corner)
+    # the search only ranks codes near the band, which settle within 100 ns
+    oscillator = Oscillator(corner, stop=100e-9)
     code, _ = trim.best_code(lambda code: oscillator(code) * 1e6)
     print("code %d chosen; settling run of the whole circuit to %d ns" % (
         code, SETTLE_STOP * 1e9), flush=True)
