@@ -7,9 +7,10 @@ from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step, range_ends
 
 BAND = (880.0, 960.0)
-# code 0 at ss, -40 c settles to 1% only some 80 ns after EN, on 16 ua of starving
-# current into the doubled mirrors' gates; the window is the record's last 40 ns
-STOP = 150e-9
+STOP = 100e-9
+# code 0 at ss, -40 c settles to 1% only some 80 ns after EN, on its 16 ua of
+# starving current, so its record runs longer; the window is each record's last 40 ns
+STOP_CODE0 = 150e-9
 WINDOW = 40e-9
 STEP = 4e-12
 
@@ -42,9 +43,8 @@ def trim_sources(code, vdd):
 
 
 class Oscillator:
-    def __init__(self, corner, stop=STOP):
+    def __init__(self, corner):
         self.corner = corner
-        self.stop = stop
         self.seen = {}
         self.duty = {}
 
@@ -53,7 +53,7 @@ class Oscillator:
             return self.seen[code]
         corner = self.corner
         name = "lo_trim_code%02d" % code
-        stop = self.stop
+        stop = STOP_CODE0 if code == 0 else STOP
         body = DECK % dict(trim=trim_sources(code, corner.vdd), step=STEP, stop=stop, name=name)
         run(corner, name, body, top=True)
         columns = read_wrdata(corner.directory / (name + ".dat"))

@@ -114,8 +114,7 @@ def main():
     corner = spice.Corner()
     print(corner.describe(), flush=True)
     print("trim search: one short run of the LO path a code", flush=True)
-    # the search only ranks codes near the band, which settle within 100 ns
-    oscillator = Oscillator(corner, stop=100e-9)
+    oscillator = Oscillator(corner)
     code, _ = trim.best_code(lambda code: oscillator(code) * 1e6)
     print("code %d chosen; settling run of the whole circuit to %d ns" % (
         code, SETTLE_STOP * 1e9), flush=True)
