@@ -7,26 +7,26 @@ from watnap.spice import Corner, SimulationError, read_wrdata, run
 from watnap.trim import TrimError, best_code, largest_step, range_ends
 
 BAND = (880.0, 960.0)
-STOP = 100e-9
-# code 0 at ss, -40 c settles to 1% only some 80 ns after EN, on its 16 ua of
-# starving current, so its record runs longer; the window is each record's last 40 ns
-STOP_CODE0 = 150e-9
-WINDOW = 40e-9
+# each code from the operating point with EN high and the ring kicked from unequal
+# phases, as the model's search does; the start from power-down is ring_start's
+STOP = 60e-9
+WINDOW = 30e-9
 STEP = 4e-12
 
 DECK = """
 VDD VDD 0 {vdd}
-VEN EN 0 PWL(0 0 0.5n 0 0.6n {vdd})
-IIB VDD IBIAS PWL(0 0 0.5n 0 0.6n 20u)
+VEN EN 0 {vdd}
+IIB VDD IBIAS 20u
 XBIAS VDD 0 EN IBIAS ENI ENB NBIAS VMCM VICM VOCM bias
 %(trim)s
 XLO VDD 0 ENI ENB NBIAS T0 T1 T2 T3 T4 T5 LOA LOB lo_path
 * rf and if terminals at the switch common mode
 XMIXER VDD 0 LOA LOB VMCM VMCM VMCM VMCM mixer_core
+.ic v(xlo.ring_p)=0 v(xlo.ring_n)={vdd}
 .save v(xmixer.ga) v(loa)
 .control
 set num_threads=1
-tran %(step)g %(stop)g 0 %(step)g
+tran %(step)g %(stop)g %(start)g %(step)g
 wrdata %(name)s.dat v(xmixer.ga) v(loa)
 .endc
 """
@@ -53,8 +53,8 @@ class Oscillator:
             return self.seen[code]
         corner = self.corner
         name = "lo_trim_code%02d" % code
-        stop = STOP_CODE0 if code == 0 else STOP
-        body = DECK % dict(trim=trim_sources(code, corner.vdd), step=STEP, stop=stop, name=name)
+        body = DECK % dict(trim=trim_sources(code, corner.vdd), step=STEP, stop=STOP,
+                           start=STOP - WINDOW, name=name)
         run(corner, name, body, top=True)
         columns = read_wrdata(corner.directory / (name + ".dat"))
         if len(columns) != 4:
@@ -63,11 +63,11 @@ class Oscillator:
         level = corner.vdd / 2
         try:
             # a ring that stops or starts late inside the window is not running
-            hertz = steady_frequency(time, gate, level, stop - WINDOW, stop)
+            hertz = steady_frequency(time, gate, level, STOP - WINDOW, STOP)
             # the LO's duty is the buffer's; the skewed final drivers narrow each gate
             # pulse on purpose, for break before make
-            self.duty[code] = 100 * duty_cycle(time, buffered, level, start=stop - WINDOW,
-                                               stop=stop)
+            self.duty[code] = 100 * duty_cycle(time, buffered, level, start=STOP - WINDOW,
+                                               stop=STOP)
             mhz = hertz / 1e6
         except MeasureError as exc:
             print("code %d: no oscillation (%s), counted as 0 MHz" % (code, exc))

@@ -22,7 +22,7 @@ XMIXER VDD 0 LOA LOB VMCM VMCM VMCM VMCM mixer_core
 .save v(xmixer.ga)
 .control
 set num_threads=1
-tran 10p 60n 0 10p
+tran 10p 56n 0 10p
 set wr_singlescale
 wrdata ring_start.txt v(xmixer.ga)
 .endc

@@ -13,7 +13,7 @@ EN_EDGE = 2e-9
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = read_record(folder / "ring_start.txt", ["time", "gate_a"], 0.0, 60e-9)
+    data = read_record(folder / "ring_start.txt", ["time", "gate_a"], 0.0, 56e-9)
     start = full_swing_start(data["time"], data["gate_a"], 0.1 * vdd, 0.9 * vdd, start=EN_EDGE)
     print("t_start_ns = %.3f" % (start * 1e9))
 

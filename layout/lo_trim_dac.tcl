@@ -26,8 +26,8 @@ set dum [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.36 l 3 nf 1
 foreach n {1 2 4} {
     set sw($n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf $n guard 0 topc 1 botc 1]
 }
-set nb 3
-set base [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.95 l 1 nf $nb guard 0 topc 1 botc 0]
+set nb 2; set lb 1.25
+set base [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.95 l $lb nf $nb guard 0 topc 1 botc 0]
 set clamp [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
 
 load lo_trim_dac
@@ -173,13 +173,13 @@ foreach {name nf gate bit} {S6 4 T5 SB5  S5 2 T4 SB4  S4 1 T3 SB3  S3 1 T2 SB2  
 }
 R m2 -6.81 [expr {$yi - 0.15}] [expr {[tcl::mathfunc::max {*}$idacx] + 0.2}] [expr {$yi + 0.15}]
 
-# base source: nb fingers of 0.95/1, diffusion centred 0.155 below the generator's origin;
+# base source: nb fingers of 0.95/lb, diffusion centred 0.155 below the generator's origin;
 # sources down to row 3's tap in local interconnect, drains to s0 on the source bar's level
 set xb 23.4
 place $base M0 $xb [expr {$ys + 0.155}]
 set bx {}
 for {set j 0} {$j <= $nb} {incr j} {
-    set xc [expr {$xb + ($j - $nb / 2.0) * 1.29}]
+    set xc [expr {$xb + ($j - $nb / 2.0) * ($lb + 0.29)}]
     col $xc [expr {$ys - 0.475}] [expr {$ys + 0.475}]
     if {$j % 2 == 0} {
         R li [expr {$xc - 0.085}] [expr {3 * $pr + 1.5}] [expr {$xc + 0.085}] [expr {$ys - 0.3}]
@@ -187,7 +187,7 @@ for {set j 0} {$j <= $nb} {incr j} {
 }
 R m2 [expr {[lindex $s0src 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $bx end] + 0.2}] [expr {$yo + 0.15}]
 # its gate contacts joined on m1, east to the nbias trunk
-R m1 [expr {$xb - $nb * 0.645 + 0.165}] [expr {$ys + 0.635}] [expr {$xnb + 0.145}] [expr {$ys + 0.865}]
+R m1 [expr {$xb - $nb * ($lb + 0.29) / 2.0 + 0.165}] [expr {$ys + 0.635}] [expr {$xnb + 0.145}] [expr {$ys + 0.865}]
 R m1 [expr {$xnb - 0.145}] [expr {$ys + 0.55}] [expr {$xnb + 0.145}] [expr {$ys + 0.95}]
 R m2 [expr {$xnb - 0.145}] [expr {$ys + 0.55}] [expr {$xnb + 0.145}] [expr {$ys + 0.95}]
 via1 $xnb [expr {$ys + 0.75}]

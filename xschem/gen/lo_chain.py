@@ -8,19 +8,19 @@ sys.path.insert(0, os.path.dirname(__file__))
 from sheet import Sheet  # noqa: E402
 
 P = dict(
-    # dac: unit 1.36 um at l 3; base 3 fingers of 0.95 um (5 before): the drawn ring spans
-    # more from ff, -40 c to ss, 85 c at one current, and code 0 must stay under 880 mhz at
-    # ff, -40 c while 3.2 x the full scale clears 960 mhz at ss, 85 c
-    n_base=3, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
-    # ring bias: every l 0.5 device twice the last landing's, so that the starving mirrors
-    # keep out of triode at ss, 1.5 v with the drawn wiring (13% more at ss, 60 ua, scratch);
-    # the diode 20 um against 64 um a stage device, 3.2 x idac a rail (2 x before), and the
-    # nmos branch 8 um (0.4 idac) into a 4 um diode, 1:8 to each 32 um stage device
-    lp=0.5, wp_diode=20, wp_stage=64, wp_nbranch=8, wn_diode=4, wn_stage=32, ln=0.5,
-    # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15); latch pmos
-    # 0.42 um, not 0.84: with 3 ff of drawn wiring a node the weaker latch gave 7% more
-    # at ss, 85 c, 60 ua (scratch), and its gates are 1.2 ff less load
-    wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.42, wp_park=1.5,
+    # dac: unit 1.36 um at l 3; base 2 fingers of 0.95/1.25 um (5 of 0.95/1 before): the
+    # drawn ring spans more from ff to ss, 85 c at one current, and code 0 must stay under
+    # 880 mhz at ff while 4.5 x the full scale clears 960 mhz at ss, 85 c
+    n_base=2, l_base=1.25, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
+    # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 2.8 um, nmos 1.4 um), so
+    # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
+    # charge fast from power-down; 4.5 x idac a rail (18 fingers against the diode's 4),
+    # and the nmos branch a full idac (mpb as mpd) into a 4-finger diode, 1:4.5 to each stage
+    lp=0.35, wp_diode=11.2, wp_stage=50.4, wp_nbranch=11.2, wn_diode=5.6, wn_stage=25.2, ln=0.35,
+    # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
+    # with 0.42 two of 40 samples fell into the common-mode state after starting at ff,
+    # -40 c (ring_start, scratch), and 0.63 was 10% faster at ff but only 4% at ss
+    wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
     # buffer
     buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.42, 0.42), xc_at=1,
 )
@@ -37,12 +37,12 @@ def dac():
     s.pin("IDAC", "iopin")
     nb, wu, lu = P["n_base"], P["w_unit"], P["l_unit"]
     unit = 5 * wu / lu
-    ib = 5 * nb * P["w_base"]
+    ib = 5 * nb * P["w_base"] / P["l_base"]
     s.text(-400, -800, "i = %g ua + code x %g ua, span %.2f" % (ib, unit / 4, (ib + 63 * unit / 4) / ib))
     s.text(-400, -760, "bits from one %g/%g um unit, %g ua: big enough that the 31 to 32 carry "
            "stays under one lsb of mismatch" % (wu, lu, unit))
-    s.mos("M0", "nfet_01v8", round(nb * P["w_base"], 3), 1, "SBASE", "NBIAS", "VSS", "VSS",
-          "base %g ua, 5 ua/um, %d fingers" % (ib, nb), nf=nb)
+    s.mos("M0", "nfet_01v8", round(nb * P["w_base"], 3), P["l_base"], "SBASE", "NBIAS", "VSS", "VSS",
+          "base %g ua (5 ua/um at l 1), %d fingers" % (ib, nb), nf=nb)
     s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch", nf=2)
     # bit 0 and bit 1 are stacks of the unit, widened for the stack's loss against 1/n
     for bit, count, width in ((0, 4, P["w_b0"]), (1, 2, P["w_b1"])):
@@ -71,18 +71,18 @@ def ring():
         s.pin(n, k)
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
-    s.text(-400, -760, "stage current 3.2 x idac on both rails; a node is about 16 ff of devices (1.5 um2 of gate: next "
-           "inverters 1.05 + 0.23, own latch 0.21; drains) and 4 ff of drawn wiring, and moves about 0.6 v to trip the next stage")
-    s.text(-400, -740, "f = 3.2 idac / (8 c dv) = 3.2 x 25 ua / (8 x 20 ff x 0.6 v) = 0.83 ghz at tt; "
+    s.text(-400, -760, "stage current 4.5 x idac on both rails; a node is about 17 ff of devices (1.6 um2 of gate: next "
+           "inverters 1.05 + 0.23, own latch 0.36; drains) and 3.5 ff of drawn wiring, and moves about 0.6 v to trip the next stage")
+    s.text(-400, -740, "f = 4.5 idac / (8 c dv) = 4.5 x 20 ua / (8 x 20 ff x 0.6 v) = 0.94 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) of devices")
-    s.text(-400, -700, "supply: mpd idac + mpb 0.4 idac + four stages 3.2 idac = 14.2 idac, 355 ua at 25 ua "
-           "(9.25 idac with the half-size starving mirrors)")
+    s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 4.5 idac = 20 idac, 400 ua at 20 ua "
+           "(9.25 idac with the landed ring's half-speed mirrors)")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
-           "but mpb (8 um at l 0.5)")
+           "but mpb (11.2 um at l 0.35)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
-    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "0.4 idac to the nmos diode, 4 um fingers like mpd")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:8 to each stage, 2 um fingers like the stage devices")
+    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "a full idac to the nmos diode, so that ng rises fast after en")
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4.5 to each stage, 1.4 um fingers like the stage devices")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)
@@ -95,7 +95,7 @@ def ring():
         t, b = "TOP%d" % k, "BOT%d" % k
         first = k == 1
         s.mos("MT%d" % k, "pfet_01v8_lvt", P["wp_stage"], lp, t, "IDAC", "VDD", "VDD",
-              "3.2 x idac; l 0.5 for the mirror ratio at 1.98 v, w for vdsat at ss, 1.5 v" if first else None)
+              "4.5 x idac; w for vdsat at ss, 1.5 v; l 0.35 halves the gate line against l 0.5" if first else None)
         s.mos("MB%d" % k, "nfet_01v8", P["wn_stage"], ln, b, "NG", "VSS", "VSS")
         s.mos("MPA%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, p, ip, t, "VDD",
               "lvt, 7 x the latch pmos: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
