@@ -9,23 +9,24 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# device sizes (w, l), as in xschem/gen/lo_chain.py
+# device sizes (w, l), as in xschem/gen/lo_chain.py; the mirrors' w is one finger's
 set S(inv_p) {3 0.35}
 set S(inv_n) {1.5 0.15}
-set S(lat_p) {0.42 0.35}
+set S(lat_p) {0.84 0.35}
 set S(lat_n) {0.42 0.15}
 set S(park) {0.42 0.25}
 set S(park1) {1.5 0.25}
-set S(mt) {64 0.5}
-set S(mb) {32 0.5}
-set S(mpd) {20 0.5}
-set S(mpb) {8 0.5}
-set S(mnd) {4 0.5}
+set S(mt) {5.6 0.35}
+set S(mb) {2.8 0.35}
+set S(mpd) {5.6 0.35}
+set S(mpb) {5.6 0.35}
+set S(mnd) {2.8 0.35}
 set S(mnu) {0.42 0.15}
 set S(mpu) {0.42 0.25}
-# fingers of the mirrors: 4 um for every l 0.5 pfet, 2 um for every l 0.5 nfet, so that
-# each ratio holds where the corner models shift a device by its finger size
-set F(mt) 16; set F(mb) 16; set F(mpd) 5; set F(mpb) 2; set F(mnd) 2
+# fingers of the mirrors: 5.6 um for every pfet, 2.8 um for every nfet, so that each
+# ratio holds where the corner models shift a device by its finger size; mb as mt.
+# half the fingers of the fourth drawing: each one is a device in the extracted netlist
+set F(mt) 9; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 2; set F(mnd) 2
 
 # hand estimate of wiring before the first drawing, at ~0.1 fF/um on li, m1 and m2 and
 # ~0.07 fF/um on m3:
@@ -49,6 +50,22 @@ set F(mt) 16; set F(mb) 16; set F(mpd) 5; set F(mpb) 2; set F(mnd) 2
 # partner; the core's own wiring is 1.9 fF, the next stage's gate 0.76, the 2 -> 3 link
 # 0.65 and each other link about 1.1. top 13.4 to 13.8 fF (9.1 to vdd: the m2 bar over
 # the n tap, now 12 um), bot 9.0 to 9.1, idac 46.2, ng 33.4
+# the fourth drawing, by its list: latch pfets 0.84 um, their drain columns twice as long
+# beside their top columns, and the park devices 0.15 um up, +0.05 to +0.1 fF an output;
+# idac's and ng's wiring, mostly gate poly and its fringe to the columns, with the
+# mirrors' total width (idac's pfets 284 to 224 um, ng's nfets 132 to 106 um)
+# extracted: p1..p3, outp 3.85, 3.46, 3.74, 3.83 fF; n1..n3, outn 3.74, 3.42, 3.59,
+# 3.78 fF, 0.08 to 0.09 more a node, 0.06 of it to top (0.31 to 0.35 fF); top 12.5 to
+# 12.9 fF (8.9 to vdd, 1.9 to 2.0 to idac, from 2.9), bot 8.4 to 8.5, idac 35.1 (-24%),
+# ng 29.6 (-11%: its m1 and m2 runs stay)
+# the fifth drawing, by its list: the mirrors in half as many fingers, twice as wide, the
+# cores and links as drawn, so the outputs hold; top's m2 bar 5.3 um (from 11), the rows'
+# idac bars 20.3 um (from 31.8), mb's gate bars 6 um (from 11.8) and half the gate heads:
+# top, idac and ng down, bot much as it was (its m2 bar across mb)
+# extracted: p1..p3, outp 3.88, 3.47, 3.77, 3.87 fF; n1..n3, outn 3.76, 3.43, 3.60,
+# 3.81 fF, +0.01 to +0.04 a node, some of the fringe to vdd now to vss (no nwell beside
+# the cores); top 11.5 to 11.9 fF (8.1 to 8.3 to vdd), bot 7.6 to 8.1, idac 27.4 (-22%),
+# ng 22.1 (-25%); 120 devices, from 198
 
 # global transform of stage-local coordinates: x' = cx + x, y' = sy * (Yc + y)
 set cx 0; set sy 1; set Yc 3.55
@@ -98,11 +115,11 @@ set D(NLl) [dev nfet_01v8_lvt [ws lat_n] [ls lat_n] 1 topc 0 botc 0 viasrc 0]
 set D(NLm) [dev nfet_01v8_lvt [ws lat_n] [ls lat_n] 1 topc 0 botc 0 viadrn 0]
 set D(PK) [dev pfet_01v8 [ws park] [ls park] 1 topc 0 botc 1]
 set D(PK1) [dev pfet_01v8 [ws park1] [ls park1] 1 topc 0 botc 1]
-set D(MT) [dev pfet_01v8_lvt [expr {[ws mt] / $F(mt)}] [ls mt] $F(mt) topc 1 botc 0]
-set D(MB) [dev nfet_01v8 [expr {[ws mb] / $F(mb)}] [ls mb] $F(mb) topc 0 botc 1]
-set D(MPD) [dev pfet_01v8_lvt [expr {[ws mpd] / $F(mpd)}] [ls mpd] $F(mpd) topc 1 botc 0]
-set D(MPB) [dev pfet_01v8_lvt [expr {[ws mpb] / $F(mpb)}] [ls mpb] $F(mpb) topc 1 botc 0]
-set D(MND) [dev nfet_01v8 [expr {[ws mnd] / $F(mnd)}] [ls mnd] $F(mnd) topc 1 botc 0]
+set D(MT) [dev pfet_01v8_lvt [ws mt] [ls mt] $F(mt) topc 1 botc 0]
+set D(MB) [dev nfet_01v8 [ws mb] [ls mb] $F(mb) topc 0 botc 1]
+set D(MPD) [dev pfet_01v8_lvt [ws mpd] [ls mpd] $F(mpd) topc 1 botc 0]
+set D(MPB) [dev pfet_01v8_lvt [ws mpb] [ls mpb] $F(mpb) topc 1 botc 0]
+set D(MND) [dev nfet_01v8 [ws mnd] [ls mnd] $F(mnd) topc 1 botc 0]
 set D(MNU) [dev nfet_01v8 [ws mnu] [ls mnu] 1 topc 1 botc 0]
 set D(MPU) [dev pfet_01v8 [ws mpu] [ls mpu] 1 topc 1 botc 0]
 
@@ -123,8 +140,9 @@ proc SP {d name xc y {top 0}} {
 # core columns: inverter a, latch l, latch m, inverter b; their drains face
 # the p and n strips at -xs and xs
 set xA -1.8; set xL -0.6; set xM 0.6; set xB 1.8; set xs 1.2
-# rows: small pfets from yp up, small nfets from yn down; park devices above the latch pfets
-set yp 0.55; set yn -0.55; set yk 2.1
+# rows: small pfets from yp up, small nfets from yn down; park devices above the latch
+# pfets, their gate contacts' poly 0.245 um off the latch gates' ends
+set yp 0.55; set yn -0.55; set yk 2.25
 # channel tracks: n jumper (to l's gate) on y1, p jumper (to m's gate) on y2
 set y1 0.2; set y2 -0.25
 # link pins: outputs on yo (latch nfet drains, extended), inputs on yi (a and b gate pads)
@@ -224,20 +242,25 @@ foreach {k x s} $stages {
     core $k
 }
 
-# fingers of a mirror: column i of n at xc + (i - n/2) pitch
-set pitch 0.79
-proc col {xc n i} { global pitch; return [expr {$xc + ($i - $n / 2.0) * $pitch}] }
+# fingers of mirror k: the kit's pitch l + 0.29, half the diffusion hw, column i at
+# xc + (i - n/2) pitch
+proc pt {k} { return [expr {[ls $k] + 0.29}] }
+proc hw {k} { global F; return [expr {$F($k) * [pt $k] / 2 + 0.145}] }
+proc col {k xc i} { global F; return [expr {$xc + ($i - $F($k) / 2.0) * [pt $k]}] }
 
-# mt over the n tap row, from the middle outward: sources (even columns) down to the
-# tap's m1, drains up to the top bar on m2; o = -1 west, 1 east
-set xmt 4.215
+# mt over the n tap row, from 0.45 um off the middle outward: sources (even columns)
+# down to the tap's m1, drains up to the top bar on m2; o = -1 west, 1 east
+set xmt [expr {0.45 + [hw mt] - $h}]
+# mt's outer edge; eni's trunk on m4 east of the rows, 1.23 um past mpu
+set xmt0 [expr {$h + $xmt + [hw mt]}]
+set xen [expr {$xmt0 + 2.5}]
 foreach {k x s} $stages {
     set cx $x; set sy $s
     set o [expr {$x < 0 ? -1 : 1}]
     set xc [expr {$o * $xmt}]
     SP MT MT$k $xc $ymt
     for {set i 0} {$i <= $F(mt)} {incr i} {
-        set x [col $xc $F(mt) $i]
+        set x [col mt $xc $i]
         if {$i % 2 == 0} {
             S m1 [expr {$x - 0.115}] [expr {$ytap + 0.3}] [expr {$x + 0.115}] [expr {$ymt + 0.1}]
         } else {
@@ -245,49 +268,57 @@ foreach {k x s} $stages {
             S m2 [expr {$x - 0.1}] [expr {$ytop - 0.15}] [expr {$x + 0.1}] [expr {$ymt + 0.3}]
         }
     }
-    set xa [expr {min(-2.22, [col $xc $F(mt) 1] - 0.1)}]
-    set xb [expr {max(2.22, [col $xc $F(mt) [expr {$F(mt) - 1}]] + 0.1)}]
+    set xa [expr {min(-2.22, [col mt $xc 1] - 0.1)}]
+    set xb [expr {max(2.22, [col mt $xc [expr {$F(mt) - 1 + $F(mt) % 2}]] + 0.1)}]
     S m2 $xa [expr {$ytop - 0.15}] $xb [expr {$ytop + 0.15}]
 }
 
-# starving nfets beside their cores, on the outer side, from 6.2 um out
-set xmb [expr {6.2 + $F(mb) * $pitch / 2 + 0.145 - $h}]
-set ymbt -0.55
+# starving nfets beside their cores, on the outer side, from 6.2 um out; their gate bars
+# at the 1.4 um fingers' height, the diffusion up past the cores' nfets to ymbt
+set xmb [expr {6.2 + [hw mb] - $h}]
+set ymbb -1.95; set ymbt [expr {$ymbb + [ws mb]}]
+# vss strap and bot bar across them on m2, bot at the end of the core's bot column
+set yvs [expr {$ymbb + 0.6}]; set ybt -0.3
 # p tap strips at both outer edges
-set xtap [expr {$h + $xmb + $F(mb) * $pitch / 2 + 0.145 + 0.49 + 0.205}]
+set xtap [expr {$h + $xmb + [hw mb] + 0.49 + 0.205}]
 foreach {k x s} $stages {
     set cx $x; set sy $s
     set o [expr {$x < 0 ? -1 : 1}]
     set xc [expr {$o * $xmb}]
     SP MB MB$k $xc $ymbt 1
-    set yb [expr {$ymbt - [ws mb] / $F(mb)}]
-    set hw [expr {$F(mb) * $pitch / 2}]
+    set yb $ymbb
+    set hw [expr {[hw mb] - 0.145}]
     # ng: gate pads joined, down to the axis
     S m1 [expr {$xc - $hw - 0.145}] [expr {$yb - 0.39}] [expr {$xc + $hw + 0.145}] [expr {$yb - 0.16}]
     S m1 [expr {$o * 2.64}] [expr {$Yc * -1}] [expr {$o * 2.94}] [expr {$yb - 0.16}]
     S m1 [expr {$o * 2.64}] [expr {$yb - 0.39}] $xc [expr {$yb - 0.16}]
+    # bot: drains (odd columns) on the m2 bar, down on the core's bot column; vss: sources
+    # (even columns) on the m2 strap
+    set xo [expr {$o * 2.24}]
     for {set i 0} {$i <= $F(mb)} {incr i} {
-        set x [col $xc $F(mb) $i]
+        set x [col mb $xc $i]
         if {$i % 2 == 1} {
-            # bot: drains up to the bar over the row
-            S m1 [expr {$x - 0.115}] $ymbt [expr {$x + 0.115}] [expr {$ymbt + 0.45}]
+            SV1 $x $ybt
+            set xo [expr {$o > 0 ? max($xo, $x + 0.16) : min($xo, $x - 0.16)}]
         } else {
-            # vss: sources to the m2 strap
-            SV1 $x [expr {$ymbt - 1.0}]
+            SV1 $x $yvs
         }
     }
-    S m1 [expr {$o * 2.3}] [expr {$ymbt + 0.2}] [expr {$xc + $o * ($hw - 0.16)}] [expr {$ymbt + 0.45}]
-    S m1 [expr {$o * 2.3}] $ymbt [expr {$o * 2.5}] [expr {$ymbt + 0.45}]
-    S m2 [expr {$o * 3.4}] [expr {$ymbt - 1.16}] [expr {$o * $xtap - $cx}] [expr {$ymbt - 0.84}]
+    S m1 [expr {$o * 2.24}] $yn [expr {$o * 2.56}] [expr {$ybt + 0.16}]
+    SV1 [expr {$o * 2.4}] $ybt
+    S m2 [expr {$o * 2.24}] [expr {$ybt - 0.16}] $xo [expr {$ybt + 0.16}]
+    S m2 [expr {$o * 3.4}] [expr {$yvs - 0.16}] [expr {$o * $xtap - $cx}] [expr {$yvs + 0.16}]
 }
 set cx 0; set sy 1
 
 # the rows of mirrors and bias pfets span xw to xe
-set xw [expr {-$xtap + 1.2}]; set xe [expr {$h + $xmt + $F(mt) * $pitch / 2 + 2.2}]
+set xw [expr {-$xtap + 1.2}]; set xe [expr {$h + $xmt + [hw mt] + 2.055}]
 # nwell over each row's pfets and mts
+# nwell over each row's cores, and over its mirror row from the n tap up: none over mb
 foreach s {1 -1} {
     set sy $s
-    S nwell [expr {$xw - 0.3}] [expr {$yp - 0.31}] [expr {$xe + 0.3}] [expr {$ymt + [ws mt] / $F(mt) + 0.9}]
+    S nwell -5.4 [expr {$yp - 0.31}] 5.4 $ytap
+    S nwell [expr {$xw - 0.3}] [expr {$ytap - 0.2}] [expr {$xe + 0.3}] [expr {$ymt + [ws mt] + 0.9}]
 }
 set sy 1
 
@@ -302,21 +333,22 @@ for {set x [expr {-$xr + 0.4}]} {$x < $xr - 0.3} {set x [expr {$x + 0.6}]} {
 }
 foreach s {-1 1} {
     set x1 [expr {$s * ($xtap - 0.205)}]; set x2 [expr {$s * ($xtap + 0.205)}]
-    R psd [expr {min($x1, $x2)}] -3.4 [expr {max($x1, $x2)}] 3.4
-    R li [expr {min($x1, $x2)}] -3.4 [expr {max($x1, $x2)}] 3.4
-    R m1 [expr {min($x1, $x2)}] -3.4 [expr {max($x1, $x2)}] 3.4
+    set yt [expr {$Yc + $ymbt}]
+    R psd [expr {min($x1, $x2)}] -$yt [expr {max($x1, $x2)}] $yt
+    R li [expr {min($x1, $x2)}] -$yt [expr {max($x1, $x2)}] $yt
+    R m1 [expr {min($x1, $x2)}] -$yt [expr {max($x1, $x2)}] $yt
     set xc [expr {$s * $xtap}]
-    for {set y -3.2} {$y < 3.3} {set y [expr {$y + 0.4}]} {
+    for {set y [expr {-$yt + 0.2}]} {$y < $yt - 0.1} {set y [expr {$y + 0.4}]} {
         R psc [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
         R mcon [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
     }
-    foreach y [list 0 [expr {$Yc + $ymbt - 1.0}] [expr {-$Yc - $ymbt + 1.0}]] {
+    foreach y [list 0 [expr {$Yc + $yvs}] [expr {-$Yc - $yvs}]] {
         V1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
     }
 }
 
 # mt gate bars (idac) and the n tap rows, both rows
-set ybar [expr {$ymt + [ws mt] / $F(mt) + 0.16}]
+set ybar [expr {$ymt + [ws mt] + 0.16}]
 foreach s {1 -1} {
     set sy $s
     S m1 $xw $ybar $xe [expr {$ybar + 0.39}]
@@ -328,23 +360,22 @@ foreach s {1 -1} {
         MC $x [expr {$ytap + 0.205}]
     }
     # eni along the row on m3 over the top bars, off the cores, out to the east trunk
-    S m3 -$h [expr {$ytop - 0.15}] 9.2 [expr {$ytop + 0.15}]
-    SV3 9.0 $ytop
+    S m3 -$h [expr {$ytop - 0.15}] [expr {$xen + 0.2}] [expr {$ytop + 0.15}]
+    SV3 $xen $ytop
 }
 set sy 1
-R m4 8.8 [expr {-$Yc - $ytop - 0.2}] 9.2 [expr {$Yc + $ytop + 0.2}]
+R m4 [expr {$xen - 0.2}] [expr {-$Yc - $ytop - 0.2}] [expr {$xen + 0.2}] [expr {$Yc + $ytop + 0.2}]
 
 # bias pfets at the rows' ends, on the same tap and idac bar as the mts
-set xmt0 [expr {$h + $xmt + $F(mt) * $pitch / 2 + 0.145}]
 # mpd west of mt1: sources down to the tap, drains up to the idac bar
-set xd [expr {-$xmt0 - 0.73 - $F(mpd) * $pitch / 2 - 0.145}]
+set xd [expr {-$xmt0 - 0.73 - [hw mpd]}]
 SP MPD MPD $xd $ymt
 for {set i 0} {$i <= $F(mpd)} {incr i} {
-    set x [col $xd $F(mpd) $i]
+    set x [col mpd $xd $i]
     if {$i % 2 == 0} {
         S m1 [expr {$x - 0.115}] [expr {$ytap + 0.3}] [expr {$x + 0.115}] [expr {$ymt + 0.1}]
     } else {
-        set yt [expr {$ymt + [ws mpd] / $F(mpd) - 0.5}]
+        set yt [expr {$ymt + [ws mpd] - 0.5}]
         SV1 $x $yt
         S m2 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] [expr {$ybar + 0.24}]
         SV1 $x [expr {$ybar + 0.24}]
@@ -360,49 +391,63 @@ SV1 [expr {$xu + 0.27}] [expr {$ybar + 0.24}]
 S m1 [expr {$xu - 0.36}] [expr {$ymt + 1.58}] [expr {$xu + 0.145}] [expr {$ymt + 2.2}]
 SV1 [expr {$xu - 0.2}] [expr {$ymt + 2.0}]
 SV2 [expr {$xu - 0.2}] [expr {$ymt + 2.0}]
-S m3 8.8 [expr {$ymt + 1.85}] $xu [expr {$ymt + 2.15}]
-SV3 9.0 [expr {$ymt + 2.0}]
-R m4 8.8 [expr {$Yc + $yk - 0.95}] 9.2 [expr {$Yc + $ymt + 2.2}]
-# mpb (ng branch) west of mt4: sources to the tap, gate on the idac bar, drain down
-# to mb4's gate bar on m3
+S m3 [expr {$xen - 0.2}] [expr {$ymt + 1.85}] $xu [expr {$ymt + 2.15}]
+SV3 $xen [expr {$ymt + 2.0}]
+R m4 [expr {$xen - 0.2}] [expr {$Yc + $yk - 0.95}] [expr {$xen + 0.2}] [expr {$Yc + $ymt + 2.2}]
+# mpb (ng branch) west of mt4: sources to the tap, gate on the idac bar, drains joined
+# on m2 and down from the first to mb4's gate bar on m3
 set sy -1
-set xn [expr {-$xmt0 - 0.8 - $F(mpb) * $pitch / 2 - 0.145}]
+set xn [expr {-$xmt0 - 0.8 - [hw mpb]}]
 SP MPB MPB $xn $ymt
 for {set i 0} {$i <= $F(mpb)} {incr i} {
-    set x [col $xn $F(mpb) $i]
+    set x [col mpb $xn $i]
     if {$i % 2 == 0} {
         S m1 [expr {$x - 0.115}] [expr {$ytap + 0.3}] [expr {$x + 0.115}] [expr {$ymt + 0.1}]
     } else {
         SV1 $x [expr {$ymt + 0.3}]
-        SV2 $x [expr {$ymt + 0.3}]
-        # landing between two of mb4's columns
-        set yg [expr {$ymbt - [ws mb] / $F(mb) - 0.275}]
-        set xg [expr {-$h - $xmb - $F(mb) * $pitch / 2 + 4.5 * $pitch}]
-        S m3 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$ymt + 0.3}]
-        S m3 [expr {min($x, $xg) - 0.2}] [expr {$yg - 0.2}] [expr {max($x, $xg) + 0.2}] [expr {$yg + 0.2}]
-        SV2 $xg $yg
-        SV1 $xg $yg
     }
 }
+S m2 [col mpb $xn 1] [expr {$ymt + 0.14}] [col mpb $xn [expr {$F(mpb) - 1}]] [expr {$ymt + 0.46}]
+set x [col mpb $xn 1]
+SV2 $x [expr {$ymt + 0.3}]
+# landing in the gap of mb4's columns under that drain, on a via pad no taller than it
+# must be, clear of the columns' m1
+set yg [expr {$ymbb - 0.275}]
+set x0 [col mb [expr {-$h - $xmb}] 0]
+set j [expr {max(0, min($F(mb) - 1, int(floor(($x - $x0) / [pt mb]))))}]
+set xg [expr {$x0 + ($j + 0.5) * [pt mb]}]
+S m3 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$ymt + 0.3}]
+S m3 [expr {min($x, $xg) - 0.2}] [expr {$yg - 0.2}] [expr {max($x, $xg) + 0.2}] [expr {$yg + 0.2}]
+SV2 $xg $yg
+S m1 [expr {$xg - 0.16}] [expr {$yg - 0.13}] [expr {$xg + 0.16}] [expr {$yg + 0.13}]
+SQ via1 $xg $yg 0.13
 set sy 1
-# mnd (ng diode) and mnu (ng park) west of the p tap strip: mnd's outer columns ng, joined
-# to its gates on top, its middle one vss; ng on m2 to a stub of mb1's gate bar
-set xd [expr {-$xtap - 2.0}]
-set xl [col $xd 2 0]; set xr [col $xd 2 2]
-SP MND MND $xd [expr {-1.0 - $Yc}]
+# mnd (ng diode) and mnu (ng park) west of the p tap strip: mnd's even columns ng, joined
+# to its gates on top, its odd ones vss on a bar under it; ng on m2 to a stub of mb1's
+# gate bar. mnd's top at y 1
+set xd [expr {-$xtap - 0.575 - [hw mnd]}]
+set xl [col mnd $xd 0]; set xr [col mnd $xd $F(mnd)]
+set ybd [expr {1.0 - [ws mnd]}]
+SP MND MND $xd [expr {$ybd - $Yc}]
 R m1 [expr {$xl - 0.115}] 1.16 [expr {$xr + 0.115}] 1.39
-foreach x [list $xl $xr] { R m1 [expr {$x - 0.115}] 0.9 [expr {$x + 0.115}] 1.39 }
-R m1 [expr {$xd - 0.115}] -1.45 [expr {$xd + 0.115}] -0.9
-R m1 [expr {$xd - 0.115}] -1.45 [expr {-$xtap + 0.1}] -1.22
+for {set i 0} {$i <= $F(mnd)} {incr i} {
+    set x [col mnd $xd $i]
+    if {$i % 2 == 0} {
+        R m1 [expr {$x - 0.115}] 0.9 [expr {$x + 0.115}] 1.39
+    } else {
+        R m1 [expr {$x - 0.115}] [expr {$ybd - 0.45}] [expr {$x + 0.115}] [expr {$ybd + 0.1}]
+    }
+}
+R m1 [expr {[col mnd $xd 1] - 0.115}] [expr {$ybd - 0.45}] [expr {-$xtap + 0.1}] [expr {$ybd - 0.22}]
 V1 [expr {$xr - 0.13}] 0.595 [expr {$xr + 0.13}] 0.855
 set xg [expr {-$xtap + 0.5}]
 R m2 [expr {$xr - 0.13}] 0.55 [expr {$xg + 0.13}] 0.9
-R m1 [expr {$xg - 0.15}] 0.3 [expr {$xg + 0.15}] [expr {$Yc + $ymbt - [ws mb] / $F(mb) - 0.16}]
-R m1 [expr {$xg - 0.15}] [expr {$Yc + $ymbt - [ws mb] / $F(mb) - 0.39}] [expr {$xg + 0.6}] [expr {$Yc + $ymbt - [ws mb] / $F(mb) - 0.16}]
+R m1 [expr {$xg - 0.15}] 0.3 [expr {$xg + 0.15}] [expr {$Yc + $ymbb - 0.16}]
+R m1 [expr {$xg - 0.15}] [expr {$Yc + $ymbb - 0.39}] [expr {$xg + 0.6}] [expr {$Yc + $ymbb - 0.16}]
 V1 [expr {$xg - 0.13}] 0.595 [expr {$xg + 0.13}] 0.855
 set xu [expr {$xl - 0.145 - 0.6 - 0.365}]
 SP MNU MNU $xu [expr {-0.21 - $Yc}]
-R m1 [expr {$xu + 0.105}] -0.7 [expr {$xl + 0.115}] -0.4
+R m1 [expr {$xu + 0.105}] -0.7 [expr {$xl + 0.115}] -0.3
 R m1 [expr {$xu + 0.105}] -0.7 [expr {$xu + 0.335}] 0.0
 V1 [expr {$xu - 0.35}] -0.13 [expr {$xu - 0.09}] 0.13
 R m2 [expr {$xu - 0.4}] -0.16 [expr {-$xtap + 0.1}] 0.16
@@ -435,8 +480,9 @@ link $nO -$yO -$aI -$yI -1.15
 link -$nO -$yO -$aI $yI -0.35
 link -$pO -$yO -$bI $yI 0.45
 
-# vdd and idac from the top row to the bottom one on m4, with stacked vias
-foreach {x yl} [list -13.7 [expr {$Yc + $ytap + 0.205}] 7.8 [expr {$Yc + $ybar + 0.2}]] {
+# vdd (between mt1 and mpd) and idac (between mt2 and mpu, off mpu's drain via) from the
+# top row to the bottom one on m4, with stacked vias
+foreach {x yl} [list [expr {-$xmt0 - 0.365}] [expr {$Yc + $ytap + 0.205}] [expr {$xmt0 + 0.4}] [expr {$Yc + $ybar + 0.2}]] {
     foreach s {1 -1} {
         set y [expr {$s * $yl}]
         V1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -450,9 +496,9 @@ foreach {x yl} [list -13.7 [expr {$Yc + $ytap + 0.205}] 7.8 [expr {$Yc + $ybar +
 
 # pins
 set yv [expr {$Yc + $ytap}]
-pin VDD m1 1 7.4 $yv 8.2 [expr {$yv + 0.41}]
+pin VDD m1 1 [expr {$xmt0 + 0.9}] $yv [expr {$xmt0 + 1.7}] [expr {$yv + 0.41}]
 pin VSS m1 2 [expr {$xtap - 0.205}] -0.4 [expr {$xtap + 0.205}] 0.4
-pin ENI m4 3 8.8 -0.4 9.2 0.4
+pin ENI m4 3 [expr {$xen - 0.2}] -0.4 [expr {$xen + 0.2}] 0.4
 pin ENB m1 4 [expr {$xu - 0.145}] 1.2 [expr {$xu + 0.145}] 1.6
 pin IDAC m1 5 $xw [expr {$Yc + $ybar}] [expr {$xw + 0.5}] [expr {$Yc + $ybar + 0.39}]
 pin OUTP m3 6 -2.4 -0.5 -2.0 -0.2

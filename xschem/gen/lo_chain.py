@@ -12,9 +12,9 @@ P = dict(
     # drawn ring spans more from ff to ss, 85 c at one current, and code 0 must stay under
     # 880 mhz at ff while 4.5 x the full scale clears 960 mhz at ss, 85 c
     n_base=2, l_base=1.25, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
-    # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 2.8 um, nmos 1.4 um), so
+    # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 5.6 um, nmos 2.8 um), so
     # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
-    # charge fast from power-down; 4.5 x idac a rail (18 fingers against the diode's 4),
+    # charge fast from power-down; 4.5 x idac a rail (9 fingers against the diode's 2),
     # and the nmos branch a full idac (mpb as mpd) into a 4-finger diode, 1:4.5 to each stage
     lp=0.35, wp_diode=11.2, wp_stage=50.4, wp_nbranch=11.2, wn_diode=5.6, wn_stage=25.2, ln=0.35,
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
@@ -82,7 +82,7 @@ def ring():
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
     s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "a full idac to the nmos diode, so that ng rises fast after en")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4.5 to each stage, 1.4 um fingers like the stage devices")
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4.5 to each stage, 2.8 um fingers like the stage devices")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)

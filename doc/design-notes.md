@@ -103,6 +103,22 @@ The smaller inverters also narrowed the ring's span: at a fixed IDAC the ring ga
 
 At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 uA (interpolated): 25% less, against the 15% of the scratch sweeps that proposed the sizes. Between codes 55 and 63 d ln f / d ln I is now 0.42 at ss, -40 C and 0.44 at tt (0.58 for attempt 3): the ring tops out sooner, which is the narrower span above. The mismatch spread of code 63 at ss halved against attempt 3 (sigma 17.4 against 38.7 MHz at -40 C): the stages are more current-limited, and the DAC and mirrors, common to all four stages, set more of the frequency.
 
+## LO layout
+
+**The first drawn ring ran at half its schematic's frequency (lo_ring_freq, tt).** Drawn at the landed sizes in a straight-line fold with every link padded to 17.8 um, each stage output carried 7.7 to 8.1 fF of wiring against the schematic's 0.6 fF estimate, and the ring alone ran at 686 MHz at tt with 60 uA from IDAC against 1290 MHz on the schematic. With its capacitors stripped the same extracted netlist ran at 1138 MHz, so the wiring cost 40% and the drawn devices 12% (their junctions and the corner models' finger-width bins; `signoff sim` of the stripped netlist, scratch). The ring is current-limited, so every femtofarad on a stage output costs about 6% at ss: the schematic with capacitors added on all eight outputs ran at 1125, 958, 833 and 660 MHz at ss, -40 C, 60 uA for 0, 2, 4 and 8 fF (scratch). Narrower inverters (2/0.35 and 1/0.15) were slower (785 against 833 MHz with 4 fF) and wider ones no faster; a 0.42 um latch pmos gained 7 to 9%.
+
+**The compact second drawing still missed 960 MHz at ss (lo_ring_freq, ss).** With the four stage cores in a 2 x 2 fold and the starving devices outside, the outputs carried 3.8 to 4.7 fF, and the ring reached 884 MHz at ss, -40 C and 849 MHz at ss, 85 C with 75 uA (row ring_reach, at least 960). At ss, 1.5 V the stages were limited by their starving mirrors leaving saturation, not by the current: the same current through mirrors of twice the width, drawn finger by finger as the layout has them, gave 1063 against 929 MHz at -40 C and 998 against 883 MHz at 85 C (scratch, schematic with 4 fF an output).
+
+**With doubled mirrors the ring did not start in the LO path (lo_trim, five of six pairs).** The third drawing (mirrors at twice the width, l 0.5 um, 3.2 x IDAC a rail, 3.3 to 3.8 fF an output) ran at 1236 MHz at ss alone, but from power-down every stage settled in the ring's common-mode state (P1 = N1 = 0.27 V and P4 = N4 = 1.29 V at tt): NG, with twice the gate load and 0.4 IDAC to charge it, rose only 40 to 60 ns after EN, and a 0.42 um latch pmos does not hold P and N apart while the stages creep out of their parked state. The mirrors are now at l 0.35 um (half the gate area for the same ratio), the NMOS branch carries a full IDAC and the latch pmos is back at 0.84 um: the first full-swing period then comes 31.4, 29.8 and 36.4 ns after EN at ff, -40 C, tt, 85 C and ss, 85 C (ring_start, nominal, on the extracted ring with the netlist edited to these sizes, scratch). With a 0.42 um latch pmos 2 of 40 samples at ff, -40 C started and fell back into the common-mode state after two periods; 0.63 and 0.84 um started in all 40 (ring_start, ff, -40 C, the same edited netlists). 0.63 um was 10% faster at ff, -40 C but only 4% at ss, 85 C, which widens the span that the DAC must cover, so 0.84 um stays.
+
+**The drawn ring needs a wider trim span than a linear DAC gives with 20 MHz steps.** At one starving current the drawn ring runs 1.5 to 1.65 times faster at ff than at ss, 85 C, and the DAC's own current moves with the corner, since its units (1.36/3 um) and base do not share the bias diode's geometry (4/1 um): code 0 gives 10.4, 12.7 and 14.7 uA and code 63 50.2, 55.5 and 59.9 uA at ss, tt and ff with a three-finger base (lo_trim_dac, 40 samples each). Code 63 must clear 960 MHz at ss, 85 C while code 0 stays under 880 MHz at ff, 85 C, which took a base of two fingers of 0.95/1.25 um and 4.5 x IDAC a rail: at base 2 of 0.95/1 um, code 0 ran at 906 MHz at ff, 85 C and code 63 at 994 MHz at ss, 85 C (lo_trim and lo_max, scratch netlists). The LSB is then about 6% of the current at the band at ff, -40 C, and the steps there come to 20 to 27 MHz against lo_step's 20 MHz; a roughly geometric DAC, or a DAC that mirrors its units from a diode of their own geometry, would hold the steps near 15 MHz.
+
+**The drawn DAC's currents differ from its schematic at ss and ff (lo_trim_dac).** Without mismatch the carry step is 0.835 LSB drawn against 1.179 LSB on the schematic at ss, and code 0 gives 17.20 against 18.06 uA at ss and 24.38 against 23.46 uA at ff; at tt they agree within 0.3%. The schematic writes M0 and bits 3 to 5 as single devices of several fingers' total width, which the kit's models bin by that width; the layout draws separate unit devices, and a copy of the netlist with every finger split reproduces the drawn figures (0.8353 LSB and 17.18 uA at ss, scratch). The extracted netlist is what is signed off.
+
+**The drawn LO path simulated 3.4 times slower than its schematic.** A 40 ns run of bias, lo_path and core took 34 s with the extracted DAC, ring and buffer against 10 s on the schematic (tt, scratch): the extraction writes every finger as a device, 366 BSIM devices against 121, and the ring's mirrors in fingers of 2.8 and 1.4 um made 144 of them. The mirrors are drawn in fingers of 5.6 and 2.8 um, half as many, and lo_trim and lo_max start from the operating point with the ring kicked instead of from power-down, as the model's search and the overlap bench do; the start from power-down is ring_start's.
+
+**The drawn buffer's first-stage wiring shifts its duty (lo_buffer_skew).** P1 and N1 carry 5.4 fF each, and in the buffer's own bench, driven by ideal 120 ps edges, the duty of OUTP falls from 48.1 to 46.8% at tt and from 46.9 to 42.3% at ss, with the phases' skew at 0.04 ps. In the LO path, where the cross-coupled pair makes both phases switch at the ring's crossing, LOA is about 51% high (overlap, nominal, tt and ff, scratch), and lo_duty holds it.
+
 ## mixer_core, if_load
 
 **Slow rising edges at the switch gates.** The first final inverters (16 um each) gave a 75 ps rise at tt and 125 ps at ss (core, scratch). Both devices were widened.

@@ -1,51 +1,52 @@
 # lo_ring layout
 
-The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. This third drawing carries the doubled starving mirrors (MT 64/0.5, MB 32/0.5, MPD 20/0.5, MPB 8/0.5, MND 4/0.5) and signs off.
+The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. This fifth drawing carries the starving and bias mirrors at l = 0.35 um (MT 50.4/0.35, MB 25.2/0.35, MPD and MPB 11.2/0.35, MND 5.6/0.35) in half as many fingers as the fourth, each twice as wide, so that the extracted netlist holds 120 devices instead of 198 (the schematic's 53, with parallel fingers merged, are unchanged). The stage cores and their links are as in the fourth drawing. It signs off.
 
 ![lo_ring layout](lo_ring_layout.png)
 
-Picture: `klayout -b -r layout/render.py -rd gds=build/layout/lo_ring.gds -rd png=doc/lo_ring_layout.png`, 2026-12-25. North is up. Stages 1 (west) and 2 (east) are on the top row and 4 (west) and 3 (east) on the bottom row. The starving pfets are in the wide rows at the north and south, and the starving nfets at the west and east.
+Picture: `klayout -b -r layout/render.py -rd gds=build/layout/lo_ring.gds -rd png=doc/lo_ring_layout.png`, 2026-12-25 (fifth drawing). North is up. Stages 1 (west) and 2 (east) are on the top row and 4 (west) and 3 (east) on the bottom row. The starving pfets are in the wide rows at the north and south, and the starving nfets at the west and east.
 
 ## Floorplan
 
 | | |
 |---|---|
-| size | 1224.6 um² (signoff figure lo_ring.area_um2), 44.4 x 27.6 um |
+| size | 918 um² (signoff figure lo_ring.area_um2), 29.8 x 30.8 um |
 | fold | four stage cores in a 2 x 2 cluster of 5.4 um pitch; the bottom row is the top row's image through the x axis, and every core has its nfets toward the axis |
-| core | pfets over nfets, columns a, l, m, b (1.2 um pitch), each pfet gate joined to its nfet gate in poly across a 1.1 um channel; the park devices sit over the latch pfets. P is made of the a and l drain columns, bridged on local interconnect over each row and joined by a local interconnect strip across the channel. N is made the same way from m and b. The inverters' output columns carry no metal 1, and their rail columns carry it only at their vias |
+| core | pfets over nfets, columns a, l, m, b (1.2 um pitch), each pfet gate joined to its nfet gate in poly across a 1.1 um channel; the park devices sit over the latch pfets, 0.15 um higher than in the third drawing so that their gate contacts clear the 0.84 um latch pfets' gates (poly spacing). P is made of the a and l drain columns, bridged on local interconnect over each row and joined by a local interconnect strip across the channel. N is made the same way from m and b. The inverters' output columns carry no metal 1, and their rail columns carry it only at their vias |
 | latch | two local-interconnect jumpers in the channel, P to m's gate and N to l's gate |
 | links | each output leaves on metal 2 from its latch nfet's drain column and lands on the next stage's a or b gate pad, with metal 3 tracks between the rows. The 3 to 4 link is the 1 to 2 link turned through 180 degrees; the twist 4 to 1 crosses once. Link lengths, risers included, run from 4.0 um (P2, N2) to 8.0 um (N1, P3) |
-| starving devices | MT (16 fingers of 4 um) in a row over each row of cores, from the middle outward, drains on the TOP bar (metal 2); MB (16 fingers of 2 um) beside each core on the outer side, joined to the core's BOT bar in metal 1 |
-| bias | MPD (5 fingers of 4 um) west of MT1 and MPB (2 fingers of 4 um) west of MT4, on the same n tap and IDAC bars as the MTs; MPB's drain goes down to MB4's gate bar on metal 3. MPU east of MT2. MND (2 fingers of 2 um) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
-| taps | an n tap row between each row's pfets and its MTs, a p tap row (local interconnect) on the axis, and p tap strips at both outer edges |
-| ENI | from the park gates up a metal 3 line over the TOP riser, along the row over the TOP bar, and down a metal 4 trunk at x = 9 um |
+| starving devices | MT (9 fingers of 5.6 um) in a row over each row of cores, from 0.45 um off the middle outward, drains on the TOP bar (metal 2); MB (9 fingers of 2.8 um) beside each core on the outer side, from 6.2 um off the middle outward, its gate bar where the 1.4 um fingers had it and its diffusion up past the core's nfets; its drains on a metal 2 bar across it, down by a via onto the end of the core's BOT column, its sources on a metal 2 strap to the outer p tap strip |
+| bias | MPD (2 fingers of 5.6 um) west of MT1 and MPB (2 fingers of 5.6 um) west of MT4, on the same n tap and IDAC bars as the MTs; MPB's drain column goes down on metal 3 to MB4's gate bar, landing between two of its columns. MPU east of MT2. MND (2 fingers of 2.8 um; its outer columns NG, joined to the gates on top, the middle one VSS on a bar under it) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
+| taps and wells | an n tap row between each row's pfets and its MTs, a p tap row (local interconnect) on the axis, and p tap strips at both outer edges, as tall as the MBs. The nwell covers the cores (to 5.4 um off the middle) from their pfets up to the n tap row, and the rows of mirrors from the n tap row out: none over the MBs, whose diffusion now reaches above the cores' nwell edge |
+| ENI | from the park gates up a metal 3 line over the TOP riser, along the row over the TOP bar, and down a metal 4 trunk 2.5 um east of MT2 (x = 9 um), which also takes MPU's gate |
+| trunks | VDD (between MT1 and MPD) and IDAC (0.4 um east of MT2, x = 6.9 um, clear of MPU's drain via) cross from row to row on metal 4 |
 | ports | VDD (metal 1, n tap row), VSS (metal 1, east strip), ENI (metal 4 trunk), ENB (metal 1), IDAC (metal 1, top bar), OUTP and OUTN (metal 3 on the 4 to 1 links) |
 
-All fingers of one mirror have the same width and length, so each ratio holds at every corner: every l = 0.5 um pfet in 4 um fingers, every l = 0.5 um nfet in 2 um fingers.
+All fingers of one mirror have the same width and length, so each ratio holds at every corner: every mirror pfet in 5.6 um fingers, every mirror nfet in 2.8 um fingers, all at l = 0.35 um. In `layout/lo_ring.tcl` the S array holds one finger's size for the mirrors and F their counts; MB's count follows MT's, so a new count for both is one edit of F(mt), and the rows, the bias devices beside them, the p tap strips, the VDD, IDAC and ENI trunks and the VDD and ENI pins move with it. With an odd count the last column of each MT and MB is a drain: on the west the innermost, on the east the outermost; the TOP bar and MB's BOT bar reach it. Counts from 7 to 25 were built with the 9-finger script: 7 to 14, 16, 18, 21 and 25 pass Magic's DRC, and 7, 8, 9, 13, 18 and 25 also the match against a netlist sized to them; the KLayout deck ran on 9 alone. At 6 the match fails, TOP shorted to VDD: the VDD trunk's via stack lands on the TOP risers of cores 1 and 4.
 
 ## Extracted wiring
 
-From `signoff extract signoff/lo_ring.toml lo_ring`, 2026-12-25. Each net is summed over its couplings.
+From `signoff extract signoff/lo_ring.toml lo_ring`, 2026-12-25. Each net is summed over its couplings. The fourth drawing's figures are from its own extraction, made again the same day before this change.
 
-| net | this drawing | second drawing |
+| net | fifth drawing | fourth drawing |
 |---|---|---|
-| P1, P2, P3, OUTP | 3.76, 3.37, 3.65, 3.75 fF | 4.27, 3.96, 4.73, 4.31 fF |
-| N1, N2, N3, OUTN | 3.66, 3.33, 3.51, 3.69 fF | 4.38, 3.84, 4.08, 4.34 fF |
-| TOP1 to TOP4 | 13.4 to 13.8 fF | 7.8 to 7.9 fF |
-| BOT1 to BOT4 | 9.0 to 9.1 fF | 6.2 to 6.3 fF |
-| IDAC | 46.2 fF | 23.7 fF |
-| NG | 33.4 fF | 21.5 fF |
+| P1, P2, P3, OUTP | 3.88, 3.47, 3.77, 3.87 fF | 3.85, 3.46, 3.74, 3.83 fF |
+| N1, N2, N3, OUTN | 3.76, 3.43, 3.60, 3.81 fF | 3.74, 3.42, 3.59, 3.78 fF |
+| TOP1 to TOP4 | 11.54, 11.85, 11.79, 11.55 fF | 12.46, 12.91, 12.82, 12.46 fF |
+| BOT1 to BOT4 | 7.62, 8.09, 8.03, 7.80 fF | 8.38, 8.44, 8.38, 8.50 fF |
+| IDAC | 27.4 fF | 35.1 fF |
+| NG | 22.1 fF | 29.6 fF |
+| wiring, all nets (lo_ring.wiring_fF) | 181.5 fF | 219.3 fF |
+| devices in build/extracted/lo_ring.spice | 120 | 198 |
 
-The stage outputs carry 0.5 to 1.1 fF less than in the second drawing, but five of the eight are still above the 3.5 fF aim, and the spread is 0.43 fF against an aim of 0.3 fF. The savings, measured one step at a time:
+The 120 devices are the four cores' 40, MNU and MPU, 36 MT fingers, 36 MB fingers and two each of MPD, MPB and MND.
 
-- inverter output columns, bridges and strips on local interconnect, latch nfet sources on local interconnect: 0.4 to 0.45 fF a node;
-- P3 moved to the track that mirrors N1's, and the two 4 to 1 tracks 0.8 um apart: 0.35 fF on P3, 0.1 fF on OUTP and OUTN;
-- ENI's metal 3 off the cores: 0.05 fF a node. The coupling that the second drawing gave to ENI's line moved to VSS once the line was gone; what is left on ENI (0.15 to 0.27 fF) is the park devices' gates and their vias.
+The stage outputs, whose cores and links are as they were, carry 0.01 to 0.04 fF more: some fringe that went to VDD now goes to VSS beside the cores, where the nwell ends (N2, N3 and P1, 0.03 to 0.05 fF moved), the via that brings BOT onto the end of the core's BOT column adds 0.02 fF to BOT on P1 and OUTP, and NG takes up to 0.015 fF. Six of the eight stay above the 3.5 fF aim, and the spread is 0.45 fF, against an aim of 0.3 fF.
 
-What is left on each output: 1.9 fF of the core's own wiring, 0.76 fF of the next stage's gate pad and poly, and the link (0.65 fF for 2 to 3, about 1.1 fF for the others). Of the total, 0.64 to 0.7 fF goes to VSS and 0.43 to 0.61 fF to VDD, mostly the fringe of local interconnect, poly and metal 1 over the substrate and the well; P1 has the most to VDD because of its 1.5 um park device. The partner takes 0.42 to 0.66 fF (latch jumpers, gates across the channel and, on 4 to 1, the crossing), BOT 0.3 to 0.43 fF and TOP 0.25 to 0.29 fF. P2 and N2 are lowest because the 2 to 3 link is the shortest.
+What is on each output: 0.63 to 0.73 fF to VSS and 0.42 to 0.59 fF to VDD, mostly the fringe of local interconnect, poly and metal 1 over the substrate and the well (P1 the most to VDD, for its 1.5 um park device); 0.43 to 0.68 fF to the partner (latch jumpers, gates across the channel and, on 4 to 1, the crossing); 0.30 to 0.45 fF to BOT and 0.31 to 0.35 fF to TOP. P2 and N2 are lowest because the 2 to 3 link is the shortest.
 
-TOP, BOT, IDAC and NG grew with the mirrors: the TOP bar now runs 12 um over the n tap row (9.1 fF of TOP is to VDD), and IDAC and NG carry twice the gate bars.
+TOP lost 0.9 to 1.05 fF, 0.65 to 0.82 fF of it to VDD: its metal 2 bar is 5.3 um long, not 11, and MT has half as many gate heads. BOT lost 0.35 to 0.77 fF: MB's gate bar is 6 um long, not 11.8, and its coupling to NG fell from 1.9 to 1.5 fF, while the metal 2 bar across MB adds coupling to the VSS columns under it (BOT2 and BOT3 +0.28 fF to VSS). IDAC lost 22% (5.1 fF to VDD): the rows' IDAC bars are 20.3 um long, not 31.8, and the gate heads are half as many. NG lost 25% (5.3 fF to VSS), with MB's gate bars half as long and half as many gate heads.
 
 ## Status
 
-`signoff run signoff/lo_ring.toml -j 2`, 2026-12-25: SIGNOFF PASS. DRC passes (Magic full rules and KLayout). LVS passes, including the well check. pex passes. ring_reach is 1616.5, 1236.5 and 1790.1 MHz at tt, ss and ff (at least 960), at 75 uA sunk from IDAC, 240 uA a rail; the duty at OUTP is 46.4 to 46.9%. At ss with 85 C (`signoff sim -j 2 signoff/lo_ring.toml lo_ring_freq --corner ss --at temp=85 --out build/h_lo_ring/ss85`) it is 1113.3 MHz.
+`signoff run signoff/lo_ring.toml -j 2`, 2026-12-25: SIGNOFF PASS. DRC passes (Magic full rules and KLayout). LVS passes, 53 devices and 7 ports, including the well check. pex passes. ring_reach is 1420.3, 1085.5 and 1605.1 MHz at tt, ss and ff (at least 960), at 55.5 uA sunk from IDAC, 4.5 x 55.5 = 250 uA a rail; the duty at OUTP is 47.1 to 47.4%. At ss with 85 C (`signoff sim -j 2 signoff/lo_ring.toml lo_ring_freq --corner ss --at temp=85 --out build/h_lo_ring/ss85b`) it is 996.7 MHz, 3.8% over the limit. The fourth drawing gave 1422.1, 1090.2, 1608.5 and 998.4 MHz.
