@@ -8,8 +8,8 @@ venb enb_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 ren en_s eni 1k
 renb enb_s enb 1k
 * 18.5 ua into an nfet diode, mirrored 1:3 to sink 55.5 ua (the dac's code 63 at tt)
-* from idac; the ring's mirrors (2 fingers in the diode, 9 a stage) make it
-* 4.5 x 55.5 = 250 ua a rail
+* from idac; the ring's mirrors (2 fingers in the diode, 10 a stage) make it
+* 5 x 55.5 = 278 ua a rail
 iref vdd nref 18.5u
 xmr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xms idac_m nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=3
@@ -17,10 +17,10 @@ xms idac_m nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=3
 rsw idac_m idac 300
 xring vdd 0 eni enb idac outp outn lo_ring
 * next stage: the lo buffer's first inverters and 1 ff of top-level wire
-xnp p1 outp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpp p1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xnn n1 outn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpn n1 outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnp p1 outp 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xpp p1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xnn n1 outn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xpn n1 outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 cwp outp 0 1f
 cwn outn 0 1f
 .save v(outp) v(outn) v(half)

@@ -8,29 +8,29 @@ source [file join [file dirname [info script]] lib.tcl]
 # device kinds: type, half width, finger centres, s/d columns, tap ring half width
 # (read from the generator's cells with guard 1)
 array set K {
-    A {n 0.21 {0} {-0.22 0.22} 0.875}
-    B {p 0.21 {0} {-0.235 0.235} 0.89}
-    C {p 0.42 {0} {-0.22 0.22} 0.875}
+    A {n 0.42 {0} {-0.22 0.22} 0.875}
+    B {p 0.42 {0} {-0.235 0.235} 0.89}
+    C {p 0.84 {0} {-0.22 0.22} 0.875}
     D {n 0.375 {-0.24 0.24} {-0.48 0 0.48} 1.135}
     E {p 0.9 {-0.24 0.24} {-0.48 0 0.48} 1.135}
     F {n 0.625 {-0.72 -0.24 0.24 0.72} {-0.96 -0.48 0 0.48 0.96} 1.615}
     G {p 1.625 {-0.72 -0.24 0.24 0.72} {-0.96 -0.48 0 0.48 0.96} 1.615}
-    H {p 0.21 {-0.27 0.27} {-0.54 0 0.54} 1.195}
+    H {p 0.42 {-0.27 0.27} {-0.54 0 0.54} 1.195}
 }
 proc mk {dev w l nf via} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__$dev w $w l $l nf $nf guard 1 $via 100]
 }
-# cross pair and stage 0 nfets 0.42/0.15; cross pfets 0.42/0.18; stage 0 pfet 0.84/0.15
-set C(A) [mk nfet_01v8 0.42 0.15 1 viagb]
-set C(B) [mk pfet_01v8 0.42 0.18 1 viagt]
-set C(C) [mk pfet_01v8 0.84 0.15 1 viagt]
+# cross pair and stage 0 nfets 0.84/0.15; cross pfets 0.84/0.18; stage 0 pfet 1.68/0.15
+set C(A) [mk nfet_01v8 0.84 0.15 1 viagb]
+set C(B) [mk pfet_01v8 0.84 0.18 1 viagt]
+set C(C) [mk pfet_01v8 1.68 0.15 1 viagt]
 # stage 1: 1.5/0.15 and 3.6/0.18 as 2 fingers; stage 2: 5/0.15 and 13/0.18 as 4 fingers
 set C(D) [mk nfet_01v8 0.75 0.15 2 viagb]
 set C(E) [mk pfet_01v8 1.8 0.18 2 viagt]
 set C(F) [mk nfet_01v8 1.25 0.15 4 viagb]
 set C(G) [mk pfet_01v8 3.25 0.18 4 viagt]
-# mpxh 0.84/0.25 as 2 fingers of 0.42, so that its drain (vx) column is on the axis
-set C(H) [mk pfet_01v8 0.42 0.25 2 viagt]
+# mpxh 1.68/0.25 as 2 fingers of 0.84, so that its drain (vx) column is on the axis
+set C(H) [mk pfet_01v8 0.84 0.25 2 viagt]
 
 load lo_buffer
 select clear
@@ -142,7 +142,7 @@ proc gv {x y s} {
 }
 
 proc phase {s} {
-    global dx d0 d1 d2 de tp tn yt
+    global dx d0 d1 d2 de tp tn yt K
     set t [expr {$s < 0 ? "P" : "N"}]
     set o [expr {$s < 0 ? "N" : "P"}]
     # cross pair: inner source, outer drain
@@ -164,7 +164,7 @@ proc phase {s} {
     # first stage output: one riser between the cross pair and stage 0 takes all four drains
     set v1 [expr {$dx + 0.89 + 0.15}]; set v2 [expr {$v1 + 0.3}]
     set yn [yof A]; set ypx [yof B]; set yp0 [yof C]
-    M m2 $v1 [expr {$yn - 0.18}] $v2 [expr {$ypx + 0.18}] $s
+    M m2 $v1 [expr {$yn - 0.18}] $v2 [expr {max($ypx, $yp0) + 0.18}] $s
     M m2 [expr {$dx + 0.09}] [expr {$yn - 0.18}] [expr {$d0 - 0.09}] [expr {$yn + 0.18}] $s
     M m2 [expr {$dx + 0.105}] [expr {$ypx - 0.18}] $v2 [expr {$ypx + 0.18}] $s
     M m2 $v1 [expr {$yp0 - 0.18}] [expr {$d0 - 0.09}] [expr {$yp0 + 0.18}] $s
@@ -204,7 +204,7 @@ proc phase {s} {
     # output along tp to the side edge
     M m2 $v1 [expr {$tp - 0.15}] $de [expr {$tp + 0.15}] $s
     # input: met3 from the north edge, stacked vias onto stage 0's top gate contact
-    set yi [expr {[yof C] + 0.75}]
+    set yi [expr {[yof C] + [lindex $K(C) 1] + 0.33}]
     MV [expr {$d0 - 0.13}] [expr {$yi - 0.13}] [expr {$d0 + 0.13}] [expr {$yi + 0.13}] $s
     M m2 [expr {$d0 - 0.2}] [expr {$yi - 0.2}] [expr {$d0 + 0.2}] [expr {$yi + 0.2}] $s
     M via2 [expr {$d0 - 0.14}] [expr {$yi - 0.14}] [expr {$d0 + 0.14}] [expr {$yi + 0.14}] $s
@@ -222,8 +222,9 @@ cv H 0 0 -0.15 0.15 1
 # vx: mpxh's drain to both cross pfets' inner columns
 M m2 [expr {-$dx + 0.105}] [expr {$yh - 0.18}] [expr {$dx - 0.105}] [expr {$yh + 0.18}] 1
 # enb from the gate bar north over the vdd rail
-MV -0.13 [expr {$yh + 0.4}] 0.13 [expr {$yh + 0.66}] 1
-M m2 -0.15 [expr {$yh + 0.37}] 0.15 [expr {$yt + 0.7}] 1
+set hh [lindex $K(H) 1]
+MV -0.13 [expr {$yh + $hh + 0.19}] 0.13 [expr {$yh + $hh + 0.45}] 1
+M m2 -0.15 [expr {$yh + $hh + 0.16}] 0.15 [expr {$yt + 0.7}] 1
 
 # one nwell over the p row
 M nwell [expr {-$d2 - 1.795}] [expr {$ypb - 0.18}] [expr {$d2 + 1.795}] [expr {$yt + 0.18}] 1

@@ -26,7 +26,7 @@ set S(mpu) {0.42 0.25}
 # fingers of the mirrors: 5.6 um for every pfet, 2.8 um for every nfet, so that each
 # ratio holds where the corner models shift a device by its finger size; mb as mt.
 # half the fingers of the fourth drawing: each one is a device in the extracted netlist
-set F(mt) 9; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 2; set F(mnd) 2
+set F(mt) 10; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 2; set F(mnd) 2
 
 # hand estimate of wiring before the first drawing, at ~0.1 fF/um on li, m1 and m2 and
 # ~0.07 fF/um on m3:

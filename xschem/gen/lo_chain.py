@@ -10,19 +10,22 @@ from sheet import Sheet  # noqa: E402
 P = dict(
     # dac: unit 1.36 um at l 3; base 2 fingers of 0.95/1.25 um (5 of 0.95/1 before): the
     # drawn ring spans more from ff to ss, 85 c at one current, and code 0 must stay under
-    # 880 mhz at ff while 4.5 x the full scale clears 960 mhz at ss, 85 c
+    # 880 mhz at ff while 5 x the full scale clears 960 mhz at ss, 85 c
     n_base=2, l_base=1.25, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
     # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 5.6 um, nmos 2.8 um), so
     # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
-    # charge fast from power-down; 4.5 x idac a rail (9 fingers against the diode's 2),
-    # and the nmos branch a full idac (mpb as mpd) into a 4-finger diode, 1:4.5 to each stage
-    lp=0.35, wp_diode=11.2, wp_stage=50.4, wp_nbranch=11.2, wn_diode=5.6, wn_stage=25.2, ln=0.35,
+    # charge fast from power-down; 5 x idac a rail (10 fingers against the diode's 2; 4.5
+    # left code 63 at 950 mhz at ss, 85 c), and the nmos branch a full idac (mpb as mpd)
+    # into a 2-finger diode, 1:5 to each stage
+    lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=11.2, wn_diode=5.6, wn_stage=28, ln=0.35,
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
     # with 0.42 two of 40 samples fell into the common-mode state after starting at ff,
     # -40 c (ring_start, scratch), and 0.63 was 10% faster at ff but only 4% at ss
     wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
     # buffer
-    buf=[(0.42, 0.84, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.42, 0.42), xc_at=1,
+    # buffer: stage 0 and the cross pair twice the first drawing's, whose p1 and n1 (5.4 ff of
+    # wiring, fan-out 9) swung only to 1.28 v at ss, -40 c and put loa's duty at 44%
+    buf=[(0.84, 1.68, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.84, 0.84), xc_at=1,
 )
 if len(sys.argv) > 1:
     P.update(json.loads(sys.argv[1]))
@@ -71,18 +74,18 @@ def ring():
         s.pin(n, k)
     lp, ln = P["lp"], P["ln"]
     s.text(-400, -800, "four stages, stage 1 takes stage 4 crossed: the one twist")
-    s.text(-400, -760, "stage current 4.5 x idac on both rails; a node is about 17 ff of devices (1.6 um2 of gate: next "
+    s.text(-400, -760, "stage current 5 x idac on both rails; a node is about 17 ff of devices (1.6 um2 of gate: next "
            "inverters 1.05 + 0.23, own latch 0.36; drains) and 3.5 ff of drawn wiring, and moves about 0.6 v to trip the next stage")
-    s.text(-400, -740, "f = 4.5 idac / (8 c dv) = 4.5 x 20 ua / (8 x 20 ff x 0.6 v) = 0.94 ghz at tt; "
+    s.text(-400, -740, "f = 5 idac / (8 c dv) = 5 x 20 ua / (8 x 20 ff x 0.6 v) = 1.04 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) of devices")
-    s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 4.5 idac = 20 idac, 400 ua at 20 ua "
+    s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 5 idac = 22 idac, 440 ua at 20 ua "
            "(9.25 idac with the landed ring's half-speed mirrors)")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
            "but mpb (11.2 um at l 0.35)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
     s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "a full idac to the nmos diode, so that ng rises fast after en")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:4.5 to each stage, 2.8 um fingers like the stage devices")
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:5 to each stage, 2.8 um fingers like the stage devices")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)
@@ -95,7 +98,7 @@ def ring():
         t, b = "TOP%d" % k, "BOT%d" % k
         first = k == 1
         s.mos("MT%d" % k, "pfet_01v8_lvt", P["wp_stage"], lp, t, "IDAC", "VDD", "VDD",
-              "4.5 x idac; w for vdsat at ss, 1.5 v; l 0.35 halves the gate line against l 0.5" if first else None)
+              "5 x idac; w for vdsat at ss, 1.5 v; l 0.35 halves the gate line against l 0.5" if first else None)
         s.mos("MB%d" % k, "nfet_01v8", P["wn_stage"], ln, b, "NG", "VSS", "VSS")
         s.mos("MPA%d" % k, "pfet_01v8_lvt", P["wp_inv"], 0.35, p, ip, t, "VDD",
               "lvt, 7 x the latch pmos: the rails, not the inverters, set the edges at ss 1.5 v" if first else None)
@@ -129,7 +132,7 @@ def buffer():
             last = i == len(st) - 1
             nxt = ("OUT" + ("N" if side == "P" else "P")) if last else "%s%d" % (side, i + 1)
             s.mos("MN%s%d" % (side, i), "nfet_01v8", wn, 0.15, nxt, prev, "VSS", "VSS",
-                  ("stage %d, %s" % (i, ("small: 2 ff on the ring", "taper 3.5", "taper 3.3, drives 32 um final inverter")[i])) if side == "P" else None)
+                  ("stage %d, %s" % (i, ("3 ff on the ring, fan-out 4.5 with the drawn p1", "taper 3.5", "taper 3.3, drives 32 um final inverter")[i])) if side == "P" else None)
             s.mos("MP%s%d" % (side, i), "pfet_01v8", wp, lp, nxt, prev, "VDD", "VDD",
                   {1: "l 0.18, w x 1.2: leaks 40 x less off, same edges; hvt cost 11% of duty at ss",
                    2: "13 um, not 12: lifts the duty 1.2% at ss, -40 c, where the pmos is weakest"}.get(i)
