@@ -5,7 +5,7 @@
 # middle, where the p tap row lies on the axis and the links run on m2 (vertical)
 # and m3 (horizontal); the starving pfets sit in a row over each row of cores, the
 # starving nfets beside the cores, the bias pfets at the ends of the pfet rows and
-# mnd and mnu beyond the west p tap strip.
+# mnd and mnu beyond the west p tap strip; mki, the start kick, in the west corners.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -23,10 +23,12 @@ set S(mpb) {5.6 0.35}
 set S(mnd) {2.8 0.35}
 set S(mnu) {0.42 0.15}
 set S(mpu) {0.42 0.25}
+# mki: one 12/4 finger a corner, 2 x 48 um2
+set S(mki) {12 4}
 # fingers of the mirrors: 5.6 um for every pfet, 2.8 um for every nfet, so that each
 # ratio holds where the corner models shift a device by its finger size; mb as mt.
 # half the fingers of the fourth drawing: each one is a device in the extracted netlist
-set F(mt) 10; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 2; set F(mnd) 2
+set F(mt) 10; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 4; set F(mnd) 4
 
 # hand estimate of wiring before the first drawing, at ~0.1 fF/um on li, m1 and m2 and
 # ~0.07 fF/um on m3:
@@ -122,6 +124,7 @@ set D(MPB) [dev pfet_01v8_lvt [ws mpb] [ls mpb] $F(mpb) topc 1 botc 0]
 set D(MND) [dev nfet_01v8 [ws mnd] [ls mnd] $F(mnd) topc 1 botc 0]
 set D(MNU) [dev nfet_01v8 [ws mnu] [ls mnu] 1 topc 1 botc 0]
 set D(MPU) [dev pfet_01v8 [ws mpu] [ls mpu] 1 topc 1 botc 0]
+set D(MKI) [dev nfet_01v8 [ws mki] [ls mki] 1 topc 1 botc 0]
 
 load lo_ring
 select clear
@@ -452,6 +455,32 @@ R m1 [expr {$xu + 0.105}] -0.7 [expr {$xu + 0.335}] 0.0
 V1 [expr {$xu - 0.35}] -0.13 [expr {$xu - 0.09}] 0.13
 R m2 [expr {$xu - 0.4}] -0.16 [expr {-$xtap + 0.1}] 0.16
 R m1 [expr {$xu - 0.145}] 0.4 [expr {$xu + 0.145}] 1.6
+# mki in the empty corners west of the p tap strip, over mnd (north) and under it (south):
+# its diffusion 0.27 um off the strip, its gate head on the row's idac bar, both columns
+# on an enb bar toward the axis; the north bar on the enb pin, the south one up to it on
+# m3 between mnu and mnd, clear of mnd's vss bar. the p tap strip runs on beside it
+set xki [expr {-$xtap - 0.205 - 0.27 - ([ls mki] + 0.58) / 2}]
+set hki [expr {([ls mki] + 0.58) / 2}]
+set yki [expr {$ybar - 0.08 - [ws mki]}]
+set xkv [expr {($xu + 0.365 + $xl) / 2}]
+foreach s {1 -1} {
+    set sy $s
+    SP MKI MKI$s $xki [expr {$ybar - 0.08}] 1
+    S m1 [expr {$xki - [ls mki] / 2}] [expr {$ybar + 0.08}] [expr {$xw + 0.5}] [expr {$ybar + 0.31}]
+    S m1 [expr {$xki - $hki + 0.03}] [expr {$yki - 0.18}] [expr {$xki + $hki - 0.03}] $yki
+    SV1 $xkv [expr {$yki - 0.09}]
+    SV2 $xkv [expr {$yki - 0.09}]
+    set x1 [expr {-$xtap - 0.205}]; set x2 [expr {-$xtap + 0.205}]
+    set ya [expr {$ymbt - 0.2}]; set yb [expr {$ybar - 0.45}]
+    foreach l {psd li m1} { S $l $x1 $ya $x2 $yb }
+    for {set y [expr {$ymbt + 0.25}]} {$y < $yb - 0.1} {set y [expr {$y + 0.4}]} {
+        SQ psc -$xtap $y 0.085
+        MC -$xtap $y
+    }
+}
+set sy 1
+R m1 [expr {$xu - 0.145}] 1.6 [expr {$xu + 0.145}] [expr {$Yc + $yki - 0.1}]
+R m3 [expr {$xkv - 0.2}] [expr {-$Yc - $yki - 0.09}] [expr {$xkv + 0.2}] [expr {$Yc + $yki + 0.09}]
 # ring links: m2 down from each pin to its track, m3 along the track.
 # track heights chosen so that no two m2 risers at one x overlap; 3 -> 4 is
 # 1 -> 2 turned through 180 degrees, and tracks side by side are at least 0.7 um

@@ -8,21 +8,36 @@ sys.path.insert(0, os.path.dirname(__file__))
 from sheet import Sheet  # noqa: E402
 
 P = dict(
-    # dac: unit 1.36 um at l 3; base 2 fingers of 0.95/1.25 um (5 of 0.95/1 before): the
-    # drawn ring spans more from ff to ss, 85 c at one current, and code 0 must stay under
-    # 880 mhz at ff while 5 x the full scale clears 960 mhz at ss, 85 c
-    n_base=2, l_base=1.25, w_base=0.95, w_unit=1.36, l_unit=3, w_b0=1.57, w_b1=1.47, w_sw=1,
+    # dac, segmented: i = i_base + u m + b5 (m + u m), m = code[4:0]: u a step below code 32 and
+    # 2u above. code 63 as the linear dac's, i_base + 63 x 0.68 ua at tt: with m = 32.5u,
+    # 94.5u = 63 lsb, u = 0.45 ua, unit 4u = 1.8 ua (w/l 0.31 against the old unit's 0.45).
+    # unit 1.06/3.38: the corners move it 2.6% from the old 1.36/3 (0.9/3: 3.9%), and 22 of it
+    # with the narrow bits keep nbias's gate at 97 against 91 um2 (stacks of the unit for bits
+    # 0 and 1: 179 um2, and nbias rose 11 ns later). bit 1 one 0.51/3.38, bit 0 two 0.57/3.38
+    # in series: narrow, so 5% high at ff against the unit, and sized for even steps there,
+    # where the band sits in the lower half (4% under u at tt). m = 8 units and three
+    # 0.42/3.38 in series, u/2: carry 31 to 32 = m - 31u = 1.5u = 1.0 lsb of the span,
+    # (m + 62u)/63. its variance is 15 units' (m's 8, copy a's 4 + 2 + 1; the narrow bits
+    # under 0.1): 3.6 %um / sqrt(3.6 um2) = 1.9% a unit, sigma = 3.9 x 1.9% x 4u = 0.29u =
+    # 0.20 lsb at tt, 0.23 at ss, so 0.1 and 2 are 4 sigma off. drawn: 1.05, 1.13, 0.98 lsb
+    # at tt, ss, ff, sigma 0.20, 0.24, 0.18 over 40 samples; code 63 +0.1, -2.3, +2.3%.
+    # l 3.28, not 3.38: 3% more in every bit, for code 63 at ss, 85 c, whose lowest of 40
+    # samples was 947 mhz against the 956 aimed at (lo_max)
+    n_base=2, l_base=1.25, w_base=0.95, w_unit=1.06, l_unit=3.28, w_b1=0.51, w_b0=0.57,
+    n_frac=3, w_frac=0.42, w_sw=1,
     # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 5.6 um, nmos 2.8 um), so
     # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
     # charge fast from power-down; 5 x idac a rail (10 fingers against the diode's 2; 4.5
-    # left code 63 at 950 mhz at ss, 85 c), and the nmos branch a full idac (mpb as mpd)
-    # into a 2-finger diode, 1:5 to each stage
-    lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=11.2, wn_diode=5.6, wn_stage=28, ln=0.35,
+    # left code 63 at 950 mhz at ss, 85 c), and the nmos branch (mpb, 4 fingers) at twice
+    # idac into a 4-finger diode, 1:5 to each stage: ng, on 39 um2 of stage gates,
+    # rose 30 to 45 ns after en at ss, 85 c, code 0 with one idac (ring_start, scratch)
+    lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=22.4, wn_diode=11.2, wn_stage=28, ln=0.35,
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
     # with 0.42 two of 40 samples fell into the common-mode state after starting at ff,
     # -40 c (ring_start, scratch), and 0.63 was 10% faster at ff but only 4% at ss
     wn_inv=1.5, wp_inv=3, wn_lat=0.42, wp_lat=0.84, wp_park=1.5,
-    # buffer
+    # start kick: w, l, fingers (one finger in each west corner of the drawing)
+    kick=(24, 4, 2),
     # buffer: stage 0 and the cross pair twice the first drawing's, whose p1 and n1 (5.4 ff of
     # wiring, fan-out 9) swung only to 1.28 v at ss, -40 c and put loa's duty at 44%
     buf=[(0.84, 1.68, 0.15), (1.5, 3.6, 0.18), (5, 13, 0.18)], xc=(0.84, 0.84), xc_at=1,
@@ -39,29 +54,44 @@ def dac():
         s.pin(n, "iopin" if n in ("VDD", "VSS") else "ipin")
     s.pin("IDAC", "iopin")
     nb, wu, lu = P["n_base"], P["w_unit"], P["l_unit"]
-    unit = 5 * wu / lu
     ib = 5 * nb * P["w_base"] / P["l_base"]
-    s.text(-400, -800, "i = %g ua + code x %g ua, span %.2f" % (ib, unit / 4, (ib + 63 * unit / 4) / ib))
-    s.text(-400, -760, "bits from one %g/%g um unit, %g ua: big enough that the 31 to 32 carry "
-           "stays under one lsb of mismatch" % (wu, lu, unit))
+    s.text(-400, -800, "i = i_base + u m + t5 (m + u m), m = code[4:0]: steps of u below code 32, 2u above; "
+           "m = 8 units and a stack of %d, u about 0.45 ua at tt" % P["n_frac"])
+    s.text(-400, -760, "copy a of bits 0 to 4 on t0..t4, copy b on t_k and t5 in series, m on t5; bits 2 to 5 "
+           "from one %g/%g um unit of 4u, each its own device as drawn" % (wu, lu))
     s.mos("M0", "nfet_01v8", round(nb * P["w_base"], 3), P["l_base"], "SBASE", "NBIAS", "VSS", "VSS",
           "base %g ua (5 ua/um at l 1), %d fingers" % (ib, nb), nf=nb)
     s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch", nf=2)
-    # bit 0 and bit 1 are stacks of the unit, widened for the stack's loss against 1/n
-    for bit, count, width in ((0, 4, P["w_b0"]), (1, 2, P["w_b1"])):
-        nodes = ["VSS"] + ["S%d%s" % (bit, chr(65 + i)) for i in range(count - 1)] + ["SB%d" % bit]
+
+    def stack(name, drain, count, width, note):
+        nodes = ["VSS"] + ["%s_%d" % (drain, i + 1) for i in range(count - 1)] + [drain]
         for i in range(count):
-            s.mos("M%d%s" % (bit + 1, chr(65 + i)), "nfet_01v8", width, lu, nodes[i + 1], "NBIAS",
-                  nodes[i], "VSS", ("bit %d: %d units in series" % (bit, count)) if i == 0 else None)
-        s.mos("S%d" % (bit + 1), "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % bit, "SB%d" % bit, "VSS",
-              "bit switches, w tracks current" if bit == 0 else None)
-    for k in range(2, 6):
-        n = 2 ** (k - 2)
-        s.mos("M%d" % (k + 1), "nfet_01v8", wu * n, lu, "SB%d" % k, "NBIAS", "VSS", "VSS",
-              "bit %d, %g ua" % (k, unit * n), nf=n)
-        sw = max(1, n // 2)
-        s.mos("S%d" % (k + 1), "nfet_01v8", P["w_sw"] * sw, 0.15, "IDAC",
-              "T%d" % k, "SB%d" % k, "VSS", nf=sw)
+            s.mos("%s%s" % (name, chr(65 + i)), "nfet_01v8", width, lu, nodes[i + 1], "NBIAS", nodes[i],
+                  "VSS", note if i == 0 else None)
+
+    def bits(c):
+        a = c == "A"
+        stack("M%s0" % c, "%s0" % c, 2, P["w_b0"], "bit 0: two narrow in series, u" if a else None)
+        stack("M%s1" % c, "%s1" % c, 1, P["w_b1"], "bit 1: one narrow, 2u" if a else None)
+        for k in (2, 3, 4):
+            for i in range(2 ** (k - 2)):
+                s.mos("M%s%d%s" % (c, k, chr(65 + i)), "nfet_01v8", wu, lu, "%s%d" % (c, k), "NBIAS",
+                      "VSS", "VSS", ("bit %d: %d units, %du" % (k, 2 ** (k - 2), 2 ** k)) if a and i == 0 else None)
+
+    bits("A")
+    for k in range(5):
+        s.mos("SA%d" % k, "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % k, "A%d" % k, "VSS",
+              "copy a switches" if k == 0 else None)
+    bits("B")
+    for k in range(5):
+        s.mos("SB%d" % k, "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % k, "BX%d" % k, "VSS",
+              "copy b: t_k over t5, no gate between them" if k == 0 else None)
+        s.mos("SC%d" % k, "nfet_01v8", P["w_sw"], 0.15, "BX%d" % k, "T5", "B%d" % k, "VSS")
+    for i in range(8):
+        s.mos("MM%s" % chr(65 + i), "nfet_01v8", wu, lu, "M5", "NBIAS", "VSS", "VSS",
+              "m: 8 units, 32u" if i == 0 else None)
+    stack("MF", "M5", P["n_frac"], P["w_frac"], "and %d narrow in series, about u/2" % P["n_frac"])
+    s.mos("SM", "nfet_01v8", P["w_sw"] * 2, 0.15, "IDAC", "T5", "M5", "VSS", "m switch", nf=2)
     s.mos("MC", "nfet_01v8", 0.42, 0.15, "NBIAS", "ENB", "VSS", "VSS", "local clamp in power-down")
     s.write(os.path.join(OUT, "lo_trim_dac.sch"))
 
@@ -78,13 +108,13 @@ def ring():
            "inverters 1.05 + 0.23, own latch 0.36; drains) and 3.5 ff of drawn wiring, and moves about 0.6 v to trip the next stage")
     s.text(-400, -740, "f = 5 idac / (8 c dv) = 5 x 20 ua / (8 x 20 ff x 0.6 v) = 1.04 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) of devices")
-    s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 5 idac = 22 idac, 440 ua at 20 ua "
+    s.text(-400, -700, "supply: mpd idac + mpb 2 idac + four stages 5 idac = 23 idac, 460 ua at 20 ua "
            "(9.25 idac with the landed ring's half-speed mirrors)")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
            "but mpb (11.2 um at l 0.35)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
-    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "a full idac to the nmos diode, so that ng rises fast after en")
+    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "twice idac to the nmos diode, so that ng rises fast after en")
     s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:5 to each stage, 2.8 um fingers like the stage devices")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
@@ -115,6 +145,13 @@ def ring():
         s.mos("MPK%d" % k, "pfet_01v8", P["wp_park"] if first else 0.42, 0.25, p, "ENI", "VDD", "VDD",
               "park high; l 0.25 for leakage; wider on p1 to start" if first else None)
         s.mos("MPJ%d" % k, "pfet_01v8", 0.42, 0.25, n, "ENI", "VDD", "VDD")
+    w, l, nf = P["kick"]
+    s.mos("MKI", "nfet_01v8", w, l, "ENB", "IDAC", "ENB", "VSS",
+          "start kick: enb falls by vdd at en and takes idac down at once, before nbias and the dac settle. "
+          "cox a (v_idac - vth) = c_idac dv: 8.4 ff/um2 x %g um2 = %.2f pf against 0.6 pf of mirror gates, "
+          "dv = 0.5 v at ss, 1.5 v; inverted in operation, %.2f pf more on idac. "
+          "fingers of l %g: the inversion layer of l 20 takes ns" % (w * l, 8.4e-3 * w * l, 8.4e-3 * w * l, l),
+          nf=nf)
     s.write(os.path.join(OUT, "lo_ring.sch"))
 
 

@@ -119,6 +119,8 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 
 **The drawn buffer's first-stage wiring shifts its duty (lo_buffer_skew).** P1 and N1 carry 5.4 fF each, and in the buffer's own bench, driven by ideal 120 ps edges, the duty of OUTP falls from 48.1 to 46.8% at tt and from 46.9 to 42.3% at ss, with the phases' skew at 0.04 ps. In the LO path, where the cross-coupled pair makes both phases switch at the ring's crossing, LOA is about 51% high (overlap, nominal, tt and ff, scratch), and lo_duty holds it.
 
+**The drawn ring started too late from power-down (ring_start, tt, ss and ff).** From EN the start was a chain: NBIAS rose on its mirror gates over 15 to 20 ns, then the DAC's code-0 current (about 6 uA at ss) pulled IDAC down from VDD, where MPU parks it, by 0.4 to 0.6 V across 0.6 pF of starving-mirror gates, and only then did MPB raise NG. On the drawn ring with MPB and MND at four fingers the first low of the switch gate came 39.0, 26.2, 46.4, 35.3 and 43.5 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C and ss 85 C, too late for five full periods by 56 ns at tt -40 C and ss 85 C, and at ss -40 C there was no full swing at all (ring_start, nominal, build/h_kick/rs_base). MKI, an nfet_01v8 of 96 um2 (two fingers of 12/4 um) with its gate on IDAC and source and drain on ENB, now kicks IDAC: ENB falls by VDD at EN and, once the channel inverts, takes 8.4 fF/um2 x 96 um2 = 0.81 pF of charge against IDAC's 0.6 pF, so IDAC drops to 0.92 V within 3 ns at ss, -40 C (from 1.5 V) and the stages run before NBIAS and the DAC have settled. In operation it is 0.81 pF more from IDAC to VSS. The first full-swing period now comes 1.80, 1.84, 2.86, 2.57, 15.88 and 4.97 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C (build/h_kick/rs), and at most 2.16, 3.08 and 5.98 ns over 40 samples at ff -40 C, tt 85 C and ss 85 C (build/h_kick/rs40). ss, -40 C is left to NG, which MPB charges: 0.37 V 5 ns after EN and 0.64 V 10 ns after it. The fingers are short because the kick has to pass through the inversion layer from the diffusion to the middle of the gate; the kit's models are quasi-static and do not see it. With BSIM4's transient NQS model switched on for MKI alone (trnqsmod = 1, scratch, ss -40 C), the same area at l 4 started in 5.8 ns and at l 20 in 7.6 ns, against 15.7 and 16.0 ns quasi-static: the quasi-static figures that ring_start reports are the slower ones.
+
 ## mixer_core, if_load
 
 **Slow rising edges at the switch gates.** The first final inverters (16 um each) gave a 75 ps rise at tt and 125 ps at ss (core, scratch). Both devices were widened.

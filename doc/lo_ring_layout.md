@@ -1,26 +1,27 @@
 # lo_ring layout
 
-The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. This fifth drawing carries the starving and bias mirrors at l = 0.35 um (MT 50.4/0.35, MB 25.2/0.35, MPD and MPB 11.2/0.35, MND 5.6/0.35) in half as many fingers as the fourth, each twice as wide, so that the extracted netlist holds 120 devices instead of 198 (the schematic's 53, with parallel fingers merged, are unchanged). The stage cores and their links are as in the fourth drawing. It signs off.
+The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. The fifth drawing carried the starving and bias mirrors at l = 0.35 um in half as many fingers as the fourth, each twice as wide, so that the extracted netlist held 120 devices instead of 198. Since then the mirrors carry 5 x IDAC a rail (MT 56/0.35 and MB 28/0.35, ten fingers each) and the NMOS branch twice IDAC (MPB 22.4/0.35 and MND 11.2/0.35, four fingers each), and MKI, the start kick (nfet_01v8, two fingers of 12/4 um), sits in the two empty corners west of the p tap strip: 134 extracted devices, the schematic's 54 with parallel fingers merged. The stage cores and their links are as in the fourth drawing. It signs off.
 
 ![lo_ring layout](lo_ring_layout.png)
 
-Picture: `klayout -b -r layout/render.py -rd gds=build/layout/lo_ring.gds -rd png=doc/lo_ring_layout.png`, 2026-12-25 (fifth drawing). North is up. Stages 1 (west) and 2 (east) are on the top row and 4 (west) and 3 (east) on the bottom row. The starving pfets are in the wide rows at the north and south, and the starving nfets at the west and east.
+Picture: `klayout -b -r layout/render.py -rd gds=build/layout/lo_ring.gds -rd png=doc/lo_ring_layout.png`, 2026-12-25 (with MKI). North is up. Stages 1 (west) and 2 (east) are on the top row and 4 (west) and 3 (east) on the bottom row. The starving pfets are in the wide rows at the north and south, and the starving nfets at the west and east. MKI's two fingers are the tall devices at the west edge, over and under MND.
 
 ## Floorplan
 
 | | |
 |---|---|
-| size | 918 um² (signoff figure lo_ring.area_um2), 29.8 x 30.8 um |
+| size | 1006.5 um² (signoff figure lo_ring.area_um2), 32.7 x 30.8 um; 997.3 um², 32.4 x 30.8 um, before MKI |
 | fold | four stage cores in a 2 x 2 cluster of 5.4 um pitch; the bottom row is the top row's image through the x axis, and every core has its nfets toward the axis |
 | core | pfets over nfets, columns a, l, m, b (1.2 um pitch), each pfet gate joined to its nfet gate in poly across a 1.1 um channel; the park devices sit over the latch pfets, 0.15 um higher than in the third drawing so that their gate contacts clear the 0.84 um latch pfets' gates (poly spacing). P is made of the a and l drain columns, bridged on local interconnect over each row and joined by a local interconnect strip across the channel. N is made the same way from m and b. The inverters' output columns carry no metal 1, and their rail columns carry it only at their vias |
 | latch | two local-interconnect jumpers in the channel, P to m's gate and N to l's gate |
 | links | each output leaves on metal 2 from its latch nfet's drain column and lands on the next stage's a or b gate pad, with metal 3 tracks between the rows. The 3 to 4 link is the 1 to 2 link turned through 180 degrees; the twist 4 to 1 crosses once. Link lengths, risers included, run from 4.0 um (P2, N2) to 8.0 um (N1, P3) |
-| starving devices | MT (9 fingers of 5.6 um) in a row over each row of cores, from 0.45 um off the middle outward, drains on the TOP bar (metal 2); MB (9 fingers of 2.8 um) beside each core on the outer side, from 6.2 um off the middle outward, its gate bar where the 1.4 um fingers had it and its diffusion up past the core's nfets; its drains on a metal 2 bar across it, down by a via onto the end of the core's BOT column, its sources on a metal 2 strap to the outer p tap strip |
-| bias | MPD (2 fingers of 5.6 um) west of MT1 and MPB (2 fingers of 5.6 um) west of MT4, on the same n tap and IDAC bars as the MTs; MPB's drain column goes down on metal 3 to MB4's gate bar, landing between two of its columns. MPU east of MT2. MND (2 fingers of 2.8 um; its outer columns NG, joined to the gates on top, the middle one VSS on a bar under it) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
-| taps and wells | an n tap row between each row's pfets and its MTs, a p tap row (local interconnect) on the axis, and p tap strips at both outer edges, as tall as the MBs. The nwell covers the cores (to 5.4 um off the middle) from their pfets up to the n tap row, and the rows of mirrors from the n tap row out: none over the MBs, whose diffusion now reaches above the cores' nwell edge |
+| starving devices | MT (10 fingers of 5.6 um) in a row over each row of cores, from 0.45 um off the middle outward, drains on the TOP bar (metal 2); MB (10 fingers of 2.8 um) beside each core on the outer side, from 6.2 um off the middle outward, its gate bar where the 1.4 um fingers had it and its diffusion up past the core's nfets; its drains on a metal 2 bar across it, down by a via onto the end of the core's BOT column, its sources on a metal 2 strap to the outer p tap strip |
+| bias | MPD (2 fingers of 5.6 um) west of MT1 and MPB (4 fingers of 5.6 um) west of MT4, on the same n tap and IDAC bars as the MTs; MPB's drains are joined on metal 2 and go down on metal 3 to MB4's gate bar, landing between two of its columns. MPU east of MT2. MND (4 fingers of 2.8 um; its even columns NG, joined to the gates on top, the odd ones VSS on a bar under it) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
+| start kick | MKI, one finger of 12/4 um in each west corner, west of the p tap strip and 0.27 um off it, over MND and MNU (north) and under them (south), where the drawing without it left about 4.7 x 12.6 um empty on each side. Its gate head lies on the row's IDAC bar, drawn on west across the strip; both diffusion columns join on a metal 1 ENB bar on the side toward the axis. The north bar is on the ENB pin's metal 1; the south one comes up to it on metal 3, 1.3 um west of MND's VSS bar. The diffusion reaches 0.3 um further west than MNU, which is all the cell grew |
+| taps and wells | an n tap row between each row's pfets and its MTs, a p tap row (local interconnect) on the axis, and p tap strips at both outer edges, as tall as the MBs; the west one runs on north and south beside MKI, to 0.45 um short of the IDAC bars. The nwell covers the cores (to 5.4 um off the middle) from their pfets up to the n tap row, and the rows of mirrors from the n tap row out: none over the MBs, whose diffusion now reaches above the cores' nwell edge |
 | ENI | from the park gates up a metal 3 line over the TOP riser, along the row over the TOP bar, and down a metal 4 trunk 2.5 um east of MT2 (x = 9 um), which also takes MPU's gate |
 | trunks | VDD (between MT1 and MPD) and IDAC (0.4 um east of MT2, x = 6.9 um, clear of MPU's drain via) cross from row to row on metal 4 |
-| ports | VDD (metal 1, n tap row), VSS (metal 1, east strip), ENI (metal 4 trunk), ENB (metal 1), IDAC (metal 1, top bar), OUTP and OUTN (metal 3 on the 4 to 1 links) |
+| ports | VDD (metal 1, n tap row), VSS (metal 1, east strip), ENI (metal 4 trunk), ENB (metal 1, at MNU's gate, which also takes MKI's north bar), IDAC (metal 1, top bar), OUTP and OUTN (metal 3 on the 4 to 1 links) |
 
 All fingers of one mirror have the same width and length, so each ratio holds at every corner: every mirror pfet in 5.6 um fingers, every mirror nfet in 2.8 um fingers, all at l = 0.35 um. In `layout/lo_ring.tcl` the S array holds one finger's size for the mirrors and F their counts; MB's count follows MT's, so a new count for both is one edit of F(mt), and the rows, the bias devices beside them, the p tap strips, the VDD, IDAC and ENI trunks and the VDD and ENI pins move with it. With an odd count the last column of each MT and MB is a drain: on the west the innermost, on the east the outermost; the TOP bar and MB's BOT bar reach it. Counts from 7 to 25 were built with the 9-finger script: 7 to 14, 16, 18, 21 and 25 pass Magic's DRC, and 7, 8, 9, 13, 18 and 25 also the match against a netlist sized to them; the KLayout deck ran on 9 alone. At 6 the match fails, TOP shorted to VDD: the VDD trunk's via stack lands on the TOP risers of cores 1 and 4.
 
@@ -47,6 +48,33 @@ What is on each output: 0.63 to 0.73 fF to VSS and 0.42 to 0.59 fF to VDD, mostl
 
 TOP lost 0.9 to 1.05 fF, 0.65 to 0.82 fF of it to VDD: its metal 2 bar is 5.3 um long, not 11, and MT has half as many gate heads. BOT lost 0.35 to 0.77 fF: MB's gate bar is 6 um long, not 11.8, and its coupling to NG fell from 1.9 to 1.5 fF, while the metal 2 bar across MB adds coupling to the VSS columns under it (BOT2 and BOT3 +0.28 fF to VSS). IDAC lost 22% (5.1 fF to VDD): the rows' IDAC bars are 20.3 um long, not 31.8, and the gate heads are half as many. NG lost 25% (5.3 fF to VSS), with MB's gate bars half as long and half as many gate heads.
 
+## The start kick's wiring
+
+From the run below (build/h_kick/own/netlists/lo_ring.spice), each net summed over its couplings, against the same drawing without MKI (its own signoff run the same day):
+
+| net | with MKI | without |
+|---|---|---|
+| IDAC | 37.7 fF (16.1 to VDD, 6.7 to VSS, 4.5 to ENB) | 30.3 fF |
+| ENB | 11.6 fF (6.7 to VSS, 4.5 to IDAC, 0.4 to NG) | 0.34 fF |
+| NG | 26.7 fF | 26.4 fF |
+| stage outputs, TOP, BOT, ENI | unchanged to 0.01 fF | |
+| wiring, all nets (lo_ring.wiring_fF) | 206.8 fF | 192.6 fF |
+
+This is wiring alone; MKI's own gate capacitance, about 0.81 pF in inversion, is in its model. IDAC gains 7.4 fF: the metal 1 from the gate heads to the IDAC bar over the substrate and the gate heads' fringe to the diffusion columns. ENB's 11.6 fF is the two columns, the bars and the metal 3 between them.
+
 ## Status
 
-`signoff run signoff/lo_ring.toml -j 2`, 2026-12-25: SIGNOFF PASS. DRC passes (Magic full rules and KLayout). LVS passes, 53 devices and 7 ports, including the well check. pex passes. ring_reach is 1420.3, 1085.5 and 1605.1 MHz at tt, ss and ff (at least 960), at 55.5 uA sunk from IDAC, 4.5 x 55.5 = 250 uA a rail; the duty at OUTP is 47.1 to 47.4%. At ss with 85 C (`signoff sim -j 2 signoff/lo_ring.toml lo_ring_freq --corner ss --at temp=85 --out build/h_lo_ring/ss85b`) it is 996.7 MHz, 3.8% over the limit. The fourth drawing gave 1422.1, 1090.2, 1608.5 and 998.4 MHz.
+`signoff run signoff/lo_ring.toml -j 2 --out build/h_kick/own`, 2026-12-25, with MKI: SIGNOFF PASS. DRC passes (Magic full rules and KLayout). LVS passes, 54 devices and 7 ports, including the well check. pex passes. ring_reach is 1452.7, 1109.3 and 1646.0 MHz at tt, ss and ff (at least 960), at 55.5 uA sunk from IDAC, 5 x 55.5 = 278 uA a rail; the duty at OUTP is 46.7 to 46.9%. The same drawing without MKI gave 1452.6, 1109.3 and 1645.8 MHz (`--out build/h_kick/base`, the same day): the kick's 0.81 pF on IDAC, driven through the bench's 1 kohm on ENB, is settled long before the bench measures from 30 ns on, and the bench is unchanged. At ss with 85 C (`signoff sim -j 1 signoff/lo_ring.toml lo_ring_freq --corner ss --at temp=85 --out build/h_kick/ss85`) it is 1009.5 MHz, 5.2% over the limit.
+
+Start from power-down on the whole LO path, extracted (lo_trim_dac, lo_ring, lo_buffer and mixer_core drawn, bias from its schematic), code 0, time from EN to the first full-swing period at the switch gate:
+
+| pair | with MKI, nominal | without MKI, nominal | with MKI, 40 samples: least, mean, greatest |
+|---|---|---|---|
+| ff, -40 C (ring_start_cold) | 1.80 ns | 39.02 ns | 1.76, 1.85, 2.16 ns |
+| ff, 85 C | 1.84 ns | 26.22 ns | |
+| tt, -40 C | 2.86 ns | first low at 46.4 ns, too late for five periods | |
+| tt, 85 C (ring_start_hot) | 2.57 ns | 35.27 ns | 2.48, 2.64, 3.08 ns |
+| ss, -40 C | 15.88 ns | no full swing within 56 ns | |
+| ss, 85 C (ring_start_hot) | 4.97 ns | first low at 43.5 ns, too late for five periods | 4.79, 5.13, 5.98 ns |
+
+Nominal: `signoff sim -j 3 --samples 0 --out build/h_kick/rs signoff/watnap.toml ring_start --corner tt,ss,ff --at temp=-40,85`; 40 samples: `signoff sim -j 3 --out build/h_kick/rs40 signoff/watnap.toml ring_start`, both 2026-12-25; without MKI, the same nominal run on the drawing without it (`--out build/h_kick/rs_base`, a scratch configuration naming that GDS). Both rows are met (at most 50 ns). At ss, -40 C the start is NG's: IDAC is down to 0.92 V 3 ns after EN, but NG, charged through MPB, is at 0.37 V 5 ns after EN and 0.64 V 10 ns after it (scratch, the nominal run with IDAC, NG and ENB saved).
