@@ -7,10 +7,10 @@ ven en_s 0 pwl(0 0 1n 0 1.1n {vdd})
 venb enb_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 ren en_s eni 1k
 renb enb_s enb 1k
-* 18.5 ua into an nfet diode, mirrored 1:3 to sink 55.5 ua (the dac's code 63 at tt)
+* 18.2 ua into an nfet diode, mirrored 1:3 to sink 54.6 ua (the dac's code 63 at tt)
 * from idac; the ring's mirrors (2 fingers in the diode, 10 a stage) make it
-* 5 x 55.5 = 278 ua a rail
-iref vdd nref 18.5u
+* 5 x 54.6 = 273 ua a rail
+iref vdd nref 18.2u
 xmr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xms idac_m nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=3
 * the dac's switch path to the pin

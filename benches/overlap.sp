@@ -10,7 +10,7 @@ overlap: break-before-make at the real switch gates, bias, lo path, mixer core a
 * any skew or duty error between loa and lob over about 4 ps shows as overlap
 .include spice/watnap.spice
 
-.param code = {vdd < 1.65 ? 48 : (vdd < 1.9 ? 20 : 5)}
+.param code = {vdd < 1.65 ? 48 : (vdd < 1.9 ? 26 : 6)}
 .param bit0 = {floor(code) - 2 * floor(code / 2)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}

@@ -3,23 +3,27 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# hand estimate of the wiring, before drawing (~0.1 fF/um on poly and m2 with
-# their neighbours, ~0.05 fF/um on m3):
-# nbias: five 34 um poly bars (17 fF), m3 trunk 23 um (1 fF): ~18 fF
-# m5: four m2 tracks of 20 to 34 um (11 fF), trunk 22 um: ~12 fF; a4, b4: two tracks of
-# 10 to 20 um and a trunk: ~4 fF; the one-row nets (a0_1, b0_1, m5_1, m5_2, a0, b0) 2 to 3 fF
-# idac: 30 um m2 rail and 17 drains: ~5 fF. vss: taps and rings, not a signal
-# extracted (build/extracted/lo_trim_dac.spice, couplings summed): nbias 49.8 fF, 40.4 of it
-# to vss, as in the linear array the bars' fringe and the units' gate endcaps over the field;
-# m5 28.4 fF, 10.7 of it to a4 and b4, whose tracks share its rows; a4 13.3, b4 13.1, idac
-# 9.3, b3 8.4, a3 7.7, t5 7.3 (its bus), the rest 2 to 5 fF. nbias carries some 0.8 pF of
-# gate, so its wiring is about 6% of it
+# hand estimate of the wiring, before drawing, scaled from the five-row array's extraction
+# (a 34 um poly bar with its fringe and the units' gate endcaps about 8 fF; an m2 track
+# beside its neighbours at 0.15 um about 0.25 fF/um):
+# nbias: six bars (48 fF) and its m3 trunk: ~50 fF
+# m5 and b4: four rows each, their tracks side by side (~7 fF a row), two b4 trunks: ~28 fF
+# each; a4, b3: two rows and a trunk: ~12 fF; a3, b2: rows 1 and 4 and a trunk: ~8 fF;
+# the one-row nets 3 to 5 fF; idac: 30 um m2 rail and 19 drains: ~8 fF
+# extracted (build/extracted/lo_trim_dac.spice, couplings summed): nbias 59.5 fF, 48.9 of it
+# to vss; m5 32.5 fF, 14.3 of it to b4; b4 29.9; b3 14.0; a4 12.2; idac 9.9; a3 8.7; t5 8.0
+# (its bus); the rest 3.7 to 6.1 fF; 160.8 fF in all (135.2 for the 5 x 7 array). nbias
+# carries some 0.8 pf of gate (95.7 um2), so its wiring is about 7% of it. nbias over the
+# estimate: 8 fF a bar was only the bars' part to vss in the 5 x 7 extraction; their
+# couplings to the bit tracks above them add 10.6 fF
 
-# unit nfet_01v8 1.06/3.28 (4u); bit 1 0.51/3.28, bit 0's stack 0.57/3.28, m's stack
-# 0.42/3.28; no gate contacts, the gates are joined by a poly bar below each row
-set l 3.28; set wu 1.06
-foreach w [list $wu 0.51 0.57 0.42] {
-    set cell($w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0 topc 0 botc 0]
+# unit nfet_01v8 0.86/3.28 (4u); copy a's bit 1 and copy b's bit 0 0.42/3.54 (2u); the
+# stacks (copy a's bit 0, m's fraction) two 0.44/3.28 in series (u); no gate contacts, the
+# gates are joined by a poly bar below each row
+set l 3.28; set wu 0.86
+foreach {w ld} [list $wu $l 0.42 3.54 0.44 $l] {
+    set cell($w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $ld nf 1 guard 0 topc 0 botc 0]
+    set len($w) $ld
 }
 # dummy: the unit with gate contacts, every terminal on vss so that LVS drops it
 set dum [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $wu l $l nf 1 guard 0 topc 1 botc 1]
@@ -34,24 +38,31 @@ set clamp [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15
 load lo_trim_dac
 select clear
 
-# array: 5 x 7 slots, mirror-symmetric about column 3; bits 2 to 5 common-centroid on the
-# centre slot; the four corner slots and a ring (columns -1 and 7, rows -1 and 5) are dummies.
-# pitch p x pr
+# array: 6 x 7 slots, mirror-symmetric about column 3; every bit of whole units has its
+# centroid on the array's centre (between rows 2 and 3 on column 3) but the single units a2
+# and b1, on column 3 half a row either side of it; the narrow 2u devices a1 and b0 sit on
+# column 3 in rows 4 and 1, so that copy a's linear gradient in y cancels as m's does (a2
+# -0.5 x 4u, a1 +1.5 x 2u, a0 -0.5 x u; m's stack +0.5 x u); each stack has its two halves in
+# one row, mirrored. the four corner slots, column 3's ends and a ring (columns -1 and 7,
+# rows -1 and 6) are dummies. pitch p x pr
 set p 4.6; set pr 3.4
 set cs [expr {$l / 2 + 0.145}]
 # device: width, left net (source), right net (drain)
 array set dev [list \
     MM "$wu VSS M5"  A4 "$wu VSS A4"  B4 "$wu VSS B4"  A3 "$wu VSS A3"  B3 "$wu VSS B3" \
-    A2 "$wu VSS A2"  B2 "$wu VSS B2"  A1 {0.51 VSS A1}  B1 {0.51 VSS B1} \
-    A0a {0.57 VSS A0_1}  A0b {0.57 A0_1 A0}  B0a {0.57 VSS B0_1}  B0b {0.57 B0_1 B0} \
-    MFa {0.42 VSS M5_1}  MFb {0.42 M5_1 M5_2}  MFc {0.42 M5_2 M5}]
+    A2 "$wu VSS A2"  B2 "$wu VSS B2"  B1 "$wu VSS B1"  A1 {0.42 VSS A1}  B0 {0.42 VSS B0} \
+    A0a {0.44 VSS A0_1}  A0b {0.44 A0_1 A0}  MFa {0.44 VSS M5_1}  MFb {0.44 M5_1 M5}]
+# row 0 at the bottom; copy b's bit 4 and m take the outer rows, copy a's bit 4 and copy b's
+# bit 3 the middle two, a3 and b2 point-symmetric pairs in rows 1 and 4
 set rows {
-    {-   B4  MM  A1  MM  B4  -}
-    {B0a MM  A4  B2  A4  MM  B0b}
-    {A0a B3  A3  A2  A3  B3  A0b}
-    {MFa MM  A4  MFb A4  MM  MFc}
-    {-   B4  MM  B1  MM  B4  -}
+    {-   B4  MM  -   MM  B4  -}
+    {B4  MM  A3  B0  B2  MM  B4}
+    {A0a B3  A4  A2  A4  B3  A0b}
+    {MFa B3  A4  B1  A4  B3  MFb}
+    {B4  MM  B2  A1  A3  MM  B4}
+    {-   B4  MM  -   MM  B4  -}
 }
+set nr [llength $rows]
 # m2 track slots of a row band, from its poly bar up to its tap
 set slots {-0.75 -0.3 0.15 0.6 1.05}
 set xnb [expr {6.5 * $p}]
@@ -64,23 +75,27 @@ proc mcon {x y} { R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.0
 
 # switch row: per bit k, SA_k (t_k, copy a), then SB_k (t_k) over SC_k (t5) for copy b; SM
 # (t5, m) west of them, S0 and M0 east. m3 trunks take each bit's node from the array up
-# to its switch's source
-set ys [expr {5 * $pr + 2.9}]
+# to its switch's source. bit 4 of copy b (8 units) has two such pairs, one either side of
+# SA4: SC4B SB4B SA4 SB4A SC4A, so that SA4's and both SB4's gates join on one m2 bar; SA4's
+# and the SC4s' sources go straight down their own m3 trunks (b4 has two, joined in the array)
+set ys [expr {$nr * $pr + 2.9}]
 set xm -3.1
-set xg4 [expr {$xm + 2.2}]
-for {set k 4} {$k >= 0} {incr k -1} {
-    set xg($k) [expr {$xg4 + (4 - $k) * 4.5}]
+set xg(4) 0.4
+for {set k 3} {$k >= 0} {incr k -1} {
+    set xg($k) [expr {$xg(4) + 4.0 + (3 - $k) * 4.5}]
     set trunk(A$k) [expr {$xg($k) - 0.9}]
     set trunk(B$k) [expr {$xg($k) + 2.9}]
 }
+set trunk(A4) [expr {$xg(4) - 0.22}]
+set trunk(B4) [list [expr {$xg(4) - 2.22}] [expr {$xg(4) + 2.22}]]
 set trunk(M5) [expr {$xm - 1.18}]
-set xs 21.7; set xb 26.0
+set xs 22.8; set xb 26.2
 
-# dummies: the ring and the four corner slots
+# dummies: the ring, the four corner slots and column 3's ends
 set n 0
-for {set r -1} {$r <= 5} {incr r} {
+for {set r -1} {$r <= $nr} {incr r} {
     for {set c -1} {$c <= 7} {incr c} {
-        if {$r >= 0 && $r <= 4 && $c >= 0 && $c <= 6 && [lindex $rows $r $c] ne "-"} continue
+        if {$r >= 0 && $r < $nr && $c >= 0 && $c <= 6 && [lindex $rows $r $c] ne "-"} continue
         set x [expr {$c * $p}]; set y [expr {$r * $pr}]
         place $dum D[incr n] $x $y
         # short drain, source and gate, and take them to the tap above
@@ -95,8 +110,12 @@ for {set r -1} {$r <= 5} {incr r} {
 }
 
 # active devices, their columns and the row tracks
-foreach row $rows r {0 1 2 3 4} {
+for {set r 0} {$r < $nr} {incr r} {
+    set row [lindex $rows $r]
     set y [expr {$r * $pr}]
+    # the poly bar 1.05 below the row, or 1.25 in the outer rows, where it runs under
+    # column 3's dummy and its gate contact
+    set yb [expr {$y - (($r == 0 || $r == $nr - 1) ? 1.25 : 1.05)}]
     set nets {}
     set xa {}
     foreach name $row c {0 1 2 3 4 5 6} {
@@ -104,11 +123,12 @@ foreach row $rows r {0 1 2 3 4} {
         set x [expr {$c * $p}]
         lappend xa $x
         lassign $dev($name) w ln rn
+        set ld $len($w)
         place $cell($w) ${name}_$r$c $x $y
         # gate down to the row's poly bar
-        R poly [expr {$x - $l / 2}] [expr {$y - 0.95}] [expr {$x + $l / 2}] [expr {$y - $w / 2 - 0.05}]
+        R poly [expr {$x - $ld / 2}] [expr {$yb + 0.1}] [expr {$x + $ld / 2}] [expr {$y - $w / 2 - 0.05}]
         foreach net [list $ln $rn] s {-1 1} {
-            set xc [expr {$x + $s * $cs}]
+            set xc [expr {$x + $s * ($ld / 2 + 0.145)}]
             if {$net eq "VSS"} {
                 col $xc [expr {$y - $w / 2}] [expr {$y + 1.71}]
                 mcon $xc [expr {$y + 1.505}]
@@ -125,16 +145,17 @@ foreach row $rows r {0 1 2 3 4} {
         set yt [expr {$y + [lindex $slots [lsearch $nets $net]]}]
         set xt $tx($r,$net)
         if {[info exists trunk($net)]} {
-            lappend xt $trunk($net)
-            via2 $trunk($net) $yt
+            foreach xtr $trunk($net) {
+                lappend xt $xtr
+                via2 $xtr $yt
+            }
             lappend ty($net) $yt
         }
         R m2 [expr {[tcl::mathfunc::min {*}$xt] - 0.2}] [expr {$yt - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xt] + 0.2}] [expr {$yt + 0.15}]
     }
     # nbias: poly bar under the row, contacted in the gap east of its last device, up to
-    # the m3 trunk; rows 0 and 4 end at column 5 and reach the trunk on m2
-    set yb [expr {$y - 1.05}]
+    # the m3 trunk; rows 0 and 5 end at column 5 and reach the trunk on m2
     set xe [expr {[tcl::mathfunc::max {*}$xa] + $p / 2}]
     R poly [expr {[tcl::mathfunc::min {*}$xa] - $l / 2}] [expr {$yb - 0.15}] [expr {$xe + 0.165}] [expr {$yb + 0.15}]
     R pc [expr {$xe - 0.085}] [expr {$yb - 0.085}] [expr {$xe + 0.085}] [expr {$yb + 0.085}]
@@ -188,7 +209,30 @@ bar $srcs $trunk(M5); via2 $trunk(M5) $yo; lappend ty(M5) $yo
 R m2 [expr {$xgm - 0.15}] [expr {$ys + 1.08}] [expr {$xgm + 0.15}] [expr {$y5 + 0.2}]
 via2 $xgm $y5
 lappend pins T5 $xgm
-for {set k 4} {$k >= 0} {incr k -1} {
+# bit 4: SC4B SB4B SA4 SB4A SC4A, 1 um apart; SA4's source and the SC4s' on pads straight
+# onto their trunks
+set x $xg(4)
+lassign [swdev SC4B 1 [expr {$x - 2.0}] {S -}] xgc4b srcs
+R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
+via2 [lindex $srcs 0] $yo; lappend ty(B4) $yo
+lassign [swdev SB4B 1 [expr {$x - 1.0}] {- D}] xgb4b srcs
+lassign [swdev SA4 1 $x {S D}] xga srcs
+R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
+via2 [lindex $srcs 0] $yo; lappend ty(A4) $yo
+lassign [swdev SB4A 1 [expr {$x + 1.0}] {D -}] xgb srcs
+lassign [swdev SC4A 1 [expr {$x + 2.0}] {- S}] xgc srcs
+R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
+via2 [lindex $srcs 0] $yo
+# bx4b and bx4a on m1
+R m1 [expr {$x - 1.78}] [expr {$ys - 0.115}] [expr {$x - 1.22}] [expr {$ys + 0.115}]
+R m1 [expr {$x + 1.22}] [expr {$ys - 0.115}] [expr {$x + 1.78}] [expr {$ys + 0.115}]
+R m2 [expr {$xgb4b - 0.15}] [expr {$ys + 1.08}] [expr {$xgb + 0.15}] [expr {$ys + 1.42}]
+lappend pins T4 $xga
+foreach xq [list $xgc4b $xgc] {
+    R m2 [expr {$xq - 0.15}] [expr {$ys + 1.08}] [expr {$xq + 0.15}] [expr {$y5 + 0.2}]
+    via2 $xq $y5
+}
+for {set k 3} {$k >= 0} {incr k -1} {
     set x $xg($k)
     lassign [swdev SA$k 1 $x {S D}] xga srcs
     bar $srcs $trunk(A$k); via2 $trunk(A$k) $yo; lappend ty(A$k) $yo
@@ -216,7 +260,7 @@ for {set j 0} {$j <= $nb} {incr j} {
     set xc [expr {$xb + ($j - $nb / 2.0) * ($lb + 0.29)}]
     col $xc [expr {$ys - 0.475}] [expr {$ys + 0.475}]
     if {$j % 2 == 0} {
-        R li [expr {$xc - 0.085}] [expr {5 * $pr + 1.5}] [expr {$xc + 0.085}] [expr {$ys - 0.3}]
+        R li [expr {$xc - 0.085}] [expr {$nr * $pr + 1.5}] [expr {$xc + 0.085}] [expr {$ys - 0.3}]
     } else { via1 $xc $yo; lappend bx $xc }
 }
 R m2 [expr {[lindex $s0src 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $bx end] + 0.2}] [expr {$yo + 0.15}]
@@ -235,17 +279,18 @@ via1 [expr {$xc - 0.22}] $ys
 R m2 [expr {$xnb - 0.145}] [expr {$ys - 0.15}] [expr {$xc - 0.05}] [expr {$ys + 0.15}]
 R m2 [expr {$xnb - 0.145}] [expr {$ys - 0.2}] [expr {$xnb + 0.145}] [expr {$ys + 0.2}]
 via2 $xnb $ys
-col [expr {$xc + 0.22}] [expr {5 * $pr + 1.3}] [expr {$ys + 0.21}]
-mcon [expr {$xc + 0.22}] [expr {5 * $pr + 1.505}]
+col [expr {$xc + 0.22}] [expr {$nr * $pr + 1.3}] [expr {$ys + 0.21}]
+mcon [expr {$xc + 0.22}] [expr {$nr * $pr + 1.505}]
 R m1 [expr {$xc - 0.145}] [expr {$ys + 0.37}] [expr {$xc + 0.145}] [expr {$ys + 1.45}]
 via1 $xc [expr {$ys + 1.25}]
 lappend pins ENB $xc
 
 # m3 trunks
 foreach net [array names trunk] {
-    set x $trunk($net)
-    R m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ty($net)] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ty($net)] + 0.2}]
+    foreach x $trunk($net) {
+        R m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ty($net)] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ty($net)] + 0.2}]
+    }
 }
 
 # guard ring: p tap with li and m1; one tap row with li over every row band
@@ -269,7 +314,7 @@ foreach {x1 y1 x2 y2} [list \
     R psc $x1 $y1 $x2 $y2
     R mcon $x1 $y1 $x2 $y2
 }
-for {set r -1} {$r <= 5} {incr r} {
+for {set r -1} {$r <= $nr} {incr r} {
     set y [expr {$r * $pr}]
     R psd $gx0 [expr {$y + 1.3}] $gx1 [expr {$y + 1.71}]
     R li $gx0 [expr {$y + 1.3}] $gx1 [expr {$y + 1.71}]
@@ -283,7 +328,7 @@ foreach {g x} $pins {
     switch $g { ENI {set i 3} ENB {set i 4} default {set i [expr {6 + [string index $g 1]}]} }
     pin $g m2 $i [expr {$x - 0.15}] $gy1 [expr {$x + 0.15}] $ytop
 }
-R m3 [expr {$xnb - 0.2}] -1.5 [expr {$xnb + 0.2}] $ytop
+R m3 [expr {$xnb - 0.2}] -1.8 [expr {$xnb + 0.2}] $ytop
 pin NBIAS m3 5 [expr {$xnb - 0.2}] $gy1 [expr {$xnb + 0.2}] $ytop
 pin VDD m3 1 -6.4 $gy1 -5.4 $ytop
 pin VSS m1 2 33.2 $gy1 34.2 $ytop

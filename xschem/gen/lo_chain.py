@@ -8,23 +8,32 @@ sys.path.insert(0, os.path.dirname(__file__))
 from sheet import Sheet  # noqa: E402
 
 P = dict(
-    # dac, segmented: i = i_base + u m + b5 (m + u m), m = code[4:0]: u a step below code 32 and
-    # 2u above. code 63 as the linear dac's, i_base + 63 x 0.68 ua at tt: with m = 32.5u,
-    # 94.5u = 63 lsb, u = 0.45 ua, unit 4u = 1.8 ua (w/l 0.31 against the old unit's 0.45).
-    # unit 1.06/3.38: the corners move it 2.6% from the old 1.36/3 (0.9/3: 3.9%), and 22 of it
-    # with the narrow bits keep nbias's gate at 97 against 91 um2 (stacks of the unit for bits
-    # 0 and 1: 179 um2, and nbias rose 11 ns later). bit 1 one 0.51/3.38, bit 0 two 0.57/3.38
-    # in series: narrow, so 5% high at ff against the unit, and sized for even steps there,
-    # where the band sits in the lower half (4% under u at tt). m = 8 units and three
-    # 0.42/3.38 in series, u/2: carry 31 to 32 = m - 31u = 1.5u = 1.0 lsb of the span,
-    # (m + 62u)/63. its variance is 15 units' (m's 8, copy a's 4 + 2 + 1; the narrow bits
-    # under 0.1): 3.6 %um / sqrt(3.6 um2) = 1.9% a unit, sigma = 3.9 x 1.9% x 4u = 0.29u =
-    # 0.20 lsb at tt, 0.23 at ss, so 0.1 and 2 are 4 sigma off. drawn: 1.05, 1.13, 0.98 lsb
-    # at tt, ss, ff, sigma 0.20, 0.24, 0.18 over 40 samples; code 63 +0.1, -2.3, +2.3%.
-    # l 3.28, not 3.38: 3% more in every bit, for code 63 at ss, 85 c, whose lowest of 40
-    # samples was 947 mhz against the 956 aimed at (lo_max)
-    n_base=2, l_base=1.25, w_base=0.95, w_unit=1.06, l_unit=3.28, w_b1=0.51, w_b0=0.57,
-    n_frac=3, w_frac=0.42, w_sw=1,
+    # dac, segmented: i = i_base + u m + t5 (m + 2u m), m = code[4:0]: copy b at twice copy a's
+    # weight, so steps of u below code 32 and 3u above. the band lies at code 7 at ff, -40 c,
+    # where the old u (0.468 ua at tt) was 4.2% of 11.9 ua and the ring stepped 22.2 mhz:
+    # u = 0.8 x the old, 0.374 ua at tt, 3.4% there (about 18 mhz, scaled from the ring's 22.2
+    # mhz; 18.1 mhz in lo_trim at ff, -40 c, band at code 9). m = 32u + u: carry 31 to 32
+    # = m - 31u = 2u = 1.0 lsb of the span, code 63 = i_base + 126u, 63 lsb = 126u: 7.3 + 47 =
+    # 54.5 ua at tt. unit 4u = 1.50 ua: 1.06 x 0.8 = 0.85 by width at l 3.28 (0.86 by
+    # simulation: 4.00u at tt, 3.96u at ss, 4.05u at ff). 30 units: copy a's bits 2 to 4 1, 2,
+    # 4; copy b's bits 1 to 4 1, 2, 4, 8; m 8. narrow: copy a's bit 1 and copy b's bit 0 one
+    # 0.42 device (2u): at l 3.28 it gave 0.54 of the unit at ff (narrow-width effect), so
+    # l 3.54 for half the unit there; copy a's bit 0 and m's fraction two 0.44/3.28 in series
+    # (u, a quarter unit at ff). the narrow bits run about 10% under the unit at ss, as before.
+    # nbias gate: 30 x 0.86 x 3.28 + 2 x 0.42 x 3.54 + 4 x 0.44 x 3.28 + m0 2.4 = 95.7 um2,
+    # against 93.8 for the 2u dac at l 3.28 (97 at l 3.38); stacks of units doubled it once
+    # and nbias rose 11 ns later after en.
+    # carry variance: m's 8 units and copy a's 4 + 2 + 1, each 3.6 %um / sqrt(2.8 um2) = 2.1%:
+    # sigma = sqrt(15) x 2.1% x 4u = 0.33u = 0.16 lsb, so 0.1 and 2 lie 5 sigma off.
+    # copy b's bit 4 carries 8 units, 12 ua at tt, through sb4 over sc4: 1.6 x the old 7.5 ua;
+    # one pair left its units at 0.46 v at ss, 1.5 v, -40 c, code 63 (0.49 before), so two
+    # pairs in parallel (n_swb): 0.51 v against a vdsat of 0.17 v, idac at 0.77 v.
+    # drawn, nominal: u (mean step below code 31) 0.375, 0.333, 0.411 ua at tt, ss, ff against
+    # 0.374, 0.344, 0.400 aimed at (the narrow bits low at ss, the unit 1% high at ff); carry
+    # 1.03, 1.11, 0.98 lsb; code 63 54.6, 48.3, 60.2 ua. sigma of the carry 0.18, 0.21, 0.17
+    # lsb over 40 samples, over the 0.16 above: the narrow bits' own mismatch, left out, adds
+    n_base=2, l_base=1.25, w_base=0.95, w_unit=0.86, l_unit=3.28, w_b1=0.42, l_b1=3.54,
+    w_b0=0.44, w_sw=1, n_swb=(1, 1, 1, 1, 2),
     # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 5.6 um, nmos 2.8 um), so
     # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
     # charge fast from power-down; 5 x idac a rail (10 fingers against the diode's 2; 4.5
@@ -55,42 +64,52 @@ def dac():
     s.pin("IDAC", "iopin")
     nb, wu, lu = P["n_base"], P["w_unit"], P["l_unit"]
     ib = 5 * nb * P["w_base"] / P["l_base"]
-    s.text(-400, -800, "i = i_base + u m + t5 (m + u m), m = code[4:0]: steps of u below code 32, 2u above; "
-           "m = 8 units and a stack of %d, u about 0.45 ua at tt" % P["n_frac"])
-    s.text(-400, -760, "copy a of bits 0 to 4 on t0..t4, copy b on t_k and t5 in series, m on t5; bits 2 to 5 "
-           "from one %g/%g um unit of 4u, each its own device as drawn" % (wu, lu))
+    s.text(-400, -800, "i = i_base + u m + t5 (m + 2u m), m = code[4:0]: steps of u below code 32, 3u above; "
+           "m = 8 units and a stack of two, 33u; u about 0.37 ua at tt")
+    s.text(-400, -760, "copy a of bits 0 to 4 on t0..t4, copy b (twice copy a) on t_k and t5 in series, m on t5; "
+           "one %g/%g um unit of 4u, each its own device as drawn" % (wu, lu))
     s.mos("M0", "nfet_01v8", round(nb * P["w_base"], 3), P["l_base"], "SBASE", "NBIAS", "VSS", "VSS",
           "base %g ua (5 ua/um at l 1), %d fingers" % (ib, nb), nf=nb)
     s.mos("S0", "nfet_01v8", P["w_sw"] * 4, 0.15, "IDAC", "ENI", "SBASE", "VSS", "base switch", nf=2)
 
-    def stack(name, drain, count, width, note):
-        nodes = ["VSS"] + ["%s_%d" % (drain, i + 1) for i in range(count - 1)] + [drain]
-        for i in range(count):
-            s.mos("%s%s" % (name, chr(65 + i)), "nfet_01v8", width, lu, nodes[i + 1], "NBIAS", nodes[i],
-                  "VSS", note if i == 0 else None)
+    def stack(name, drain, note):
+        # u: two narrow in series, a quarter unit
+        s.mos(name + "A", "nfet_01v8", P["w_b0"], lu, drain + "_1", "NBIAS", "VSS", "VSS", note)
+        s.mos(name + "B", "nfet_01v8", P["w_b0"], lu, drain, "NBIAS", drain + "_1", "VSS")
 
-    def bits(c):
-        a = c == "A"
-        stack("M%s0" % c, "%s0" % c, 2, P["w_b0"], "bit 0: two narrow in series, u" if a else None)
-        stack("M%s1" % c, "%s1" % c, 1, P["w_b1"], "bit 1: one narrow, 2u" if a else None)
-        for k in (2, 3, 4):
-            for i in range(2 ** (k - 2)):
-                s.mos("M%s%d%s" % (c, k, chr(65 + i)), "nfet_01v8", wu, lu, "%s%d" % (c, k), "NBIAS",
-                      "VSS", "VSS", ("bit %d: %d units, %du" % (k, 2 ** (k - 2), 2 ** k)) if a and i == 0 else None)
+    def narrow(name, drain, note):
+        # 2u: one narrow device, half a unit
+        s.mos(name, "nfet_01v8", P["w_b1"], P["l_b1"], drain, "NBIAS", "VSS", "VSS", note)
 
-    bits("A")
+    def units(name, net, n, note):
+        for i in range(n):
+            s.mos("%s%s" % (name, chr(65 + i)), "nfet_01v8", wu, lu, net, "NBIAS", "VSS", "VSS",
+                  note if i == 0 else None)
+
+    stack("MA0", "A0", "copy a bit 0: two %g/%g in series, u, a quarter unit at ff" % (P["w_b0"], lu))
+    narrow("MA1A", "A1", "copy a bit 1: one %g/%g, 2u: least width, l for half the unit at ff "
+           "(narrow-width effect)" % (P["w_b1"], P["l_b1"]))
+    for k in (2, 3, 4):
+        units("MA%d" % k, "A%d" % k, 2 ** (k - 2), "copy a bit %d: %d unit%s, %du"
+              % (k, 2 ** (k - 2), "s" if k > 2 else "", 2 ** k))
     for k in range(5):
         s.mos("SA%d" % k, "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % k, "A%d" % k, "VSS",
               "copy a switches" if k == 0 else None)
-    bits("B")
+    narrow("MB0A", "B0", "copy b bit 0: copy a's bit 1, 2u")
+    for k in (1, 2, 3, 4):
+        units("MB%d" % k, "B%d" % k, 2 ** (k - 1), "copy b bit %d: %d unit%s, %du"
+              % (k, 2 ** (k - 1), "s" if k > 1 else "", 2 ** (k + 1)))
     for k in range(5):
-        s.mos("SB%d" % k, "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % k, "BX%d" % k, "VSS",
-              "copy b: t_k over t5, no gate between them" if k == 0 else None)
-        s.mos("SC%d" % k, "nfet_01v8", P["w_sw"], 0.15, "BX%d" % k, "T5", "B%d" % k, "VSS")
-    for i in range(8):
-        s.mos("MM%s" % chr(65 + i), "nfet_01v8", wu, lu, "M5", "NBIAS", "VSS", "VSS",
-              "m: 8 units, 32u" if i == 0 else None)
-    stack("MF", "M5", P["n_frac"], P["w_frac"], "and %d narrow in series, about u/2" % P["n_frac"])
+        n = P["n_swb"][k]
+        for j in range(n):
+            x = "%d%s" % (k, chr(65 + j) if n > 1 else "")
+            s.mos("SB" + x, "nfet_01v8", P["w_sw"], 0.15, "IDAC", "T%d" % k, "BX" + x, "VSS",
+                  "copy b: t_k over t5, no gate between them" if k == 0 else
+                  ("%d pairs in parallel for %d units: one left them at 0.46 v at ss, 1.5 v, -40 c, "
+                   "code 63" % (n, 2 ** (k - 1)) if n > 1 and j == 0 else None))
+            s.mos("SC" + x, "nfet_01v8", P["w_sw"], 0.15, "BX" + x, "T5", "B%d" % k, "VSS")
+    units("MM", "M5", 8, "m: 8 units, 32u")
+    stack("MF", "M5", "and a stack of two as copy a's bit 0, u")
     s.mos("SM", "nfet_01v8", P["w_sw"] * 2, 0.15, "IDAC", "T5", "M5", "VSS", "m switch", nf=2)
     s.mos("MC", "nfet_01v8", 0.42, 0.15, "NBIAS", "ENB", "VSS", "VSS", "local clamp in power-down")
     s.write(os.path.join(OUT, "lo_trim_dac.sch"))

@@ -119,7 +119,13 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 
 **The drawn buffer's first-stage wiring shifts its duty (lo_buffer_skew).** P1 and N1 carry 5.4 fF each, and in the buffer's own bench, driven by ideal 120 ps edges, the duty of OUTP falls from 48.1 to 46.8% at tt and from 46.9 to 42.3% at ss, with the phases' skew at 0.04 ps. In the LO path, where the cross-coupled pair makes both phases switch at the ring's crossing, LOA is about 51% high (overlap, nominal, tt and ff, scratch), and lo_duty holds it.
 
-**The drawn ring started too late from power-down (ring_start, tt, ss and ff).** From EN the start was a chain: NBIAS rose on its mirror gates over 15 to 20 ns, then the DAC's code-0 current (about 6 uA at ss) pulled IDAC down from VDD, where MPU parks it, by 0.4 to 0.6 V across 0.6 pF of starving-mirror gates, and only then did MPB raise NG. On the drawn ring with MPB and MND at four fingers the first low of the switch gate came 39.0, 26.2, 46.4, 35.3 and 43.5 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C and ss 85 C, too late for five full periods by 56 ns at tt -40 C and ss 85 C, and at ss -40 C there was no full swing at all (ring_start, nominal, build/h_kick/rs_base). MKI, an nfet_01v8 of 96 um2 (two fingers of 12/4 um) with its gate on IDAC and source and drain on ENB, now kicks IDAC: ENB falls by VDD at EN and, once the channel inverts, takes 8.4 fF/um2 x 96 um2 = 0.81 pF of charge against IDAC's 0.6 pF, so IDAC drops to 0.92 V within 3 ns at ss, -40 C (from 1.5 V) and the stages run before NBIAS and the DAC have settled. In operation it is 0.81 pF more from IDAC to VSS. The first full-swing period now comes 1.80, 1.84, 2.86, 2.57, 15.88 and 4.97 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C (build/h_kick/rs), and at most 2.16, 3.08 and 5.98 ns over 40 samples at ff -40 C, tt 85 C and ss 85 C (build/h_kick/rs40). ss, -40 C is left to NG, which MPB charges: 0.37 V 5 ns after EN and 0.64 V 10 ns after it. The fingers are short because the kick has to pass through the inversion layer from the diffusion to the middle of the gate; the kit's models are quasi-static and do not see it. With BSIM4's transient NQS model switched on for MKI alone (trnqsmod = 1, scratch, ss -40 C), the same area at l 4 started in 5.8 ns and at l 20 in 7.6 ns, against 15.7 and 16.0 ns quasi-static: the quasi-static figures that ring_start reports are the slower ones.
+**With the drawn wiring the buffer's first stage did not swing at ss, -40 C, and code 63 missed 960 MHz at ss, 85 C (lo_trim).** On the drawn LO path P1 and N1 (5.4 fF of wiring and a fan-out of 9) swung only to 1.28 V at ss, -40 C, and LOA's duty came to 44%. Stage 0 and the cross-coupled pair are now twice the first drawing's width (0.84/1.68 and 0.84/0.84 um), and the duty is 48.25 to 50.97% at the six pairs. The drawn ring at 4.5 x IDAC a rail left code 63 at 950 MHz at ss, 85 C; at 5 x IDAC (ten mirror fingers a stage) it is 967.6 MHz, with the steps near the band at 31.9 MHz at ff, -40 C, 25.4 MHz at ff, 85 C and 20.1 MHz at tt, -40 C (lo_trim at the six pairs on a1e35bd).
+
+**A segmented DAC for the steps, and the ways its drawing failed (dac_carry, lo_trim).** The band lies near code 7 at ff and near code 50 at ss, so the DAC now gives I = I_base + u m + b5 (M + u m) with m = code[4:0]: a step of u below code 32 and 2u above, from a second copy of bits 0 to 4 switched by T_k and T5 in series. Stacks of the unit for bits 0 and 1 doubled the gate on NBIAS (179 um2), which then rose 11 ns later after EN, so bits 0 and 1 are narrow devices. A 0.985/3.1 um unit left code 63 at ss 3.1% under the linear DAC's. Magic rounds widths to 0.01 um, so a 1.065 um unit was drawn as 1.07 um, and LVS, with its 1% tolerance, did not see it: the unit is 1.06 um. Bits sized for u at tt made the steps too large at ff, where the narrow devices run about 5% high against the unit; they are sized for even steps at ff, where the band lies in the lower half. With the 1.06/3.38 um unit the steps near the band were 21.8 MHz at ff, -40 C, 16.7 MHz at ff, 85 C and at most 12.4 MHz elsewhere, and the lowest of 40 lo_max samples at ss, 85 C was 947.2 MHz (sigma 7.1 MHz), 9 MHz under the 956 MHz aimed at (lo_trim at the six pairs and lo_max, scratch, on the tree of 2c56f33 with l 3.38 um). At l 3.28 um every bit carries 3% more: code 63 at ss, 85 C is 969.6 MHz and the lowest lo_max sample 953.7 MHz (sigma 7.0 MHz), and the steps are 22.2, 17.0, 14.5, 11.8, 11.6 and 8.0 MHz at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C, at best codes 7, 5, 21, 20, 48 and 51 (`signoff sim -j 5 signoff/watnap.toml lo_trim --corner tt,ss,ff --at temp=-40,85` and `signoff sim -j 4 signoff/watnap.toml lo_max` on 2c56f33).
+
+**The segmented DAC with equal copies still stepped 22.2 MHz at ff, -40 C (lo_step), so copy B now has twice copy A's weight.** The step at the band is u / I_band, and I_band is set by the ring (about 11.9 uA at ff, -40 C, code 7, where u was 4.2% of it), so only a smaller u helps, and the upper half must then carry more to keep code 63's reach at ss, 85 C. The DAC gives I = I_base + u m + b5 (M + 2u m): steps of u below code 32 and 3u above, u at 0.8 of the former (0.375, 0.333 and 0.411 uA at tt, ss and ff against 0.374, 0.344 and 0.400 aimed at), M = 33u, and code 63 at I_base + 126u (54.6, 48.3 and 60.3 uA). The unit is 0.86/3.28 um and 30 of them sit in a 6 x 7 array (1338.6 um2, NBIAS's gate 95.7 um2 against 93.8). One 0.42/3.28 um device for 2u carried 0.54 of the unit at ff (the narrow-width effect, with no narrower device to draw), so bit 1 of copy A and bit 0 of copy B are 0.42/3.54 um. Copy B's bit 4 (8 units, 12 uA at tt) through one series switch pair left its units at 0.457 V at ss, 1.5 V, -40 C, code 63, so it has two pairs in parallel (0.503 V against a saturation voltage of 0.169 V). The drawing first broke poly spacing where the outer rows' dummies meet their gate bars, and the NBIAS trunk's via enclosure; the bars were lowered and the trunk extended (`signoff run signoff/lo_trim_dac.toml -j 3`, 2026-12-25: SIGNOFF PASS, carry 0.69 to 1.57 LSB over 120 samples). On the LO path the step at ff, -40 C is 18.1 MHz at code 9, code 63 at ss, 85 C 979.6 MHz and code 0 at ff, 85 C 820.8 MHz (`signoff sim -j 3 signoff/watnap.toml lo_trim --corner ff,ss --at temp=-40,85 --samples 0`). The 10 MHz step aimed at is out of reach of six bits: the ring runs about 1.6 times faster at ff than at ss, 85 C at one current and the DAC's own current moves by about 20% between them, so codes 0 to 63 must span a current ratio of about 7 (8.4 to 60 uA at ff, 6.2 to 48 uA at ss). A geometric DAC over that ratio steps 3.1% of current a code, and with d ln f / d ln I of 0.5 to 0.6 near the band that is 1.6 to 1.9% of frequency, 15 to 17 MHz at 915 MHz; 10 MHz takes about 7 bits.
+
+**The drawn ring started too late from power-down (ring_start, tt, ss and ff).** From EN the start was a chain: NBIAS rose on its mirror gates over 15 to 20 ns, then the DAC's code-0 current (about 6 uA at ss) pulled IDAC down from VDD, where MPU parks it, by 0.4 to 0.6 V across 0.6 pF of starving-mirror gates, and only then did MPB raise NG. On the drawn ring with MPB and MND at four fingers the first low of the switch gate came 39.0, 26.2, 46.4, 35.3 and 43.5 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C and ss 85 C, too late for five full periods by 56 ns at tt -40 C and ss 85 C, and at ss -40 C there was no full swing at all (ring_start, nominal, on the drawing without MKI, scratch). MKI, an nfet_01v8 of 96 um2 (two fingers of 12/4 um) with its gate on IDAC and source and drain on ENB, now kicks IDAC: ENB falls by VDD at EN and, once the channel inverts, takes 8.4 fF/um2 x 96 um2 = 0.81 pF of charge against IDAC's 0.6 pF, so IDAC drops to 0.92 V within 3 ns at ss, -40 C (from 1.5 V) and the stages run before NBIAS and the DAC have settled. In operation it is 0.81 pF more from IDAC to VSS. The first full-swing period now comes 1.80, 1.84, 2.86, 2.57, 15.88 and 4.97 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C (`signoff sim -j 3 --samples 0 signoff/watnap.toml ring_start --corner tt,ss,ff --at temp=-40,85`, with the 1.06/3.38 um DAC unit), and at most 2.16, 3.08 and 5.98 ns over 40 samples at ff -40 C, tt 85 C and ss 85 C (`signoff sim -j 3 signoff/watnap.toml ring_start`, the same tree). ss, -40 C is left to NG, which MPB charges: 0.37 V 5 ns after EN and 0.64 V 10 ns after it. The fingers are short because the kick has to pass through the inversion layer from the diffusion to the middle of the gate; the kit's models are quasi-static and do not see it. With BSIM4's transient NQS model switched on for MKI alone (trnqsmod = 1, scratch, ss -40 C), the same area at l 4 started in 5.8 ns and at l 20 in 7.6 ns, against 15.7 and 16.0 ns quasi-static: the quasi-static figures that ring_start reports are the slower ones.
 
 ## mixer_core, if_load
 
