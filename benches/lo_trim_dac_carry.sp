@@ -2,7 +2,7 @@ watnap trim DAC carry from code 31 to 32, drawn cell into the ring's diode
 * (and the halves' own carries, 15 to 16 and 47 to 48)
 * NBIAS from the bias block's 4/1 diode on its 20 uA reference; IDAC into the
 * ring's own mirror input (11.2/0.35 lvt diode in two fingers of 5.6, its
-* 22.4/0.35 branch in four, into the 11.2/0.35 nmos diode in four fingers of 2.8)
+* 11.2/0.35 branch in two, into the 5.6/0.35 nmos diode in two fingers of 2.8)
 
 vdd vdd 0 {vdd}
 ven eni 0 {vdd}
@@ -10,8 +10,8 @@ venb enb 0 0
 ibias vdd nbias 20u
 xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpd ring ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
-xmpb ng ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=4 ad=3.248 as=4.872 pd=23.56 ps=35.34
-xmnd ng ng 0 0 sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+xmpb ng ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+xmnd ng ng 0 0 sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 vidac ring idac 0
 vt0 t0 0 0
 vt1 t1 0 0

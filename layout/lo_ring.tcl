@@ -23,12 +23,15 @@ set S(mpb) {5.6 0.35}
 set S(mnd) {2.8 0.35}
 set S(mnu) {0.42 0.15}
 set S(mpu) {0.42 0.25}
+# mps: mpb's drain switch (gate enb), two 5/0.75 fingers; 5 um, not 5.6, so that its gate
+# contacts on top clear the row's idac bar
+set S(mps) {5 0.75}
 # mki: one 12/4 finger a corner, 2 x 48 um2
 set S(mki) {12 4}
 # fingers of the mirrors: 5.6 um for every pfet, 2.8 um for every nfet, so that each
 # ratio holds where the corner models shift a device by its finger size; mb as mt.
 # half the fingers of the fourth drawing: each one is a device in the extracted netlist
-set F(mt) 10; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 4; set F(mnd) 4
+set F(mt) 10; set F(mb) $F(mt); set F(mpd) 2; set F(mpb) 2; set F(mnd) 2; set F(mps) 2
 
 # hand estimate of wiring before the first drawing, at ~0.1 fF/um on li, m1 and m2 and
 # ~0.07 fF/um on m3:
@@ -121,6 +124,7 @@ set D(MT) [dev pfet_01v8_lvt [ws mt] [ls mt] $F(mt) topc 1 botc 0]
 set D(MB) [dev nfet_01v8 [ws mb] [ls mb] $F(mb) topc 0 botc 1]
 set D(MPD) [dev pfet_01v8_lvt [ws mpd] [ls mpd] $F(mpd) topc 1 botc 0]
 set D(MPB) [dev pfet_01v8_lvt [ws mpb] [ls mpb] $F(mpb) topc 1 botc 0]
+set D(MPS) [dev pfet_01v8_lvt [ws mps] [ls mps] $F(mps) topc 1 botc 0]
 set D(MND) [dev nfet_01v8 [ws mnd] [ls mnd] $F(mnd) topc 1 botc 0]
 set D(MNU) [dev nfet_01v8 [ws mnu] [ls mnu] 1 topc 1 botc 0]
 set D(MPU) [dev pfet_01v8 [ws mpu] [ls mpu] 1 topc 1 botc 0]
@@ -397,8 +401,10 @@ SV2 [expr {$xu - 0.2}] [expr {$ymt + 2.0}]
 S m3 [expr {$xen - 0.2}] [expr {$ymt + 1.85}] $xu [expr {$ymt + 2.15}]
 SV3 $xen [expr {$ymt + 2.0}]
 R m4 [expr {$xen - 0.2}] [expr {$Yc + $yk - 0.95}] [expr {$xen + 0.2}] [expr {$Yc + $ymt + 2.2}]
-# mpb (ng branch) west of mt4: sources to the tap, gate on the idac bar, drains joined
-# on m2 and down from the first to mb4's gate bar on m3
+# mpb (ng branch) west of mt4: sources to the tap, gate on the idac bar, drain (nx) on
+# m2 west to mps's outer columns (nx); mps's middle column (ng) down on m3 to mb4's gate
+# bar. mps west of mpb in the same row, 0.4 um off it, on the same n tap; its gate
+# contacts under the idac bar, up to enb's m3 from the west corner
 set sy -1
 set xn [expr {-$xmt0 - 0.8 - [hw mpb]}]
 SP MPB MPB $xn $ymt
@@ -410,16 +416,26 @@ for {set i 0} {$i <= $F(mpb)} {incr i} {
         SV1 $x [expr {$ymt + 0.3}]
     }
 }
-S m2 [col mpb $xn 1] [expr {$ymt + 0.14}] [col mpb $xn [expr {$F(mpb) - 1}]] [expr {$ymt + 0.46}]
-set x [col mpb $xn 1]
-SV2 $x [expr {$ymt + 0.3}]
+set xs [expr {$xn - [hw mpb] - 0.4 - [hw mps]}]
+SP MPS MPS $xs $ymt
+for {set i 0} {$i <= $F(mps)} {incr i} {
+    set x [col mps $xs $i]
+    if {$i % 2 == 0} {
+        SV1 $x [expr {$ymt + 0.3}]
+    }
+}
+S m2 [expr {[col mps $xs 0] - 0.16}] [expr {$ymt + 0.14}] [col mpb $xn [expr {$F(mpb) - 1}]] [expr {$ymt + 0.46}]
+set x [col mps $xs 1]
+set yd [expr {$ymt + [ws mps] - 0.6}]
+SV1 $x $yd
+SV2 $x $yd
 # landing in the gap of mb4's columns under that drain, on a via pad no taller than it
 # must be, clear of the columns' m1
 set yg [expr {$ymbb - 0.275}]
 set x0 [col mb [expr {-$h - $xmb}] 0]
 set j [expr {max(0, min($F(mb) - 1, int(floor(($x - $x0) / [pt mb]))))}]
 set xg [expr {$x0 + ($j + 0.5) * [pt mb]}]
-S m3 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$ymt + 0.3}]
+S m3 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] $yd
 S m3 [expr {min($x, $xg) - 0.2}] [expr {$yg - 0.2}] [expr {max($x, $xg) + 0.2}] [expr {$yg + 0.2}]
 SV2 $xg $yg
 S m1 [expr {$xg - 0.16}] [expr {$yg - 0.13}] [expr {$xg + 0.16}] [expr {$yg + 0.13}]
@@ -481,6 +497,18 @@ foreach s {1 -1} {
 set sy 1
 R m1 [expr {$xu - 0.145}] 1.6 [expr {$xu + 0.145}] [expr {$Yc + $yki - 0.1}]
 R m3 [expr {$xkv - 0.2}] [expr {-$Yc - $yki - 0.09}] [expr {$xkv + 0.2}] [expr {$Yc + $yki + 0.09}]
+# enb to mps's gate: its two gate pads joined on m1 under the idac bar, up to m3 over the
+# first, and on m3 west to the south end of enb's line at xkv, drawn on down to meet it
+set sy -1
+set yc [expr {$ymt + [ws mps] + 0.32}]
+set g0 [expr {[col mps $xs 0] + [pt mps] / 2}]
+set g1 [expr {[col mps $xs 1] + [pt mps] / 2}]
+S m1 [expr {$g0 - 0.355}] [expr {$yc - 0.115}] [expr {$g1 + 0.355}] [expr {$yc + 0.115}]
+SV1 $g0 $yc
+SV2 $g0 $yc
+S m3 [expr {$xkv - 0.2}] [expr {$yc - 0.15}] $g0 [expr {$yc + 0.15}]
+S m3 [expr {$xkv - 0.2}] $yki [expr {$xkv + 0.2}] [expr {$yc + 0.15}]
+set sy 1
 # ring links: m2 down from each pin to its track, m3 along the track.
 # track heights chosen so that no two m2 risers at one x overlap; 3 -> 4 is
 # 1 -> 2 turned through 180 degrees, and tracks side by side are at least 0.7 um

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from sheet import Sheet  # noqa: E402
 
-P = dict(pair_w=24, pair_l=0.35, tail=9, unit_w=4, unit_l=1, fixed_diode=4, fixed=15, control_diode=2,
+P = dict(pair_w=24, pair_l=0.35, tail=6, unit_w=4, unit_l=1, fixed_diode=4, fixed=9, control_diode=2,
          control=3, cmfb_w=20, cmfb_l=0.5, cc=32, rb=52, rcm=540, ccm=8)
 for arg in sys.argv[2:]:
     key, value = arg.split("=")
@@ -40,15 +40,15 @@ s.res("R1", "GATEP", "VICM", "VSS", 0.35, P["rb"], "55 k with 2 pf: 1.7 mhz high
 s.res("R2", "GATEN", "VICM", "VSS", 0.35, P["rb"])
 
 s.note("pair and tail")
-device("nfet_01v8", "OUTN", "GATEP", "TAIL", "VSS", P["pair_w"], P["pair_l"], "85 ua a side, gm 1.4 ms")
+device("nfet_01v8", "OUTN", "GATEP", "TAIL", "VSS", P["pair_w"], P["pair_l"], "60 ua a side, gm 1.2 ms")
 device("nfet_01v8", "OUTP", "GATEN", "TAIL", "VSS", P["pair_w"], P["pair_l"])
-sink("TAIL", P["tail"], "9 x 20 ua units: every ratio here is a count of units")
+sink("TAIL", P["tail"], "6 x 20 ua units (9 until the lo path was drawn and took 0.3 mw more): every ratio here is a count of units")
 
 s.note("fixed loads")
 sink("CASCODE", 1)
 device("nfet_01v8", "FIXED", "VICM", "CASCODE", "VSS", 4, P["pair_l"], "pair replica: holds the fixed unit at the tail voltage")
 for number in range(P["fixed_diode"]):
-    unit("FIXED", "FIXED", "5 ua a unit, 15 fixed and 3 controlled a side. lvt: a long pfet_01v8 needs 1.3 v at ss" if number == 0 else None)
+    unit("FIXED", "FIXED", "5 ua a unit, 9 fixed and 3 controlled a side. lvt: a long pfet_01v8 needs 1.3 v at ss" if number == 0 else None)
 for side in ("OUTP", "OUTN"):
     for _ in range(P["fixed"]):
         unit(side, "FIXED")
@@ -62,7 +62,7 @@ for side in ("OUTP", "OUTN"):
         unit(side, "LOAD")
 
 s.note("common-mode sense")
-s.res("R3", "OUTP", "SENSE", "VSS", 0.35, P["rcm"], "540 k, 15 x r_out of 36 k")
+s.res("R3", "OUTP", "SENSE", "VSS", 0.35, P["rcm"], "540 k, 10 x r_out of about 51 k")
 s.res("R4", "OUTN", "SENSE", "VSS", 0.35, P["rcm"])
 s.cap("C3", "OUTP", "SENSE", P["ccm"], P["ccm"], "128 ff: zero against the cmfb gate")
 s.cap("C4", "OUTN", "SENSE", P["ccm"], P["ccm"])

@@ -37,10 +37,15 @@ P = dict(
     # ring bias: starving mirrors at l 0.35 in equal fingers (pmos 5.6 um, nmos 2.8 um), so
     # that they stay out of triode at ss, 1.5 v with the drawn wiring and their gate lines
     # charge fast from power-down; 5 x idac a rail (10 fingers against the diode's 2; 4.5
-    # left code 63 at 950 mhz at ss, 85 c), and the nmos branch (mpb, 4 fingers) at twice
-    # idac into a 4-finger diode, 1:5 to each stage: ng, on 39 um2 of stage gates,
-    # rose 30 to 45 ns after en at ss, 85 c, code 0 with one idac (ring_start, scratch)
-    lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=22.4, wn_diode=11.2, wn_stage=28, ln=0.35,
+    # left code 63 at 950 mhz at ss, 85 c). the nmos branch (mpb, 2 fingers) at one idac
+    # into a 2-finger diode, 1:5 to each stage: at twice idac mpb (22.4 um of lvt, vdd
+    # across it at vsg 0 in power-down, about 210 na/um at ff, 85 c) leaked 4.7 ua.
+    # mps, its series switch (lvt pfet, gate enb): an nfet from enb's inverse (eni) has
+    # its source on ng, 0.85 v at ss, 1.5 v, -40 c, so 0.65 v of vgs against a body-biased
+    # vth of about 0.8 v: 2 to 4 um at l 0.25 passed 2 to 3% of idac there (scratch op)
+    lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=11.2, wn_diode=5.6, wn_stage=28, ln=0.35,
+    # mps: two 5/0.75 um fingers; w, l, fingers
+    sw_nbranch=(10, 0.75, 2),
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
     # with 0.42 two of 40 samples fell into the common-mode state after starting at ff,
     # -40 c (ring_start, scratch), and 0.63 was 10% faster at ff but only 4% at ss
@@ -127,14 +132,25 @@ def ring():
            "inverters 1.05 + 0.23, own latch 0.36; drains) and 3.5 ff of drawn wiring, and moves about 0.6 v to trip the next stage")
     s.text(-400, -740, "f = 5 idac / (8 c dv) = 5 x 20 ua / (8 x 20 ff x 0.6 v) = 1.04 ghz at tt; "
            "the 4/0.35 and 2/0.15 um inverters made it 20 ff (2.06 um2) of devices")
-    s.text(-400, -700, "supply: mpd idac + mpb 2 idac + four stages 5 idac = 23 idac, 460 ua at 20 ua "
+    s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 5 idac = 22 idac, 440 ua at 20 ua "
            "(9.25 idac with the landed ring's half-speed mirrors)")
-    s.text(-400, -720, "power-down: mirrors off and every ring node parked high, so no lvt device has vdd across it "
-           "but mpb (11.2 um at l 0.35)")
+    s.text(-400, -720, "power-down: mirrors off and every ring node parked high; mpb's drain floats to vdd behind mps, "
+           "so no lvt device has vdd across it but mps (10 um at l 0.75, stacked on mpb)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
-    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NG", "IDAC", "VDD", "VDD", "twice idac to the nmos diode, so that ng rises fast after en")
-    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS", "nmos diode, 1:5 to each stage, 2.8 um fingers like the stage devices")
+    s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NX", "IDAC", "VDD", "VDD",
+          "one idac to the nmos diode, as mpd: twice idac leaked 4.7 ua in power-down")
+    w, l, nf = P["sw_nbranch"]
+    s.mos("MPS", "pfet_01v8_lvt", w, l, "NG", "ENB", "NX", "VDD",
+          "switch: off in power-down, so that nx floats to vdd and mpb, vsg 0, has no vds. "
+          "enb at 0 running: vsg = v(nx) = v(ng) + drop, 0.85 + 0.2 v at ss, 1.5 v, -40 c, against |vth| "
+          "0.6 v (body at vdd): i = k'/2 (w/l) vov^2 = 25 ua/v2 x 13.3 x 0.45^2 = 67 ua > 48 ua at code 63; "
+          "mpb stays saturated while v(nx) < v(idac) + |vtp| = 0.76 + 0.45 v. "
+          "lvt, not std (|vth| 0.9 v: 32/0.25 um passed 0.7 of idac there); l 0.75 for leakage, "
+          "about 2.7 na/um at ff, 85 c with vdd across it",
+          nf=nf)
+    s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS",
+          "nmos diode, 1:5 to each stage, 2.8 um fingers like the stage devices")
     s.mos("MNU", "nfet_01v8", 0.42, 0.15, "NG", "ENB", "VSS", "VSS", "park: nmos starving off")
     s.mos("MPU", "pfet_01v8", 0.42, 0.25, "IDAC", "ENI", "VDD", "VDD", "park: pmos starving off")
     out = lambda side, k: ("OUT" + side) if k == 4 else side + str(k)

@@ -26,6 +26,8 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **R_cm / r_out of 7.5 at ff.** r_out was 72 kohm with L = 1.5 um loads. With loads at L = 1 um and the pair at L = 0.35 um, r_out is 29 to 40 kohm against 540 kohm of sense resistance.
 
+**The drawn LO path took the active power over 3 mW at tt (rf).** With the LO cells extracted the rf bench gave 3.087 mW at tt (CI on a clean clone of a1d9e9f), against 2.74 mW with the LO cells on their schematics. The supply split, from the same rf settling deck with a 0 V source in each block's supply pin (tt, 200 to 250 ns, scratch): ring 374 uA, buffer 555 uA, mixer core 482 uA, IF amplifier 207 uA, bias 77 uA and IBIAS 20 uA. The ring draws 23 IDAC (five a stage on each rail, IDAC in MPD and two in MPB), and with its drawn wiring it runs 27% slower at one code than its schematic (code 32 at tt: 977 and 972 MHz at -40 and 85 C in lo_trim, against 1342 MHz at 27 C on the schematic in `make lo-settle`), so the band needs more current. Most of the buffer's current charges the core's final drivers, and its cross-coupled pair, which pulls the phases to 50% against the ring's 40.8% duty at VDD/2, costs about 93 uA: without it the buffer drew 464 uA, and at three quarters of its width LOA's duty rose from 50.9 to 52.0% at tt (overlap deck, nominal, scratch), so the pair stays. The IF amplifier's tail is now 6 units of 20 uA instead of 9, with 9 fixed load units a side instead of 15: 151 uA at tt, gain at 10 MHz 25.9, 26.4 and 25.3 dB at tt, ss and ff (27.6, 27.9 and 27.1 dB before), phase margin 57.8 to 68.3 degrees (`signoff sim -j 3 signoff/watnap.toml ifamp` and `cmfb` on a copy of the tree with the new counts). 7 units gave 26.6 dB and 170 uA, which left too little of the power row. The NMOS branch of the ring is back to one IDAC (lo_ring, below).
+
 ## lo_trim_dac, lo_ring, lo_buffer
 
 **The first ring reached 821 MHz at code 63 at ss, 1.5 V, -40 C.** The first cut (starving devices 8/0.5 PMOS and 4/0.5 NMOS, DAC base 40 uA, stand-in bias and load) gave 821 MHz at ss, -40 C, code 63, and 702 and 680 MHz at ff, 1.98 V, code 0, at -40 and 85 C (scratch). Doubling the DAC current gave only 880 MHz, because at 1.5 V the starving devices' saturation voltage took the stages' headroom, not the current. Doubling the starving devices instead gave 1057 MHz. lvt NMOS in the starved rails added 10% at ss but pushed ff, 85 C, code 0 to 952 MHz, above the band, and pfet_01v8_lvt has no device below L = 0.35 um, so the ring stays standard-threshold. At ss the stages are short of headroom rather than starved (the frequency rises only as I^0.22), so the ss-to-ff ratio at code 0 is 0.73, not the 1.35 that a starved ring would give; only the six corner pairs bound the trim range.
