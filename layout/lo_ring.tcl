@@ -23,9 +23,9 @@ set S(mpb) {5.6 0.35}
 set S(mnd) {2.8 0.35}
 set S(mnu) {0.42 0.15}
 set S(mpu) {0.42 0.25}
-# mps: mpb's drain switch (gate enb), two 5/0.75 fingers; 5 um, not 5.6, so that its gate
+# mps: mpb's drain switch (gate enb), two 5/0.5 fingers; 5 um, not 5.6, so that its gate
 # contacts on top clear the row's idac bar
-set S(mps) {5 0.75}
+set S(mps) {5 0.5}
 # mki: one 12/4 finger a corner, 2 x 48 um2
 set S(mki) {12 4}
 # fingers of the mirrors: 5.6 um for every pfet, 2.8 um for every nfet, so that each

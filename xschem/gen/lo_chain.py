@@ -44,8 +44,9 @@ P = dict(
     # its source on ng, 0.85 v at ss, 1.5 v, -40 c, so 0.65 v of vgs against a body-biased
     # vth of about 0.8 v: 2 to 4 um at l 0.25 passed 2 to 3% of idac there (scratch op)
     lp=0.35, wp_diode=11.2, wp_stage=56, wp_nbranch=11.2, wn_diode=5.6, wn_stage=28, ln=0.35,
-    # mps: two 5/0.75 um fingers; w, l, fingers
-    sw_nbranch=(10, 0.75, 2),
+    # mps: two 5/0.5 um fingers; w, l, fingers. at l 0.75 its 0.19 to 0.25 v of drop cost mpb
+    # 11 to 15% of its current at ss, -40 c and put the tt, -40 c band at code 31, by the carry
+    sw_nbranch=(10, 0.5, 2),
     # ring stage: inverters 3/0.35 and 1.5/0.15 (from 4/0.35 and 2/0.15), latch pmos 0.84;
     # with 0.42 two of 40 samples fell into the common-mode state after starting at ff,
     # -40 c (ring_start, scratch), and 0.63 was 10% faster at ff but only 4% at ss
@@ -135,7 +136,7 @@ def ring():
     s.text(-400, -700, "supply: mpd idac + mpb idac + four stages 5 idac = 22 idac, 440 ua at 20 ua "
            "(9.25 idac with the landed ring's half-speed mirrors)")
     s.text(-400, -720, "power-down: mirrors off and every ring node parked high; mpb's drain floats to vdd behind mps, "
-           "so no lvt device has vdd across it but mps (10 um at l 0.75, stacked on mpb)")
+           "so no lvt device has vdd across it but mps (10 um at l 0.5, stacked on mpb)")
     s.mos("MPD", "pfet_01v8_lvt", P["wp_diode"], lp, "IDAC", "IDAC", "VDD", "VDD",
           "lvt: std pfet needs 1.27 v of vsg at ss, -40 c, and the dac lost its compliance")
     s.mos("MPB", "pfet_01v8_lvt", P["wp_nbranch"], lp, "NX", "IDAC", "VDD", "VDD",
@@ -143,11 +144,11 @@ def ring():
     w, l, nf = P["sw_nbranch"]
     s.mos("MPS", "pfet_01v8_lvt", w, l, "NG", "ENB", "NX", "VDD",
           "switch: off in power-down, so that nx floats to vdd and mpb, vsg 0, has no vds. "
-          "enb at 0 running: vsg = v(nx) = v(ng) + drop, 0.85 + 0.2 v at ss, 1.5 v, -40 c, against |vth| "
-          "0.6 v (body at vdd): i = k'/2 (w/l) vov^2 = 25 ua/v2 x 13.3 x 0.45^2 = 67 ua > 48 ua at code 63; "
+          "enb at 0 running: vsg = v(nx) = v(ng) + drop, 0.85 + 0.13 v at ss, 1.5 v, -40 c, against |vth| "
+          "0.6 v (body at vdd): i = k'/2 (w/l) vov^2 = 25 ua/v2 x 20 x 0.45^2 = 100 ua > 48 ua at code 63; "
           "mpb stays saturated while v(nx) < v(idac) + |vtp| = 0.76 + 0.45 v. "
-          "lvt, not std (|vth| 0.9 v: 32/0.25 um passed 0.7 of idac there); l 0.75 for leakage, "
-          "about 2.7 na/um at ff, 85 c with vdd across it",
+          "lvt, not std (|vth| 0.9 v: 32/0.25 um passed 0.7 of idac there); l 0.5 for leakage, "
+          "about 15 na/um at ff, 85 c with vdd across it (0.35: 200 na/um)",
           nf=nf)
     s.mos("MND", "nfet_01v8", P["wn_diode"], ln, "NG", "NG", "VSS", "VSS",
           "nmos diode, 1:5 to each stage, 2.8 um fingers like the stage devices")
