@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
    * - R5
      - An unstarved latch stalls the ring at ff, -40 C, code 0, and is too weak at ss, 85 C, code 63.
      - medium
-     - The latch runs on its stage's starved rails, so its strength tracks the code; a code that does not oscillate counts as 0 MHz in the search. In power-down every ring node is parked at VDD; the wider park device on P1 separates P from N when EN releases the park (corrected after review W2, below).
+     - The latch runs on its stage's starved rails, so its strength tracks the code; a code that does not oscillate counts as 0 MHz in the search. In power-down every ring node is parked at VDD. At EN a start kick (MKI, a 96 um2 nfet whose gate is IDAC and whose source and drain are ENB) pulls IDAC down at once, and the wider park device on P1 breaks the symmetry between P and N (review W2, below).
      - lo_trim at ff, -40 C (code 0 at 770.4 MHz) and ss, 85 C (code 63 at 1076.7 MHz) oscillates. The LO duty is measured at the buffer output (lo_duty); the wake deck shows the ring running 56 ns after EN at tt.
    * - R6
      - The centre tap settled through 25 kohm, 3.5 us to 20 mV at ss, -40 C.
@@ -134,4 +134,39 @@ The first landing (CI at commit 469d6f9) was reviewed by reading its benches, sc
      - medium
      - The current-limited ring and a DAC of base about 21 uA and LSB about 0.68 uA at tt (dac_carry, 40 samples).
      - lo_trim, CI: the largest step inside 880 to 960 MHz is 6.8 to 16.9 MHz over the six pairs (row lo_step, 20 MHz): 6.8 and 8.7 MHz at ss, 11.4 and 14.4 MHz at tt, 12.9 and 16.9 MHz at ff, above the 10 MHz aimed at except at ss. The best code at tt is 12 and 21, below mid code.
+
+Review of the second landing
+----------------------------
+
+The second landing (CI at commit 71fbb4b, only the mixer core drawn) was reviewed by reading the netlists, benches, CI figures and the rf records against the requirements. W1, W2, W3 and W5 are closed here, with the LO path drawn; W4 (the IF amplifier's noise) and W6 and W7 (the RF port in power-down, LO leakage under mismatch) stand open for later work. Figures come from the CI run on a clean clone of commit {CI_COMMIT} (2026-12-25, the mixer core and the three LO cells extracted) unless a ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Closed by
+   * - W1
+     - lo_trim recorded a code that does not oscillate as 0 MHz and printed f_min_mhz = 0, which met lo_code0_below_band.
+     - high
+     - The 0 MHz rule stays inside the trim search; the bench fails when code 0 or code 63 does not oscillate (watnap.trim.range_ends).
+     - tests/test_trim.py: a dead code 0, a dead code 63 and an unmeasured end each fail, and a running ring returns its ends. lo_trim at the six pairs, CI: code 0 at {CODE0}, code 63 at {CODE63}.
+   * - W2
+     - The ring's start from power-down rested on about 1 fF of asymmetry, of the order of the stage devices' mismatch.
+     - high
+     - 40 fixed-seed samples from power-down at code 0, with no .ic, in the rows ring_start_cold (ff, -40 C) and ring_start_hot (tt and ss, 85 C), at most 50 ns from the wake-up budget. The drawn ring started 26 to 46 ns after EN, or not at once at ss, -40 C, so a deterministic start kick was added: MKI, 0.81 pF of gate between IDAC and ENB, pulls IDAC down when ENB falls (design notes, LO layout).
+     - ring_start, CI: {RS_COLD} at ff, -40 C and {RS_HOT} at tt and ss, 85 C over 40 samples each. The datasheet and R5 no longer say that power-down holds P and N apart.
+   * - W3
+     - The overlap bench ran at code 32, held the switch terminals with an ideal source and found the threshold with a 48 um device.
+     - high
+     - Each corner at its band code (48, 26 and 6 at ss, tt and ff), the quad on its IF load and the 100 ohm source through 22 pF a pin, the threshold from a 36 um device; gate_overlap at tt, ss and ff with 40 samples.
+     - overlap, CI: {OVL}. The row's reason quotes the crossing that the bench now reports.
+   * - W5
+     - make deps failed on a Python that the distribution manages.
+     - medium
+     - make deps builds a virtual environment under build/venv, and every make step and CI's benches run its python.
+     - .ci/run on a clean clone with an empty HOME and /usr/bin/python3 first on PATH (the run above): make deps built build/venv and every check ran.
 

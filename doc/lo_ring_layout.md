@@ -1,6 +1,6 @@
 # lo_ring layout
 
-The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. The fifth drawing carried the starving and bias mirrors at l = 0.35 um in half as many fingers as the fourth, each twice as wide, so that the extracted netlist held 120 devices instead of 198. Since then the mirrors carry 5 x IDAC a rail (MT 56/0.35 and MB 28/0.35, ten fingers each) the NMOS branch one IDAC (MPB 11.2/0.35 and MND 5.6/0.35, two fingers each) through MPS, a series switch (pfet_01v8_lvt, two fingers of 5/0.75 um, gate ENB) that opens MPB's drain in power-down, and MKI, the start kick (nfet_01v8, two fingers of 12/4 um), sits in the two empty corners west of the p tap strip: 132 extracted devices, the schematic's 55 with parallel fingers merged. At twice IDAC, MPB (22.4 um of lvt at l 0.35, VDD across it at Vsg 0 in power-down) leaked 4.7 uA at ff, 1.98 V, 85 C; behind MPS its drain floats to VDD. The stage cores and their links are as in the fourth drawing. It signs off.
+The four-stage current-starved ring and its bias mirrors, drawn by `layout/lo_ring.tcl` in Magic from the kit's device generators. `make build/layout/lo_ring.gds` writes the GDS (never committed); `signoff run signoff/lo_ring.toml -j 2` checks DRC, LVS and extraction and runs benches/lo_ring_freq.sp at every corner. The fifth drawing carried the starving and bias mirrors at l = 0.35 um in half as many fingers as the fourth, each twice as wide, so that the extracted netlist held 120 devices instead of 198. Since then the mirrors carry 5 x IDAC a rail (MT 56/0.35 and MB 28/0.35, ten fingers each) the NMOS branch one IDAC (MPB 11.2/0.35 and MND 5.6/0.35, two fingers each) through MPS, a series switch (pfet_01v8_lvt, two fingers of 5/0.5 um, gate ENB) that opens MPB's drain in power-down, and MKI, the start kick (nfet_01v8, two fingers of 12/4 um), sits in the two empty corners west of the p tap strip: 132 extracted devices, the schematic's 55 with parallel fingers merged. At twice IDAC, MPB (22.4 um of lvt at l 0.35, VDD across it at Vsg 0 in power-down) leaked 4.7 uA at ff, 1.98 V, 85 C; behind MPS its drain floats to VDD. The stage cores and their links are as in the fourth drawing. It signs off.
 
 ![lo_ring layout](lo_ring_layout.png)
 
@@ -16,7 +16,7 @@ Picture: `klayout -b -r layout/render.py -rd gds=build/layout/lo_ring.gds -rd pn
 | latch | two local-interconnect jumpers in the channel, P to m's gate and N to l's gate |
 | links | each output leaves on metal 2 from its latch nfet's drain column and lands on the next stage's a or b gate pad, with metal 3 tracks between the rows. The 3 to 4 link is the 1 to 2 link turned through 180 degrees; the twist 4 to 1 crosses once. Link lengths, risers included, run from 4.0 um (P2, N2) to 8.0 um (N1, P3) |
 | starving devices | MT (10 fingers of 5.6 um) in a row over each row of cores, from 0.45 um off the middle outward, drains on the TOP bar (metal 2); MB (10 fingers of 2.8 um) beside each core on the outer side, from 6.2 um off the middle outward, its gate bar where the 1.4 um fingers had it and its diffusion up past the core's nfets; its drains on a metal 2 bar across it, down by a via onto the end of the core's BOT column, its sources on a metal 2 strap to the outer p tap strip |
-| bias | MPD (2 fingers of 5.6 um) west of MT1 and MPB (2 fingers of 5.6 um) west of MT4, on the same n tap and IDAC bars as the MTs. MPS (2 fingers of 5/0.75 um) 0.4 um west of MPB in the same row, well and n tap; its fingers are 5 um, not 5.6, so that its gate contacts, joined on metal 1, clear the row's IDAC bar by 0.33 um. MPB's drain (NX) runs on metal 2 to MPS's outer columns; MPS's middle column (NG) goes down on metal 3 to MB4's gate bar, landing between two of its columns. ENB reaches MPS's gate on metal 3: the line between MNU and MND (x = -16 um) is drawn on south past MKI and turns east under the IDAC bar. MPU east of MT2. MND (2 fingers of 2.8 um; its even columns NG, joined to the gates on top, the odd ones VSS on a bar under it) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
+| bias | MPD (2 fingers of 5.6 um) west of MT1 and MPB (2 fingers of 5.6 um) west of MT4, on the same n tap and IDAC bars as the MTs. MPS (2 fingers of 5/0.5 um) 0.4 um west of MPB in the same row, well and n tap; its fingers are 5 um, not 5.6, so that its gate contacts, joined on metal 1, clear the row's IDAC bar by 0.33 um. MPB's drain (NX) runs on metal 2 to MPS's outer columns; MPS's middle column (NG) goes down on metal 3 to MB4's gate bar, landing between two of its columns. ENB reaches MPS's gate on metal 3: the line between MNU and MND (x = -16 um) is drawn on south past MKI and turns east under the IDAC bar. MPU east of MT2. MND (2 fingers of 2.8 um; its even columns NG, joined to the gates on top, the odd ones VSS on a bar under it) and MNU west of the west p tap strip, on metal 2 to a stub of MB1's gate bar |
 | start kick | MKI, one finger of 12/4 um in each west corner, west of the p tap strip and 0.27 um off it, over MND and MNU (north) and under them (south), where the drawing without it left about 4.7 x 12.6 um empty on each side. Its gate head lies on the row's IDAC bar, drawn on west across the strip; both diffusion columns join on a metal 1 ENB bar on the side toward the axis. The north bar is on the ENB pin's metal 1; the south one comes up to it on metal 3, 1.3 um west of MND's VSS bar. The diffusion reaches 0.3 um further west than MNU, which is all the cell grew |
 | taps and wells | an n tap row between each row's pfets and its MTs, a p tap row (local interconnect) on the axis, and p tap strips at both outer edges, as tall as the MBs; the west one runs on north and south beside MKI, to 0.45 um short of the IDAC bars. The nwell covers the cores (to 5.4 um off the middle) from their pfets up to the n tap row, and the rows of mirrors from the n tap row out: none over the MBs, whose diffusion now reaches above the cores' nwell edge |
 | ENI | from the park gates up a metal 3 line over the TOP riser, along the row over the TOP bar, and down a metal 4 trunk 2.5 um east of MT2 (x = 9 um), which also takes MPU's gate |
@@ -64,7 +64,7 @@ This is wiring alone; MKI's own gate capacitance, about 0.81 pF in inversion, is
 
 ## The power-down switch
 
-From `signoff run signoff/lo_ring.toml -j 2 --out build/h_ring2/own` (its netlists/lo_ring.spice), each net summed over its couplings, against the drawing with MPB at four fingers and no MPS (the table above):
+From `signoff run signoff/lo_ring.toml -j 2` with MPS at l 0.75 (its netlists/lo_ring.spice), each net summed over its couplings, against the drawing with MPB at four fingers and no MPS (the table above):
 
 | net | with MPS | before |
 |---|---|---|
@@ -76,15 +76,15 @@ From `signoff run signoff/lo_ring.toml -j 2 --out build/h_ring2/own` (its netlis
 
 NG loses MPB's two drain columns and the short metal 2 bar; ENB gains the metal 3 run to MPS's gate, 12 um of it over the substrate beside MKI.
 
-Macro power-down current at ff, 1.98 V, 85 C (`signoff sim signoff/watnap.toml pd --corner ff --out build/h_ring2/pd`): 0.210 uA, against 4.905 uA with MPB at twice IDAC and no switch (`--out build/h_ring2/pd_base`) and 0.18 uA with MPB removed. The 0.03 uA over the latter is MPS, which now has VDD across it; a scratch operating point put it at 27 nA (10/0.75 um of lvt stacked on MPB).
+Macro power-down current at ff, 1.98 V, 85 C (`signoff sim signoff/watnap.toml pd --corner ff`): 0.288 uA with MPS at l 0.5 and 0.210 uA at l 0.75, against 4.905 uA with MPB at twice IDAC and no switch and 0.18 uA with MPB removed. The rest over the latter is MPS, which has VDD across it in power-down: an lvt pfet leaks about 15 nA/um there at l 0.5 and 200 nA/um at l 0.35.
 
 ## Status
 
-With MPS: `signoff run signoff/lo_ring.toml -j 2 --out build/h_ring2/own`: SIGNOFF PASS. DRC passes (Magic full rules and KLayout), LVS passes (55 devices, 7 ports), pex passes. ring_reach is 1420.0, 1076.5 and 1612.9 MHz at tt, ss and ff (at least 960), from 1452.7, 1109.3 and 1646.0 without MPS: the switch's 0.2 V drop costs MPB that much of its drain voltage and, at l 0.35, about 11% of its current, so the stages' NMOS rail is weaker. The duty at OUTP is 46.7 to 47.0%.
+With MPS at l 0.5: `signoff run signoff/lo_ring.toml -j 2`, 2026-12-25: SIGNOFF PASS. DRC passes (Magic full rules and KLayout), LVS passes (55 devices, 7 ports), pex passes. ring_reach is 1428.2, 1084.6 and 1620.9 MHz at tt, ss and ff (at least 960), at the DAC's code-63 current of 54.6 uA; without MPS it was 1452.7, 1109.3 and 1646.0 MHz, and with MPS at l 0.75 1420.0, 1076.5 and 1612.9 MHz. The switch's drop, 0.19 to 0.25 V at l 0.75 at ss, -40 C, takes that much of MPB's drain voltage, and at l 0.35 MPB loses current with it (11 to 15% at l 0.75), so the stages' NMOS rail is weaker. Four fingers of MPS at l 0.5, for half the drop, do not fit west of MPB (they ran into the ENB line and MKI's corner: DRC and LVS failed).
 
-Start from power-down on the whole LO path, 40 samples (`signoff sim -j 4 signoff/watnap.toml ring_start --out build/h_ring2/rs`): ff, -40 C 2.74 to 3.40 ns (ring_start_cold); tt and ss, 85 C 3.85 to 9.86 ns (ring_start_hot); both rows are met (at most 50 ns). Nominal at ss, -40 C (`signoff sim signoff/watnap.toml ring_start --corner ss --samples 0 --out build/h_ring2/rs_ss`): the bench fails, fewer than five full-swing periods in its 56 ns; the same deck with NG, NX and IDAC saved (scratch) shows the first full swing at the switch gate about 40 ns after EN, against 15.9 ns with MPB at twice IDAC. NG, charged by one IDAC at code 0 instead of two, is at 0.24 V 10 ns after EN and reaches 0.65 V about 38 ns after it.
+Start from power-down on the whole LO path, 40 samples with MPS at l 0.75 (`signoff sim -j 4 signoff/watnap.toml ring_start`): ff, -40 C 2.74 to 3.40 ns (ring_start_cold); tt and ss, 85 C 3.85 to 9.86 ns (ring_start_hot); both rows are met (at most 50 ns). Nominal at ss, -40 C (`signoff sim signoff/watnap.toml ring_start --corner ss --samples 0`): the bench fails, fewer than five full-swing periods in its 56 ns; the same deck with NG, NX and IDAC saved (scratch) shows the first full swing at the switch gate about 40 ns after EN, against 15.9 ns with MPB at twice IDAC. NG, charged by one IDAC at code 0 instead of two, is at 0.24 V 10 ns after EN and reaches 0.65 V about 38 ns after it.
 
-The LO at the band (`signoff sim -j 3 signoff/watnap.toml lo_trim --corner tt,ff --at temp=-40 --out build/h_ring2/trim`): tt, -40 C band at code 31, 913.6 MHz, duty 50.2%, largest step 26.0 MHz (32 to 33, the 3u steps above the carry), which misses lo_step (at most 20 MHz); ff, -40 C band at code 11, 914.6 MHz, step 16.7 MHz, duty 50.1%. Without MPS: tt code 27, 917.6 MHz, step 11.25 MHz, duty 50.7%; ff code 9, 918.5 MHz, step 18.1 MHz, duty 50.4%. The slower ring moved tt's band up to the carry. Open.
+The LO at the band with MPS at l 0.75 (`signoff sim -j 3 signoff/watnap.toml lo_trim --corner tt,ff --at temp=-40`): tt, -40 C band at code 31, 913.6 MHz, duty 50.2%, largest step 26.0 MHz (32 to 33, a 3u step above the carry), over lo_step's 20 MHz; ff, -40 C band at code 11, 914.6 MHz, step 16.7 MHz. Without MPS: tt code 27, 917.6 MHz, step 11.25 MHz, duty 50.7%; ff code 9, 918.5 MHz, step 18.1 MHz. At l 0.5 (`signoff sim -j 2 signoff/watnap.toml lo_trim --corner tt,ss --at temp=-40`): tt, -40 C band at code 30, 918.0 MHz, step 19.1 MHz (31 to 32), duty 50.4%; ss, -40 C band at code 50, 911.3 MHz, step 11.3 MHz, duty 47.6%, under lo_duty's 48% (48.3% without MPS). The whole circuit's figures are in the README.
 
 Before MPS, with MPB at twice IDAC:
 
