@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
      - The search counts right after each trim step, while the starving bias settles; a decaying error can reject the right code.
      - medium
      - Wait at least 1 us after enable and after every code change before counting; the logic bench's ring model settles as slowly as the simulated ring.
-     - freq_search waits 40 REFCLK cycles (1.25 us) after reset and after every code change, and the logic bench checks the start of every count. ``make lo-settle`` steps the code from 32 to 16 and from 16 to 48 in a running ring: within 0.1% 18.5 to 24.5 ns after the step at ss, tt and ff, time constants 4.0 to 7.0 ns (doc/freq_search.md). The bench's ring model takes 8 ns; it passes up to 300 ns and fails from 1 us (scratch runs of the same bench).
+     - freq_search waits 40 REFCLK cycles (1.25 us) after reset and after every code change, and the logic bench checks the start of every count. ``make lo-settle`` steps the code from 32 to 16 and from 16 to 48 in a running ring: within 0.1% 18.5 to 24.5 ns after the step at ss, tt and ff, time constants 4.0 to 7.0 ns, on the schematics before the LO path was drawn (doc/freq_search.md; not repeated on the drawn cells). The bench's ring model takes 8 ns; it passes up to 300 ns and fails from 1 us (scratch runs of the same bench).
 
 The IBIAS compliance that stood open here is review row V3 below.
 
@@ -138,7 +138,7 @@ The first landing (CI at commit 469d6f9) was reviewed by reading its benches, sc
 Review of the second landing
 ----------------------------
 
-The second landing (CI at commit 71fbb4b, only the mixer core drawn) was reviewed by reading the netlists, benches, CI figures and the rf records against the requirements. W1, W2, W3 and W5 are closed here, with the LO path drawn; W4 (the IF amplifier's noise) and W6 and W7 (the RF port in power-down, LO leakage under mismatch) stand open for later work. Figures come from the CI run on a clean clone of commit {CI_COMMIT} (2026-12-25, the mixer core and the three LO cells extracted) unless a ``signoff sim`` run is named.
+The second landing (CI at commit 71fbb4b, only the mixer core drawn) was reviewed by reading the netlists, benches, CI figures and the rf records against the requirements. W1, W2, W3 and W5 are closed here, with the LO path drawn; W4 (the IF amplifier's noise) and W6 and W7 (the RF port in power-down, LO leakage under mismatch) stand open for later work. Figures come from the CI run on a clean clone of commit 3c315f6 (2026-12-25, the mixer core and the three LO cells extracted) unless a ``signoff sim`` run is named.
 
 .. list-table::
    :header-rows: 1
@@ -153,17 +153,17 @@ The second landing (CI at commit 71fbb4b, only the mixer core drawn) was reviewe
      - lo_trim recorded a code that does not oscillate as 0 MHz and printed f_min_mhz = 0, which met lo_code0_below_band.
      - high
      - The 0 MHz rule stays inside the trim search; the bench fails when code 0 or code 63 does not oscillate (watnap.trim.range_ends).
-     - tests/test_trim.py: a dead code 0, a dead code 63 and an unmeasured end each fail, and a running ring returns its ends. lo_trim at the six pairs, CI: code 0 at {CODE0}, code 63 at {CODE63}.
+     - tests/test_trim.py: a dead code 0, a dead code 63 and an unmeasured end each fail, and a running ring returns its ends. lo_trim at the six pairs, CI: code 0 at 346.4 to 808.4 MHz, code 63 at 972.2 to 1809.4 MHz, every one oscillating.
    * - W2
      - The ring's start from power-down rested on about 1 fF of asymmetry, of the order of the stage devices' mismatch.
      - high
      - 40 fixed-seed samples from power-down at code 0, with no .ic, in the rows ring_start_cold (ff, -40 C) and ring_start_hot (tt and ss, 85 C), at most 50 ns from the wake-up budget. The drawn ring started 26 to 46 ns after EN, or not at once at ss, -40 C, so a deterministic start kick was added: MKI, 0.81 pF of gate between IDAC and ENB, pulls IDAC down when ENB falls (design notes, LO layout).
-     - ring_start, CI: {RS_COLD} at ff, -40 C and {RS_HOT} at tt and ss, 85 C over 40 samples each. The datasheet and R5 no longer say that power-down holds P and N apart.
+     - ring_start, CI: 2.63 to 3.18 ns at ff, -40 C and 3.66 to 9.71 ns at tt and ss, 85 C over 40 samples each. The datasheet and R5 no longer say that power-down holds P and N apart.
    * - W3
      - The overlap bench ran at code 32, held the switch terminals with an ideal source and found the threshold with a 48 um device.
      - high
      - Each corner at its band code (48, 26 and 6 at ss, tt and ff), the quad on its IF load and the 100 ohm source through 22 pF a pin, the threshold from a 36 um device; gate_overlap at tt, ss and ff with 40 samples.
-     - overlap, CI: {OVL}. The row's reason quotes the crossing that the bench now reports.
+     - overlap, CI: no overlap in any of the 120 samples (gate_overlap 0 ps), with at least 21.7, 30.1 and 17.6 ps of dead time at tt, ss and ff, the gates crossing at 0.17 to 0.64 V. The row's reason quotes the crossing that the bench now reports.
    * - W5
      - make deps failed on a Python that the distribution manages.
      - medium

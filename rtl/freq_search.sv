@@ -20,7 +20,7 @@
 // The nearest-code decision compares two such counts, so it can pick the
 // wrong one of two adjacent codes only when their distances from 915 MHz
 // differ by less than 2 MHz, and then it costs less than 2 MHz. Near the
-// band the steps are 3.4 to 17 MHz (20 MHz at most, row lo_step), so the
+// band the steps are 5.5 to 19.1 MHz (20 MHz at most, row lo_step), so the
 // reported LO lies within half a step plus 2 MHz of 915 MHz: 12 MHz for a
 // 20 MHz step, inside the 902 to 928 MHz row. A window of 128 cycles (2 MHz
 // a count, 4 MHz cost) would leave 14 MHz and miss the row at a 20 MHz step.

@@ -26,7 +26,7 @@ Every figure in this datasheet comes from simulation, on the schematics of the b
 |---|---|
 | mixer_core | four nfet_01v8_lvt switches of 36 um and their final LO inverters, skewed so that each phase turns off before the other turns on; drawn in Magic |
 | if_load | R_L of about 144 ohm differential in res_high_po, split at a centre tap that sets the switch common mode, and C_L of about 10 pF |
-| if_amp | MIM-coupled NMOS pair with PMOS loads and a common-mode loop, about 27 dB at 10 MHz into 0.5 pF a side |
+| if_amp | MIM-coupled NMOS pair with PMOS loads and a common-mode loop, about 26 dB at 10 MHz into 0.5 pF a side |
 | lo_ring, lo_trim_dac | four pseudo-differential current-starved stages with cross-coupled latches; a six-bit current DAC sets the starving current |
 | lo_buffer | one inverter chain a phase with a cross-coupled pair that centres the phases |
 | bias | mirrors IBIAS, makes V_MCM through a source follower and every other bias, and parks every node in power-down |
@@ -65,26 +65,26 @@ The corners of the tables below are tt (typical devices, 1.8 V, 27 C), ss (slow 
 
 ## Characteristics
 
-Every figure in this section comes from one CI run (`.ci/run`, that is `signoff run` on signoff/watnap.toml and signoff/mixer_core.toml) on a clean clone of commit 18758d3, 2026-12-25. The Netlist column says whether the mixer core was simulated from its extracted layout or the blocks from their schematics; model marks the block-LO model. Gain, S11 and the model's agreement are at the best trim code with the IF at 10 MHz. Where a row is judged at both temperature ends, the two figures are given as -40 C / 85 C.
+Every figure in this section comes from one CI run (`.ci/run`, that is `signoff run` on every configuration in signoff/) on a clean clone of commit 3c315f6, 2026-12-25. The mixer core and the LO path (lo_trim_dac, lo_ring, lo_buffer) are drawn, and every bench that holds them simulates their extracted netlists; the Netlist column says which blocks were extracted and which ran from their schematics; model marks the block-LO model. Gain, S11 and the model's agreement are at the best trim code with the IF at 10 MHz. Where a row is judged at both temperature ends, the two figures are given as -40 C / 85 C.
 
 ### Specification
 
 | Row | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| Transducer gain, 100 ohm source to the IF load (dB) | rf | core extracted | at least -9 | -5.30 | -5.45 | -5.34 |
-| Transducer gain, stretch (dB) | rf | core extracted | at least -7 | -5.30 | -5.45 | -5.34 |
-| S11 against 100 ohm (dB) | rf | core extracted | at most -8 | -19.3 | -10.5 | -23.7 |
-| LO at the best code (MHz) | lo_trim | core extracted | 902 to 928 | 909.5 / 918.1 | 917.1 / 915.4 | 911.0 / 921.4 |
-| LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core extracted | at least 928 | | 1023.0 / 956.2 | |
-| Wake-up from EN, worse of codes 0 and 63 (ns) | wake | schematic | at most 1000 | 231.8 | 147.3 | 378.5 |
-| Power-down current (uA) | pd | schematic | at most 1 at ff | | | 0.179 |
-| Active power (mW) | rf | core extracted | at most 3 at tt | 2.74 | 1.89 | 3.47 |
-| Model transducer gain against the transistors (dB) | model | model and core extracted | at most 1.5 | 0.063 | 0.032 | 0.070 |
-| Double-sideband noise figure, estimate, stretch (dB) | noise | model and schematic | at most 12 | 26.7 | 26.3 | 27.7 |
-| Conversion gain, EMF to IF output (dB) | rf | core extracted | at least 10 at tt, 6 elsewhere | 17.7 | 18.3 | 16.6 |
-| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 61.9 | 71.9 | 60.2 |
+| Transducer gain, 100 ohm source to the IF load (dB) | rf | core and LO extracted | at least -9 | -5.34 | -5.43 | -5.37 |
+| Transducer gain, stretch (dB) | rf | core and LO extracted | at least -7 | -5.34 | -5.43 | -5.37 |
+| S11 against 100 ohm (dB) | rf | core and LO extracted | at most -8 | -21.1 | -12.5 | -24.5 |
+| LO at the best code (MHz) | lo_trim | core and LO extracted | 902 to 928 | 918.0 / 912.1 | 911.3 / 916.2 | 911.5 / 908.9 |
+| LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core and LO extracted | at least 928 | | 980.8 / 954.2 | |
+| Wake-up from EN, worse of codes 0 and 63 (ns) | wake | core and LO extracted | at most 1000 | 228.6 | 162.7 | 339.6 |
+| Power-down current (uA) | pd | LO extracted | at most 1 at ff | | | 0.288 |
+| Active power (mW) | rf | core and LO extracted | at most 3 at tt | 2.93 | 1.99 | 3.72 |
+| Model transducer gain against the transistors (dB) | model | model, core and LO extracted | at most 1.5 | 0.065 | 0.037 | 0.067 |
+| Double-sideband noise figure, estimate, stretch (dB) | noise | model and .noise | at most 12 | 27.1 | 26.6 | 28.2 |
+| Conversion gain, EMF to IF output (dB) | rf | core and LO extracted | at least 10 at tt, 6 elsewhere | 16.0 | 16.8 | 14.8 |
+| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 59.8 | 68.3 | 57.8 |
 | Search bench failures; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
-| Worst slack at the slow and fast Liberty corners (ns); route violations | logic_flow | routed | at least 0; 0 | 0.145, 0.157; 0 | | |
+| Worst slack at the slow and fast Liberty corners (ns); route violations | logic_flow | routed | at least 0; 0 | 0.144, 0.157; 0 | | |
 
 ### Design rows
 
@@ -93,35 +93,36 @@ Every figure in this section comes from one CI run (`.ci/run`, that is `signoff 
 | Mixer core alone, bench LO, transducer gain (dB) | core (mixer_core) | extracted | at least -9 | -5.38 | -5.53 | -5.42 |
 | Mixer core alone, S11 (dB) | core | extracted | at most -8 | -24.1 | -10.1 | -24.2 |
 | Both switch pairs conducting, bench LO (ps) | core | extracted | at most 5 | 0 | 0 | 0 |
-| Both switch gates above threshold, real LO, 40 samples (ps) | overlap | core extracted | at most 5 at ff | | | 0 |
-| S11 at ss, with 2 dB of margin (dB) | rf | core extracted | at most -10 | | -10.5 | |
-| Conversion gain at tt, with margin (dB) | rf | core extracted | at least 11.5 | 17.7 | | |
-| LO at code 0 (MHz) | lo_trim | core extracted | at most 880 | 744 / 710 | 597 / 604 | 848 / 776 |
-| LO at code 63 (MHz) | lo_trim | core extracted | at least 960 | 1356 / 1200 | 1078 / 985 | 1511 / 1311 |
-| LO at mid code 32, reported (MHz) | lo_trim | core extracted | | 1120 / 1001 | 894 / 848 | 1245 / 1086 |
-| Largest step between codes in 880 to 960 MHz (MHz) | lo_trim | core extracted | at most 20 | 14.4 / 11.4 | 8.7 / 6.8 | 16.9 / 12.9 |
-| LO duty at the buffer (%) | lo_trim | core extracted | 48 to 52 | 51.7 / 51.6 | 50.7 / 51.8 | 50.9 / 51.4 |
-| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | schematic | 0.1 to 2 | 0.42 to 1.27 | | |
-| Prescaler output periods not exactly 8 LO periods, code 63 | lo_prescaler | core extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Both switch gates above threshold, real LO at the band code, 40 samples (ps) | overlap | core and LO extracted | at most 5 | 0 | 0 | 0 |
+| Time from EN to the first full-swing LO period, code 0, 40 samples, greatest (ns) | ring_start | core and LO extracted | at most 50 | 85 C: 4.50 | 85 C: 9.71 | -40 C: 3.18 |
+| S11 at ss, with 2 dB of margin (dB) | rf | core and LO extracted | at most -10 | | -12.5 | |
+| Conversion gain at tt, with margin (dB) | rf | core and LO extracted | at least 11.5 | 16.0 | | |
+| LO at code 0 (MHz) | lo_trim | core and LO extracted | at most 880 | 537 / 631 | 346 / 456 | 728 / 808 |
+| LO at code 63 (MHz) | lo_trim | core and LO extracted | at least 960 | 1463 / 1336 | 1028 / 972 | 1809 / 1626 |
+| LO at mid code 32, reported (MHz) | lo_trim | core and LO extracted | | 947 / 957 | 648 / 714 | 1207 / 1170 |
+| Largest step between codes in 880 to 960 MHz (MHz) | lo_trim | core and LO extracted | at most 20 | 19.1 / 14.6 | 11.3 / 7.7 | 16.9 / 13.3 |
+| LO duty at the buffer (%) | lo_trim | core and LO extracted | 48 to 52 | 50.4 / 50.8 | **47.6** / 49.8 | 50.2 / 50.9 |
+| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | DAC extracted | 0.1 to 2 | 0.58 to 1.34 | | |
+| Prescaler output periods not exactly 8 LO periods, code 63 | lo_prescaler | core and LO extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | IBIAS headroom below VDD (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
-| IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 27.6 | 27.9 | 27.1 |
-| IF amplifier low-frequency gain (dB) | ifamp | schematic | at least 30 | 33.2 | 32.6 | 33.3 |
+| IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 25.9 | 26.4 | 25.3 |
+| IF amplifier low-frequency gain (dB) | ifamp | schematic | at least 30 | 33.4 | 32.9 | 33.4 |
 
-Active power at ss and ff is given for reference; the specification sets it at tt alone. The prescaler divides code 63's LO of 985 to 1511 MHz down to 123 to 189 MHz. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run: a dropped digit in an IF coupling capacitor (if_amp_gain), C_L of the IF load at a hundredth of its value (core_s11), one switch's gate on the wrong phase in the layout (LVS), and the search without its comparison with the next code up (logic_bench).
+The LO duty at ss, -40 C (bold) misses its row and stands in signoff/pending; the design notes give the cause. Active power at ss and ff is given for reference; the specification sets it at tt alone. The prescaler divides code 63's LO of 972 to 1809 MHz down to a frequency eight times lower. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run: a dropped digit in an IF coupling capacitor (if_amp_gain), C_L of the IF load at a hundredth of its value (core_s11), one switch's gate on the wrong phase in the layout (LVS), and the search without its comparison with the next code up (logic_bench).
 
 ### Other figures
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| Best trim code, LO in the whole circuit (MHz) | rf | 16, 918.5 | 35, 917.3 | 13, 921.3 |
+| Best trim code, LO in the whole circuit (MHz) | rf | 27, 911.7 | 50, 911.3 | 7, 908.4 |
 | R_L, differential (ohm) | rf | 144.2 | 159.5 | 127.2 |
-| C_L, differential (pF) | model | 10.1 | 11.4 | 9.0 |
+| C_L, differential (pF) | model | 10.1 | 11.4 | 8.9 |
 | Switch on-resistance, gate at VDD (ohm) | model | 23.3 | 26.7 | 22.3 |
 | Switch common mode V_MCM (V) | model | 0.252 | 0.224 | 0.256 |
-| Input impedance, transistors (ohm) | model | 118.6 - j14.3 | 181.3 - j25.3 | 104.7 - j12.2 |
-| Wake-up at code 0: tap, IF common mode, LO (ns) | wake | 231.8, 132.7, 63.5 | 147.3, 128.9, 68.8 | 378.5, 134.6, 62.6 |
-| Search rail within 5% of VDD after CAL; rail reset released (ns) | lo_prescaler | 0.72, 11.2 / 0.80, 13.8 | 1.27, 29.7 / 1.27, 28.1 | 0.58, 7.5 / 0.64, 9.6 |
-| LO period jitter, estimate (fs) | noise | 1789 | 2002 | 1827 |
+| Input impedance, transistors (ohm) | model | 112.7 - j13.2 | 157.9 - j20.9 | 100.7 - j11.7 |
+| Wake-up at code 0: tap, IF common mode, LO (ns) | wake | 228.6, 158.2, 72.8 | 148.3, 162.7, 76.1 | 339.6, 142.4, 70.5 |
+| Search rail within 5% of VDD after CAL; rail reset released (ns), -40 C / 85 C | lo_prescaler | 0.72, 11.2 / 0.80, 13.8 | 1.27, 29.7 / 1.27, 28.1 | 0.58, 7.5 / 0.64, 9.6 |
+| LO period jitter, estimate (fs) | noise | 1834 | 2845 | 1405 |
 
 ## Gain and match
 
@@ -133,9 +134,9 @@ The transducer gain is nearly flat over the corners because the switch conductan
 
 ![LO frequency against trim code at the six corner and temperature pairs](trim_curve.png)
 
-The LO frequency rises monotonically with the trim code. At every process corner and both temperature ends, code 0 lies below 880 MHz and code 63 above 960 MHz, and adjacent codes near the band are at most 17 MHz apart, so that some code lies in 902 to 928 MHz.
+The LO frequency rises monotonically with the trim code. At every process corner and both temperature ends, code 0 lies below 880 MHz and code 63 above 960 MHz, and adjacent codes near the band are at most 19.1 MHz apart, so that some code lies in 902 to 928 MHz. The DAC is segmented: a step of u below code 32 and of 3u above it, with the base current at code 0 (doc/lo_trim_dac_layout.md), since the band lies near code 10 at ff and near code 50 at ss.
 
-To find the code, raise EN and then CAL with REFCLK running. The header opens the search's rail within 1.3 ns, the rail reset releases the logic 7.5 to 30 ns after CAL, and the logic holds its own reset for four REFCLK edges more. It bisects the trim word from code 32 and then compares the last code below 915 MHz with the next one up, counting the prescaled LO for 8 us after a wait of 1.25 us at each code, so that the starving bias has settled (it settles to 0.1% within 25 ns of a code step). CAL_DONE rises 56 to 74 us after CAL, with CODE holding the code whose LO is nearest 915 MHz; where two codes lie within 2 MHz of the same distance from 915 MHz, the count's resolution, either may be reported. Store CODE while CAL_DONE is high, drop CAL, and drive the code on TRIM from then on; CODE and CAL_DONE fall about 10 ns after CAL (at ss, the slowest case). The search's details are in doc/freq_search.md.
+To find the code, raise EN and then CAL with REFCLK running. The header opens the search's rail within 1.3 ns, the rail reset releases the logic 7.5 to 30 ns after CAL, and the logic holds its own reset for four REFCLK edges more. It bisects the trim word from code 32 and then compares the last code below 915 MHz with the next one up, counting the prescaled LO for 8 us after a wait of 1.25 us at each code, so that the starving bias has settled (on the schematics it settled to 0.1% within 25 ns of a code step; `make lo-settle` now runs the drawn cells and was not rerun since they were drawn). CAL_DONE rises 56 to 74 us after CAL, with CODE holding the code whose LO is nearest 915 MHz; where two codes lie within 2 MHz of the same distance from 915 MHz, the count's resolution, either may be reported. Store CODE while CAL_DONE is high, drop CAL, and drive the code on TRIM from then on; CODE and CAL_DONE fall about 10 ns after CAL (at ss, the slowest case). The search's details are in doc/freq_search.md.
 
 ## Wake-up and power-down
 
@@ -145,9 +146,9 @@ With EN low, the IBIAS current gated off and CAL low, every node is parked at a 
 
 | Corner | Wake-up, code 0 / code 63 (ns) | Power-down current (uA) |
 |---|---|---|
-| tt | 231.8 / 186.5 | |
-| ss | 147.3 / 133.2 | |
-| ff | 378.5 / 268.0 | 0.179 |
+| tt | 228.6 / 176.2 | |
+| ss | 162.7 / 161.8 | |
+| ff | 339.6 / 224.9 | 0.288 |
 
 The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it. A 0.15 um pfet_01v8 that is off with VDD across it leaks about 44 nA/um at that corner, so the wide PMOS devices that are, the final LO drivers and the gates of the search rail on VDD, are pfet_01v8_hvt. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
 
@@ -174,34 +175,37 @@ At each corner the model bench runs its own trim search, one transient of the bi
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate, made by the bench noise at each corner. The quad's own noise comes from the model: the source's noise, switched by the block LO, arrives at the IF whole, folded from every odd harmonic, and the conducting switches add their own, scaled by the noise-to-resistance ratio that .noise of one switch in the extracted core gives (0.76 to 0.81). The IF load and amplifier are run in .noise behind the quad's average Thevenin resistance, and the load's resistor noise is checked to be present. The LO's period jitter, from .noise of the ring's starving current, is about 1.8 to 2.0 ps and takes under 0.001 dB of the wanted signal; the ring's own stage devices are not in that estimate. The quad alone estimates about 2 dB; the IF amplifier's input pair and its gate bias resistors set the rest.
+ngspice has no periodic noise analysis, so the noise figure is an estimate, made by the bench noise at each corner. The quad's own noise comes from the model: the source's noise, switched by the block LO, arrives at the IF whole, folded from every odd harmonic, and the conducting switches add their own, scaled by the noise-to-resistance ratio that .noise of one switch in the extracted core gives (0.76 to 0.81). The IF load and amplifier are run in .noise behind the quad's average Thevenin resistance, and the load's resistor noise is checked to be present. The LO's period jitter, from .noise of the ring's starving current, is 1834 fs at tt and takes under 0.001 dB of the wanted signal; the ring's own stage devices are not in that estimate. The quad alone estimates about 2 dB; the IF amplifier's input pair and its gate bias resistors set the rest.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Quad's average Thevenin resistance (ohm) | 174.3 | 218.0 | 166.5 |
+| Quad's average Thevenin resistance (ohm) | 169.6 | 193.3 | 164.0 |
 | Switch noise resistance over on-resistance | 0.785 | 0.813 | 0.763 |
-| IF chain's noise referred to the source EMF (nV/sqrt(Hz)) | 28.6 | 26.4 | 34.3 |
-| Noise figure of the quad alone, DSB (dB) | 1.87 | 2.03 | 1.84 |
-| Noise figure, DSB (dB) | 26.7 | 26.3 | 27.7 |
+| IF chain's noise referred to the source EMF (nV/sqrt(Hz)) | 29.5 | 25.8 | 35.9 |
+| Noise figure of the quad alone, DSB (dB) | 1.89 | 2.02 | 1.84 |
+| Noise figure, DSB (dB) | 27.1 | 26.6 | 28.2 |
 
-The stretch row of 12 dB is not met. With no LNA the IF amplifier's noise, about 13 nV/sqrt(Hz) at its input, follows a passive gain of about -5 dB, and it would have to fall to about 2 nV/sqrt(Hz), some thirty times less noise power and so roughly thirty times the input pair's transconductance, several mA, to reach 12 dB; the macro has 0.26 mW left of its 3 mW at tt.
+The stretch row of 12 dB is not met. The IF amplifier's tail now runs at 120 uA instead of 180 uA, so that the drawn LO path fits the 3 mW row. With no LNA the IF amplifier's noise, about 13 nV/sqrt(Hz) at its input, follows a passive gain of about -5 dB, and it would have to fall to about 2 nV/sqrt(Hz), some thirty times less noise power and so roughly thirty times the input pair's transconductance, several mA, to reach 12 dB; the macro has 0.07 mW left of its 3 mW at tt.
 
 ## Layout
 
-![The drawn mixer core](mixer_core_layout.png)
+![The drawn mixer core](mixer_core_layout.png) ![The drawn ring](lo_ring_layout.png)
 
-The mixer core is 19.07 x 37.37 um: the four switches in a cross-quad with the two phases' final drivers mirrored north and south, inside a guard ring (doc/mixer_core_layout.md). It is clean in DRC (Magic and the kit's KLayout deck) and in LVS (netgen), and every bench that holds it simulates its extracted netlist, capacitance only. The other analog blocks are schematics with estimated wire loads. The search logic is routed by the kit's stock OpenROAD flow on sky130hd (about 120 x 120 um, doc/freq_search.md).
+![The drawn trim DAC](lo_trim_dac_layout.png) ![The drawn LO buffer](lo_buffer_layout.png)
+
+Four cells are drawn in Magic, each clean in DRC (Magic and the kit's KLayout deck) and in LVS (netgen), and every bench that holds them simulates their extracted netlists, capacitance only. The mixer core is 19.07 x 37.37 um: the four switches in a cross-quad with the two phases' final drivers mirrored north and south, inside a guard ring (doc/mixer_core_layout.md). The ring (1006.5 um²) has its four stages in a 2 x 2 fold, so that every stage drives the same wiring, with the starving mirrors beside them on common gate lines (doc/lo_ring_layout.md). The trim DAC (1338.6 um²) is a 6 x 7 array of one unit current source, common-centroid inside a ring of dummies (doc/lo_trim_dac_layout.md). The LO buffer (242.5 um²) draws its two phases as mirror images about the cross-coupled pair (doc/lo_buffer_layout.md). Wiring between the blocks, and the bias, IF load, IF amplifier, prescaler and search supply, are schematics with estimated wire loads until the macro is assembled. The search logic is routed by the kit's stock OpenROAD flow on sky130hd (about 120 x 120 um, doc/freq_search.md).
 
 ## Using the macro in a schematic
 
-xschem/watnap.sym is the macro's symbol, with the pins above. It netlists an instance of `watnap` and an `.include` of build/netlist/watnap_macro.spice, which `make macro` writes: the leaf netlists and the top level in one file. The mixer core in that file is its schematic; `signoff extract signoff/mixer_core.toml mixer_core` writes its extracted netlist, which the benches use. The search logic has no transistor view in SPICE: its subcircuit there is its load while its rail is off (its leakage and its input pins), which is all that a simulation with CAL low needs.
+xschem/watnap.sym is the macro's symbol, with the pins above. It netlists an instance of `watnap` and an `.include` of build/netlist/watnap_macro.spice, which `make macro` writes: the leaf netlists and the top level in one file. The four drawn cells in that file are their schematics, which carry no wiring; `signoff extract signoff/CELL.toml CELL` writes a drawn cell's extracted netlist, which the benches use. The LO runs some 30% faster on the schematics than on the extracted cells, so a simulation of the macro from that file places the band at lower codes than the figures above. The search logic has no transistor view in SPICE: its subcircuit there is its load while its rail is off (its leakage and its input pins), which is all that a simulation with CAL low needs.
 
 ## Not met
 
-Every binding row of the specification is met at every corner, and both configurations end SIGNOFF PASS. One stretch row is not met:
+Every binding row of the specification is met at every corner. watnap ends SIGNOFF OPEN and the four drawn cells SIGNOFF PASS. Two rows are not met, and both stand in signoff/pending:
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Double-sideband noise figure, an estimate from the model and .noise | at most 12 dB | 26.3 dB at ss (26.7 dB at tt) | the IF amplifier's input noise after a passive mixer with no LNA; see Noise above |
+| LO duty at the buffer, a row of the design review | 48 to 52% | 47.65% at ss, -40 C (48.25% before the power-down fix) | the ring's NMOS branch runs through MPS, the switch that keeps it from leaking 4.7 uA in power-down, and its drop weakens the NMOS starving rail at 1.5 V (doc/design-notes.md, LO layout) |
+| Double-sideband noise figure, an estimate from the model and .noise | at most 12 dB | 26.6 dB | the IF amplifier's input noise after a passive mixer with no LNA; see Noise above |
 
-Stretch rows are printed and gate nothing. The other stretch row, an extracted transducer gain of at least -7 dB, is met with -5.45 dB at worst.
+Stretch rows are printed and gate nothing. The other stretch row, an extracted transducer gain of at least -7 dB, is met with -5.43 dB at worst.

@@ -127,9 +127,11 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 
 **The segmented DAC with equal copies still stepped 22.2 MHz at ff, -40 C (lo_step), so copy B now has twice copy A's weight.** The step at the band is u / I_band, and I_band is set by the ring (about 11.9 uA at ff, -40 C, code 7, where u was 4.2% of it), so only a smaller u helps, and the upper half must then carry more to keep code 63's reach at ss, 85 C. The DAC gives I = I_base + u m + b5 (M + 2u m): steps of u below code 32 and 3u above, u at 0.8 of the former (0.375, 0.333 and 0.411 uA at tt, ss and ff against 0.374, 0.344 and 0.400 aimed at), M = 33u, and code 63 at I_base + 126u (54.6, 48.3 and 60.3 uA). The unit is 0.86/3.28 um and 30 of them sit in a 6 x 7 array (1338.6 um2, NBIAS's gate 95.7 um2 against 93.8). One 0.42/3.28 um device for 2u carried 0.54 of the unit at ff (the narrow-width effect, with no narrower device to draw), so bit 1 of copy A and bit 0 of copy B are 0.42/3.54 um. Copy B's bit 4 (8 units, 12 uA at tt) through one series switch pair left its units at 0.457 V at ss, 1.5 V, -40 C, code 63, so it has two pairs in parallel (0.503 V against a saturation voltage of 0.169 V). The drawing first broke poly spacing where the outer rows' dummies meet their gate bars, and the NBIAS trunk's via enclosure; the bars were lowered and the trunk extended (`signoff run signoff/lo_trim_dac.toml -j 3`, 2026-12-25: SIGNOFF PASS, carry 0.69 to 1.57 LSB over 120 samples). On the LO path the step at ff, -40 C is 18.1 MHz at code 9, code 63 at ss, 85 C 979.6 MHz and code 0 at ff, 85 C 820.8 MHz (`signoff sim -j 3 signoff/watnap.toml lo_trim --corner ff,ss --at temp=-40,85 --samples 0`). The 10 MHz step aimed at is out of reach of six bits: the ring runs about 1.6 times faster at ff than at ss, 85 C at one current and the DAC's own current moves by about 20% between them, so codes 0 to 63 must span a current ratio of about 7 (8.4 to 60 uA at ff, 6.2 to 48 uA at ss). A geometric DAC over that ratio steps 3.1% of current a code, and with d ln f / d ln I of 0.5 to 0.6 near the band that is 1.6 to 1.9% of frequency, 15 to 17 MHz at 915 MHz; 10 MHz takes about 7 bits.
 
+**The LO on the drawn path against the schematic LO (lo_trim, six pairs).** On the schematics with estimated wiring (CI on a clean clone of 71fbb4b) code 0 ran at 744.0, 709.6, 597.3, 604.2, 848.1 and 776.0 MHz and code 63 at 1356.0, 1200.4, 1078.1, 985.0, 1510.7 and 1310.9 MHz at tt -40 C, tt 85 C, ss -40 C, ss 85 C, ff -40 C and ff 85 C, with best codes 12, 21, 35, 45, 4 and 13 and steps of 6.8 to 16.9 MHz. On the drawn path (CI on a clean clone of 3c315f6) code 0 runs at 536.7, 631.0, 346.4, 455.7, 728.3 and 808.4 MHz and code 63 at 1463.3, 1335.8, 1027.5, 972.2, 1809.4 and 1626.1 MHz, with the largest steps 19.1, 14.6, 11.3, 7.7, 16.9 and 13.3 MHz. The ratio of code 63 to code 0 grew from 1.6 to 1.8 to 2.0 to 3.0 because the DAC's current span grew from 2.75 to 7.4 (a base of 7.4 uA against 21 uA at tt), which the drawn ring's wider spread over the corners needs; the ring itself, with its wiring of 3.3 to 3.9 fF an output against the estimate of 0.6 fF, runs about 27% slower at one code than its schematic, and it carries 5 IDAC a rail against 4.5 to make up for it. The best code at tt sits at 27 to 30, against 12 and 21, within 16 codes of mid code as aimed.
+
 **The drawn ring started too late from power-down (ring_start, tt, ss and ff).** From EN the start was a chain: NBIAS rose on its mirror gates over 15 to 20 ns, then the DAC's code-0 current (about 6 uA at ss) pulled IDAC down from VDD, where MPU parks it, by 0.4 to 0.6 V across 0.6 pF of starving-mirror gates, and only then did MPB raise NG. On the drawn ring with MPB and MND at four fingers the first low of the switch gate came 39.0, 26.2, 46.4, 35.3 and 43.5 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C and ss 85 C, too late for five full periods by 56 ns at tt -40 C and ss 85 C, and at ss -40 C there was no full swing at all (ring_start, nominal, on the drawing without MKI, scratch). MKI, an nfet_01v8 of 96 um2 (two fingers of 12/4 um) with its gate on IDAC and source and drain on ENB, now kicks IDAC: ENB falls by VDD at EN and, once the channel inverts, takes 8.4 fF/um2 x 96 um2 = 0.81 pF of charge against IDAC's 0.6 pF, so IDAC drops to 0.92 V within 3 ns at ss, -40 C (from 1.5 V) and the stages run before NBIAS and the DAC have settled. In operation it is 0.81 pF more from IDAC to VSS. The first full-swing period now comes 1.80, 1.84, 2.86, 2.57, 15.88 and 4.97 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C (`signoff sim -j 3 --samples 0 signoff/watnap.toml ring_start --corner tt,ss,ff --at temp=-40,85`, with the 1.06/3.38 um DAC unit), and at most 2.16, 3.08 and 5.98 ns over 40 samples at ff -40 C, tt 85 C and ss 85 C (`signoff sim -j 3 signoff/watnap.toml ring_start`, the same tree). ss, -40 C is left to NG, which MPB charges: 0.37 V 5 ns after EN and 0.64 V 10 ns after it. The fingers are short because the kick has to pass through the inversion layer from the diffusion to the middle of the gate; the kit's models are quasi-static and do not see it. With BSIM4's transient NQS model switched on for MKI alone (trnqsmod = 1, scratch, ss -40 C), the same area at l 4 started in 5.8 ns and at l 20 in 7.6 ns, against 15.7 and 16.0 ns quasi-static: the quasi-static figures that ring_start reports are the slower ones.
 
-**The ring's NMOS branch leaked 4.7 uA in power-down (pd, ff).** With the LO path drawn the macro drew 4.91 uA with EN low at ff, 1.98 V, 85 C (CI on a clean clone of a1d9e9f; 0.18 uA before), against the 1 uA row. A 0 V source in each block's supply pin put 4.73 uA in the ring, and deleting devices from a copy of the extracted netlist found MPB: IDAC is parked at VDD and NG at VSS, so the NMOS branch's lvt pfet (22.4/0.35 um) had VDD across it at a V_SG of 0, about 210 nA/um at ff, 85 C (4.91 uA with it, 0.18 uA without; scratch). An lvt pfet of 11.2 um leaks 2.27 uA there at l 0.35, 0.17 uA at l 0.5 and 0.04 uA at l 0.7 (scratch op), so a longer MPB alone would have put the NMOS branch off MPD's ratio at the corners. MPB is back to one IDAC (11.2 um, MND 5.6 um), which also saves one IDAC of active power, and MPS, an lvt pfet with its gate on ENB, sits between MPB's drain and NG: in power-down MPB's drain floats to VDD and MPS takes the voltage. An nfet switch from ENI was tried first: with its source on NG, 0.85 V at ss, 1.5 V, -40 C, it has 0.65 V of V_GS against a body-biased threshold near 0.8 V, and 2 to 4 um passed only 2 to 3% of IDAC (scratch op). At two 5/0.75 um fingers the macro drew 0.21 uA at ff (`signoff sim signoff/watnap.toml pd --corner ff`) and the ring started within 3.4 ns of EN at ff, -40 C and 9.9 ns at ss, 85 C in 40 samples (`signoff sim -j 4 signoff/watnap.toml ring_start`), against 2.2 and 5.9 ns with twice the branch current, but MPS dropped 0.19 to 0.25 V at ss, -40 C, and MPB at l 0.35 lost 11 to 15% of its current with its drain voltage: the tt, -40 C band moved from code 27 to 31, beside the DAC's carry, and the 32 to 33 step (3u) of 26.0 MHz fell inside 880 to 960 MHz (lo_trim, tt and ff, -40 C). At l 0.5 the drop is about two thirds as large and power-down is 0.29 uA: the tt, -40 C band is at code 30 with a largest step of 19.1 MHz, but at ss, -40 C the duty is 47.6%, under lo_duty's 48% (48.3% before; `signoff sim -j 2 signoff/watnap.toml lo_trim --corner tt,ss --at temp=-40`). Four fingers at l 0.5 do not fit beside MPB in the drawing as it stands. A switch that leaves MPB its drain voltage, for example in a row of its own beside MND with room for four fingers or more, is the next step, and the ss, -40 C start (about 40 ns at code 0, NG charged by one IDAC) wants a kick on NG like MKI's on IDAC.
+**The ring's NMOS branch leaked 4.7 uA in power-down (pd, ff).** With the LO path drawn the macro drew 4.91 uA with EN low at ff, 1.98 V, 85 C (CI on a clean clone of a1d9e9f; 0.18 uA before), against the 1 uA row. A 0 V source in each block's supply pin put 4.73 uA in the ring, and deleting devices from a copy of the extracted netlist found MPB: IDAC is parked at VDD and NG at VSS, so the NMOS branch's lvt pfet (22.4/0.35 um) had VDD across it at a V_SG of 0, about 210 nA/um at ff, 85 C (4.91 uA with it, 0.18 uA without; scratch). An lvt pfet of 11.2 um leaks 2.27 uA there at l 0.35, 0.17 uA at l 0.5 and 0.04 uA at l 0.7 (scratch op), so a longer MPB alone would have put the NMOS branch off MPD's ratio at the corners. MPB is back to one IDAC (11.2 um, MND 5.6 um), which also saves one IDAC of active power, and MPS, an lvt pfet with its gate on ENB, sits between MPB's drain and NG: in power-down MPB's drain floats to VDD and MPS takes the voltage. An nfet switch from ENI was tried first: with its source on NG, 0.85 V at ss, 1.5 V, -40 C, it has 0.65 V of V_GS against a body-biased threshold near 0.8 V, and 2 to 4 um passed only 2 to 3% of IDAC (scratch op). At two 5/0.75 um fingers the macro drew 0.21 uA at ff (`signoff sim signoff/watnap.toml pd --corner ff`) and the ring started within 3.4 ns of EN at ff, -40 C and 9.9 ns at ss, 85 C in 40 samples (`signoff sim -j 4 signoff/watnap.toml ring_start`), against 2.2 and 5.9 ns with twice the branch current, but MPS dropped 0.19 to 0.25 V at ss, -40 C, and MPB at l 0.35 lost 11 to 15% of its current with its drain voltage: the tt, -40 C band moved from code 27 to 31, beside the DAC's carry, and the 32 to 33 step (3u) of 26.0 MHz fell inside 880 to 960 MHz (lo_trim, tt and ff, -40 C). At l 0.5 the drop is about two thirds as large and power-down is 0.29 uA: the tt, -40 C band is at code 30 with a largest step of 19.1 MHz, but at ss, -40 C the duty is 47.6%, under lo_duty's 48% (48.3% before; `signoff sim -j 2 signoff/watnap.toml lo_trim --corner tt,ss --at temp=-40`). Four fingers at l 0.5 do not fit beside MPB in the drawing as it stands. In the CI run on a clean clone of 3c315f6 the lowest of 40 lo_max samples at ss, 1.5 V, 85 C is 954.2 MHz (962.8 MHz before MPS), 2 MHz under the 956 MHz aimed at, and active power is 2.93 mW at tt. A switch that leaves MPB its drain voltage, for example in a row of its own beside MND with room for four fingers or more, is the next step, and the ss, -40 C start (about 40 ns at code 0, NG charged by one IDAC) wants a kick on NG like MKI's on IDAC.
 
 ## mixer_core, if_load
 

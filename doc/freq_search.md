@@ -21,7 +21,7 @@
 
 Each count takes 9.28 us (the wait, the window and a cycle to decide). Seven counts bring CAL_DONE 65 us after reset; eight when no bit is kept (74 us) and six when every bit is (56 us), in the bench.
 
-**Window.** `WINDOW` = 256 REFCLK cycles = 8 us holds f_LO / 8 x 8 us = f_LO x 1 us edges of lo_div: the count reads the LO in MHz, and 915 MHz is the count 915. One count is 1 MHz of LO. The decision between two adjacent codes compares two counts, each within one count, so it can go the wrong way only when their distances from 915 MHz differ by less than 2 MHz, and then it costs less than 2 MHz. Near the band the steps are 3.4 to 17 MHz (lo_trim; the lo_step row allows 20 MHz), so the reported LO lies within half a step plus 2 MHz of 915 MHz: at most 12 MHz for a 20 MHz step, inside 902 to 928 MHz. A 128-cycle window (2 MHz a count) would allow 14 MHz, outside the band at a 20 MHz step. Steps above 2 MHz also keep the bisection consistent: at most one code lies within one count of 915 MHz, so the best code is always r or r + 1.
+**Window.** `WINDOW` = 256 REFCLK cycles = 8 us holds f_LO / 8 x 8 us = f_LO x 1 us edges of lo_div: the count reads the LO in MHz, and 915 MHz is the count 915. One count is 1 MHz of LO. The decision between two adjacent codes compares two counts, each within one count, so it can go the wrong way only when their distances from 915 MHz differ by less than 2 MHz, and then it costs less than 2 MHz. Near the band the steps are 5.5 to 19.1 MHz (lo_trim in CI at 3c315f6; the lo_step row allows 20 MHz), so the reported LO lies within half a step plus 2 MHz of 915 MHz: at most 12 MHz for a 20 MHz step, inside 902 to 928 MHz. A 128-cycle window (2 MHz a count) would allow 14 MHz, outside the band at a 20 MHz step. Steps above 2 MHz also keep the bisection consistent: at most one code lies within one count of 915 MHz, so the best code is always r or r + 1.
 
 **Timing.** The LO-domain counter keeps each bit's flip in a register set a cycle early (one AND of at most five flags and bits), so every path in that domain is at most two gates; the REFCLK domain has a cycle each for the Gray-to-binary chain, the subtraction and the decision. The flow's Liberty corners are ss at 1.40 V and -40 C (the slowest ss view at or below the 1.5 V rail less its header's drop) and ff at 1.95 V and 100 C, with lo_div timed at 200 MHz against its 189 MHz maximum.
 
@@ -50,7 +50,7 @@ The routed block, rendered from build/flow/results/sky130hd/freq_search/base/6_f
 
 ## The bench
 
-`tb/freq_search_tb.sv` runs the RTL against `tb/ring_model.sv` for every curve of `tests/cases/ring_curves.txt`: the six corner and temperature pairs that lo_trim measured (CI run of commit de01302, read by `tests/cases/make_ring_curves.py`; `make ring-curves` rewrites it from a new run), interpolated linearly between measured codes, and 90 seeded copies scaled or shifted so that the code nearest 915 MHz falls at 42 different codes, 0 and 63 included, and beyond both ends. Each result must lie no more than 2 MHz (the quantisation above) farther from 915 MHz than the code that an exhaustive search over the curve finds, a tie to the lower code; results within that margin that differ from it are listed as near codes. The bench also checks that the search ends within 100 us, that CODE and CAL_DONE then hold for 50 us, that every count starts at least 1 us after a code change and after reset, and that the LO-domain counter steps by one on every lo_div edge.
+`tb/freq_search_tb.sv` runs the RTL against `tb/ring_model.sv` for every curve of `tests/cases/ring_curves.txt`: the six corner and temperature pairs that lo_trim measured on the drawn LO path with the DAC at its present segments and the ring's NMOS branch at twice IDAC (`signoff sim -j 5 signoff/watnap.toml lo_trim --corner tt,ss,ff --at temp=-40,85` at commit 1a76b17, read by `tests/cases/make_ring_curves.py`; `make ring-curves` rewrites it from a new run, and was not rerun after the power-down switch moved the bands by one to three codes), interpolated linearly between measured codes, and 90 seeded copies scaled or shifted so that the code nearest 915 MHz falls at 42 different codes, 0 and 63 included, and beyond both ends. Each result must lie no more than 2 MHz (the quantisation above) farther from 915 MHz than the code that an exhaustive search over the curve finds, a tie to the lower code; results within that margin that differ from it are listed as near codes. The bench also checks that the search ends within 100 us, that CODE and CAL_DONE then hold for 50 us, that every count starts at least 1 us after a code change and after reset, and that the LO-domain counter steps by one on every lo_div edge.
 
 The ring model moves to each new code's frequency as a first-order exponential with a time constant of 8 ns: the slowest fitted figure of the settling sweep, 7.02 ns at ff, rounded up. With it the model reaches 0.1% 40 ns after the 32-to-16 step at ff, where the simulated ring took 24.5 ns. The bench still passes with a time constant of 300 ns, and fails 2 curves at 1 us and 18 at 2 us (scratch runs of the same bench with `+tau_ns`), so the 1.25 us wait has a margin of about a hundred against the ring.
 
@@ -58,7 +58,7 @@ The ring model moves to each new code's frequency as a first-order exponential w
 
 ## Settling of the LO after a trim step
 
-`make lo-settle` (sweeps/lo_settle.toml, deck benches/lo_settle.sp) runs bias, DAC, ring, buffer and mixer core from their schematics, steps the trim word from 32 to 16 at 500 ns and from 16 to 48 at 1100 ns (each bit through 1 kohm, 100 ps edges), and reads each period at the switch gate.
+`make lo-settle` (sweeps/lo_settle.toml, deck benches/lo_settle.sp) runs bias from its schematic and the DAC, ring, buffer and mixer core from their extracted netlists (before they were drawn, from their schematics), steps the trim word from 32 to 16 at 500 ns and from 16 to 48 at 1100 ns (each bit through 1 kohm, 100 ps edges), and reads each period at the switch gate.
 
 | Corner | Code 32 (MHz) | Code 16 | Code 48 | 32 to 16: to 1%, to 0.1%, tau | 16 to 48: to 1%, to 0.1%, tau |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The ring model moves to each new code's frequency as a first-order exponential w
 | tt, 1.8 V, 27 C | 1058.6 | 918.9 | 1175.2 | 10.7 ns, 22.8 ns, 6.86 ns | 11.3 ns, 20.7 ns, 6.07 ns |
 | ff, 1.98 V, 85 C | 1088.9 | 949.5 | 1209.7 | 11.8 ns, 24.5 ns, 7.02 ns | 12.6 ns, 23.3 ns, 5.02 ns |
 
-`signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt --out build/lo_settle` and `signoff sim sweeps/lo_settle.toml lo_settle --corner ff --out build/lo_settle_ff`, 2026-12-25 (schematic). The time constant is fitted to the error between 20% of the step and 0.05% of the frequency.
+`signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt --out build/lo_settle` and `signoff sim sweeps/lo_settle.toml lo_settle --corner ff --out build/lo_settle_ff`, 2026-12-25, on the schematics before the LO path was drawn; the sweep was not repeated on the drawn cells, whose IDAC node now carries MKI's 0.81 pF as well. The time constant is fitted to the error between 20% of the step and 0.05% of the frequency.
 
 ![LO settling after a trim step](lo_settle.png)
 

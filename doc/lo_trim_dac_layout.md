@@ -39,7 +39,7 @@ Run: `signoff run signoff/lo_trim_dac.toml -j 3 --out build/h_dac2/run`, 2026-12
 | pex | 160.8 fF of wiring |
 | spec dac_monotonic | 0.693 to 1.429, 0.702 to 1.568 and 0.670 to 1.335 LSB at tt, ss and ff over 40 samples each (0.1 to 2) |
 
-The bench is `benches/lo_trim_dac_carry.sp`. It feeds NBIAS from the bias block's 4 / 1 diode on 20 uA and loads IDAC with the ring's mirror input: the 11.2 / 0.35 lvt diode in two fingers and its 22.4 / 0.35 branch in four, into the 11.2 / 0.35 nmos diode in four fingers. Only the diode sets IDAC's voltage. The bench measures codes 0, 15, 16, 31, 32, 47, 48 and 63, and the LSB is the span over 63, 2u here. Figures over the 40 samples of the same run (least, mean, greatest):
+The bench is `benches/lo_trim_dac_carry.sp`. It feeds NBIAS from the bias block's 4 / 1 diode on 20 uA and loads IDAC with the ring's mirror input: the 11.2 / 0.35 lvt diode in two fingers and its 11.2 / 0.35 branch in two, into the 5.6 / 0.35 nmos diode in two fingers (the run below had the branch at 22.4 / 0.35 in four fingers into an 11.2 / 0.35 diode, as the ring had then). Only the diode sets IDAC's voltage. The bench measures codes 0, 15, 16, 31, 32, 47, 48 and 63, and the LSB is the span over 63, 2u here. Figures over the 40 samples of the same run (least, mean, greatest):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -88,7 +88,7 @@ The schematic writes every unit as its own device, as drawn. Above code 0 the tw
 
 ## In the LO path
 
-`signoff sim -j 3 signoff/watnap.toml lo_trim --corner ff,ss --at temp=-40,85 --samples 0 --out build/h_dac2/lo_trim`, 2026-12-25. This is the trim search on bias, this DAC, the ring, the buffer and the mixer core, with the drawn cells extracted and bias from its schematic, without mismatch. tt was not run.
+`signoff sim -j 3 signoff/watnap.toml lo_trim --corner ff,ss --at temp=-40,85 --samples 0 --out build/h_dac2/lo_trim`, 2026-12-25. This is the trim search on bias, this DAC, the ring, the buffer and the mixer core, with the drawn cells extracted and bias from its schematic, without mismatch, on the ring before its power-down switch (MPB at twice IDAC). tt was not run. The whole circuit's figures on the present ring are in the README.
 
 | | ff, -40 C | ff, 85 C | ss, -40 C | ss, 85 C |
 |---|---|---|---|---|
