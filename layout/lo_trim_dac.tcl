@@ -213,16 +213,13 @@ lappend pins T5 $xgm
 # onto their trunks
 set x $xg(4)
 lassign [swdev SC4B 1 [expr {$x - 2.0}] {S -}] xgc4b srcs
-R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
-via2 [lindex $srcs 0] $yo; lappend ty(B4) $yo
+bar $srcs [lindex $trunk(B4) 0]; via2 [lindex $trunk(B4) 0] $yo; lappend ty(B4) $yo
 lassign [swdev SB4B 1 [expr {$x - 1.0}] {- D}] xgb4b srcs
 lassign [swdev SA4 1 $x {S D}] xga srcs
-R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
-via2 [lindex $srcs 0] $yo; lappend ty(A4) $yo
+bar $srcs $trunk(A4); via2 $trunk(A4) $yo; lappend ty(A4) $yo
 lassign [swdev SB4A 1 [expr {$x + 1.0}] {D -}] xgb srcs
 lassign [swdev SC4A 1 [expr {$x + 2.0}] {- S}] xgc srcs
-R m2 [expr {[lindex $srcs 0] - 0.2}] [expr {$yo - 0.15}] [expr {[lindex $srcs 0] + 0.2}] [expr {$yo + 0.15}]
-via2 [lindex $srcs 0] $yo
+bar $srcs [lindex $trunk(B4) 1]; via2 [lindex $trunk(B4) 1] $yo
 # bx4b and bx4a on m1
 R m1 [expr {$x - 1.78}] [expr {$ys - 0.115}] [expr {$x - 1.22}] [expr {$ys + 0.115}]
 R m1 [expr {$x + 1.22}] [expr {$ys - 0.115}] [expr {$x + 1.78}] [expr {$ys + 0.115}]
