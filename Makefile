@@ -108,7 +108,8 @@ plots: deps
 	python3 doc/plots/datasheet.py
 
 # frequency settling after a trim step in a running ring at ss, tt and ff;
-# not in CI (about 6 minutes a corner); the ring model of the logic bench
+# not in CI (about 6 minutes a corner on the schematics, not yet timed on the
+# drawn cells); the ring model of the logic bench
 # takes the slowest corner's time constant (doc/design-notes.md)
 lo-settle: deps netlists layout
 	signoff sim -j 2 sweeps/lo_settle.toml lo_settle --corner ss,tt,ff --out build/lo_settle

@@ -144,7 +144,7 @@ def ring():
     w, l, nf = P["sw_nbranch"]
     s.mos("MPS", "pfet_01v8_lvt", w, l, "NG", "ENB", "NX", "VDD",
           "switch: off in power-down, so that nx floats to vdd and mpb, vsg 0, has no vds. "
-          "enb at 0 running: vsg = v(nx) = v(ng) + drop, 0.85 + 0.13 v at ss, 1.5 v, -40 c, against |vth| "
+          "enb at 0 running: vsg = v(nx) = v(ng) + drop, 0.85 + about 0.13 v (scaled from 0.19 to 0.25 v at l 0.75) at ss, 1.5 v, -40 c, against |vth| "
           "0.6 v (body at vdd): i = k'/2 (w/l) vov^2 = 25 ua/v2 x 20 x 0.45^2 = 100 ua > 48 ua at code 63; "
           "mpb stays saturated while v(nx) < v(idac) + |vtp| = 0.76 + 0.45 v. "
           "lvt, not std (|vth| 0.9 v: 32/0.25 um passed 0.7 of idac there); l 0.5 for leakage, "

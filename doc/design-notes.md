@@ -131,7 +131,7 @@ At tt the ring reaches 902.7 MHz at 31.0 uA, where attempt 3 needed about 41.5 u
 
 **The drawn ring started too late from power-down (ring_start, tt, ss and ff).** From EN the start was a chain: NBIAS rose on its mirror gates over 15 to 20 ns, then the DAC's code-0 current (about 6 uA at ss) pulled IDAC down from VDD, where MPU parks it, by 0.4 to 0.6 V across 0.6 pF of starving-mirror gates, and only then did MPB raise NG. On the drawn ring with MPB and MND at four fingers the first low of the switch gate came 39.0, 26.2, 46.4, 35.3 and 43.5 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C and ss 85 C, too late for five full periods by 56 ns at tt -40 C and ss 85 C, and at ss -40 C there was no full swing at all (ring_start, nominal, on the drawing without MKI, scratch). MKI, an nfet_01v8 of 96 um2 (two fingers of 12/4 um) with its gate on IDAC and source and drain on ENB, now kicks IDAC: ENB falls by VDD at EN and, once the channel inverts, takes 8.4 fF/um2 x 96 um2 = 0.81 pF of charge against IDAC's 0.6 pF, so IDAC drops to 0.92 V within 3 ns at ss, -40 C (from 1.5 V) and the stages run before NBIAS and the DAC have settled. In operation it is 0.81 pF more from IDAC to VSS. The first full-swing period now comes 1.80, 1.84, 2.86, 2.57, 15.88 and 4.97 ns after EN at ff -40 C, ff 85 C, tt -40 C, tt 85 C, ss -40 C and ss 85 C (`signoff sim -j 3 --samples 0 signoff/watnap.toml ring_start --corner tt,ss,ff --at temp=-40,85`, with the 1.06/3.38 um DAC unit), and at most 2.16, 3.08 and 5.98 ns over 40 samples at ff -40 C, tt 85 C and ss 85 C (`signoff sim -j 3 signoff/watnap.toml ring_start`, the same tree). ss, -40 C is left to NG, which MPB charges: 0.37 V 5 ns after EN and 0.64 V 10 ns after it. The fingers are short because the kick has to pass through the inversion layer from the diffusion to the middle of the gate; the kit's models are quasi-static and do not see it. With BSIM4's transient NQS model switched on for MKI alone (trnqsmod = 1, scratch, ss -40 C), the same area at l 4 started in 5.8 ns and at l 20 in 7.6 ns, against 15.7 and 16.0 ns quasi-static: the quasi-static figures that ring_start reports are the slower ones.
 
-**The ring's NMOS branch leaked 4.7 uA in power-down (pd, ff).** With the LO path drawn the macro drew 4.91 uA with EN low at ff, 1.98 V, 85 C (CI on a clean clone of a1d9e9f; 0.18 uA before), against the 1 uA row. A 0 V source in each block's supply pin put 4.73 uA in the ring, and deleting devices from a copy of the extracted netlist found MPB: IDAC is parked at VDD and NG at VSS, so the NMOS branch's lvt pfet (22.4/0.35 um) had VDD across it at a V_SG of 0, about 210 nA/um at ff, 85 C (4.91 uA with it, 0.18 uA without; scratch). An lvt pfet of 11.2 um leaks 2.27 uA there at l 0.35, 0.17 uA at l 0.5 and 0.04 uA at l 0.7 (scratch op), so a longer MPB alone would have put the NMOS branch off MPD's ratio at the corners. MPB is back to one IDAC (11.2 um, MND 5.6 um), which also saves one IDAC of active power, and MPS, an lvt pfet with its gate on ENB, sits between MPB's drain and NG: in power-down MPB's drain floats to VDD and MPS takes the voltage. An nfet switch from ENI was tried first: with its source on NG, 0.85 V at ss, 1.5 V, -40 C, it has 0.65 V of V_GS against a body-biased threshold near 0.8 V, and 2 to 4 um passed only 2 to 3% of IDAC (scratch op). At two 5/0.75 um fingers the macro drew 0.21 uA at ff (`signoff sim signoff/watnap.toml pd --corner ff`) and the ring started within 3.4 ns of EN at ff, -40 C and 9.9 ns at ss, 85 C in 40 samples (`signoff sim -j 4 signoff/watnap.toml ring_start`), against 2.2 and 5.9 ns with twice the branch current, but MPS dropped 0.19 to 0.25 V at ss, -40 C, and MPB at l 0.35 lost 11 to 15% of its current with its drain voltage: the tt, -40 C band moved from code 27 to 31, beside the DAC's carry, and the 32 to 33 step (3u) of 26.0 MHz fell inside 880 to 960 MHz (lo_trim, tt and ff, -40 C). At l 0.5 the drop is about two thirds as large and power-down is 0.29 uA: the tt, -40 C band is at code 30 with a largest step of 19.1 MHz, but at ss, -40 C the duty is 47.6%, under lo_duty's 48% (48.3% before; `signoff sim -j 2 signoff/watnap.toml lo_trim --corner tt,ss --at temp=-40`). Four fingers at l 0.5 do not fit beside MPB in the drawing as it stands. In the CI run on a clean clone of 3c315f6 the lowest of 40 lo_max samples at ss, 1.5 V, 85 C is 954.2 MHz (962.8 MHz before MPS), 2 MHz under the 956 MHz aimed at, and active power is 2.93 mW at tt. A switch that leaves MPB its drain voltage, for example in a row of its own beside MND with room for four fingers or more, is the next step, and the ss, -40 C start (about 40 ns at code 0, NG charged by one IDAC) wants a kick on NG like MKI's on IDAC.
+**The ring's NMOS branch leaked 4.7 uA in power-down (pd, ff).** With the LO path drawn the macro drew 4.91 uA with EN low at ff, 1.98 V, 85 C (CI on a clean clone of a1d9e9f; 0.18 uA before), against the 1 uA row. A 0 V source in each block's supply pin put 4.73 uA in the ring, and deleting devices from a copy of the extracted netlist found MPB: IDAC is parked at VDD and NG at VSS, so the NMOS branch's lvt pfet (22.4/0.35 um) had VDD across it at a V_SG of 0, about 210 nA/um at ff, 85 C (4.91 uA with it, 0.18 uA without; scratch). An lvt pfet of 11.2 um leaks 2.27 uA there at l 0.35, 0.17 uA at l 0.5 and 0.04 uA at l 0.7 (scratch op), so a longer MPB alone would have put the NMOS branch off MPD's ratio at the corners. MPB is back to one IDAC (11.2 um, MND 5.6 um), which also saves one IDAC of active power, and MPS, an lvt pfet with its gate on ENB, sits between MPB's drain and NG: in power-down MPB's drain floats to VDD and MPS takes the voltage. An nfet switch from ENI was tried first: with its source on NG, 0.85 V at ss, 1.5 V, -40 C, it has 0.65 V of V_GS against a body-biased threshold near 0.8 V, and 2 to 4 um passed only 2 to 3% of IDAC (scratch op). At two 5/0.75 um fingers the macro drew 0.21 uA at ff (`signoff sim signoff/watnap.toml pd --corner ff`) and the ring started within 3.4 ns of EN at ff, -40 C and 9.9 ns at ss, 85 C in 40 samples (`signoff sim -j 4 signoff/watnap.toml ring_start`), against 2.2 and 5.9 ns with twice the branch current, but MPS dropped 0.19 to 0.25 V at ss, -40 C, and MPB at l 0.35 lost 11 to 15% of its current with its drain voltage: the tt, -40 C band moved from code 27 to 31, beside the DAC's carry, and the 32 to 33 step (3u) of 26.0 MHz fell inside 880 to 960 MHz (lo_trim, tt and ff, -40 C). At l 0.5 the drop should be about two thirds as large (scaled from l 0.75, not measured) and power-down is 0.29 uA: the tt, -40 C band is at code 30 with a largest step of 19.1 MHz, but at ss, -40 C the duty is 47.6%, under lo_duty's 48% (48.3% before; `signoff sim -j 2 signoff/watnap.toml lo_trim --corner tt,ss --at temp=-40`). Four fingers at l 0.5 do not fit beside MPB in the drawing as it stands. In the CI run on a clean clone of 3c315f6 the lowest of 40 lo_max samples at ss, 1.5 V, 85 C is 954.2 MHz (962.8 MHz before MPS), 2 MHz under the 956 MHz aimed at, and active power is 2.93 mW at tt. A switch that leaves MPB its drain voltage, for example in a row of its own beside MND with room for four fingers or more, is the next step, and the ss, -40 C start (about 40 ns at code 0, NG charged by one IDAC) wants a kick on NG like MKI's on IDAC.
 
 ## mixer_core, if_load
 
