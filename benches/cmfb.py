@@ -3,12 +3,20 @@
 The loop is broken in a copy of the cells: the CMFB input device's gate is
 moved from the sense node to a new node, and a zero-volt source joins them.
 The product cell itself has no source in it.
+
+The IF pins may carry any load from none to 0.5 pF each, so the loop is run
+at each load in LOADS, always with the pins' own wiring from the top level
+on top, and the worst phase margin is the figure, pm_deg.
 """
 
 import re
 import sys
 
 from watnap import spice
+
+# load on each IF pin beyond its wiring (F): none, the middle and the most that
+# the pins are documented for
+LOADS = (0.0, 0.25e-12, 0.5e-12)
 
 BODY = """vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -18,8 +26,8 @@ rsourcep vmcm inp 72
 rsourcen vmcm inn 72
 
 xamp vdd 0 eni enb nbias vicm vocm inp inn outp outn if_amp
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 iinject 0 xamp.sense dc 0 ac 0
 
 .save v(xamp.sense) v(xamp.feedback) i(v.xamp.vbreak)
@@ -83,6 +91,24 @@ def broken_copy(text, cell="if_amp", sense="SENSE", gate="FEEDBACK"):
     return "\n".join(lines) + "\n"
 
 
+def pin_wiring(top=spice.TOP, pin="IFP"):
+    """The wiring capacitance (F) that the top level puts on an IF pin."""
+    for line in top.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith("c") and fields[1] == pin \
+                and fields[2] == "VSS":
+            return spice_number(fields[3])
+    raise spice.SimulationError("no wiring capacitor on %s in %s" % (pin, top))
+
+
+def spice_number(text):
+    match = re.fullmatch(r"(?i)([-+0-9.eE]+)(f|p|n)?", text)
+    if not match:
+        raise spice.SimulationError("unparsed value %r" % text)
+    return float(match.group(1)) * {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9}[
+        match.group(2) and match.group(2).lower()]
+
+
 def main():
     corner = spice.Corner()
     print(corner.describe())
@@ -90,8 +116,20 @@ def main():
     copy.parent.mkdir(parents=True, exist_ok=True)
     with open(corner.netlist) as handle:
         copy.write_text(broken_copy(handle.read()))
-    figures = spice.run(corner, "cmfb", BODY, expect=["pm_deg", "ugf_mhz", "loop_dc_db"],
-                        netlist=copy)
+    wiring = pin_wiring()
+    worst = None
+    for load in LOADS:
+        tag = "%dff" % round(load * 1e15)
+        cload = load + wiring
+        print("load %s on each IF pin, %.1f fF with its wiring" % (tag, cload * 1e15))
+        figures = spice.run(corner, "cmfb_%s" % tag, BODY.replace("{cload}", "%.4gf" % (cload * 1e15)),
+                            expect=["pm_deg", "ugf_mhz", "loop_dc_db"], netlist=copy)
+        for name in ("pm_deg", "ugf_mhz", "loop_dc_db"):
+            print("%s_%s = %.3f" % (name, tag, figures[name]))
+        if worst is None or figures["pm_deg"] < worst[1]["pm_deg"]:
+            worst = (tag, figures)
+    tag, figures = worst
+    print("worst phase margin at load %s" % tag)
     for name in ("pm_deg", "ugf_mhz", "loop_dc_db"):
         print("%s = %.3f" % (name, figures[name]))
 
