@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from sheet import Sheet  # noqa: E402
 
 P = dict(pair_w=24, pair_l=0.35, tail=6, unit_w=4, unit_l=1, fixed_diode=4, fixed=9, control_diode=2,
-         control=3, cmfb_w=20, cmfb_l=0.5, cc=32, rb=52, rcm=540, ccm=8)
+         control=3, cmfb_w=20, cmfb_l=0.5, cc=32, rb=52, rcm=540, ccm=5, clag_vss=10, clag_vdd=12)
 for arg in sys.argv[2:]:
     key, value = arg.split("=")
     P[key] = float(value)
@@ -64,8 +64,18 @@ for side in ("OUTP", "OUTN"):
 s.note("common-mode sense")
 s.res("R3", "OUTP", "SENSE", "VSS", 0.35, P["rcm"], "540 k, 10 x r_out of about 51 k")
 s.res("R4", "OUTN", "SENSE", "VSS", 0.35, P["rcm"])
-s.cap("C3", "OUTP", "SENSE", P["ccm"], P["ccm"], "128 ff: zero against the cmfb gate")
+s.cap("C3", "OUTP", "SENSE", P["ccm"], P["ccm"], "53 ff: with r3, a zero at 5.6 mhz that carries the output cm to sense")
 s.cap("C4", "OUTN", "SENSE", P["ccm"], P["ccm"])
+
+s.note("common-mode loop compensation")
+s.cap("C5", "SENSE", "VSS", P["clag_vss"], P["clag_vss"], "206 ff and c6 295 ff: a lag in the cm loop alone, since sense is "
+      "still in the differential mode. c_sense = c3+c4+c5+c6+c_gs 60 ff = 0.67 pf: above 0.88 mhz sense gets "
+      "c3+c4 / c_sense = 0.16 of the output cm, so with no pin load the loop's 14 db at 40 mhz becomes -2 db "
+      "and the crossing moves from 100 mhz to about 32 mhz, under the load mirror's pole (38 mhz at ff). "
+      "no current")
+s.cap("C6", "SENSE", "VDD", P["clag_vdd"], P["clag_vdd"], "split between the rails: c6 / c_sense = 0.44 of vdd's "
+      "ripple reaches sense, near the half that v_ocm's divider carries, so the loop sees little supply "
+      "ripple between its inputs. with all of it on vss the output cm would follow vdd at +9 db above 3 mhz")
 
 s.note("cmfb amplifier")
 device("nfet_01v8_lvt", "MIRROR", "SENSE", "COMMON", "VSS", P["cmfb_w"], P["cmfb_l"], "lvt, wide: the tail keeps 0.15 v at ss 1.5 v")
