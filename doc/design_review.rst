@@ -170,3 +170,20 @@ The second landing (CI at commit 71fbb4b, only the mixer core drawn) was reviewe
      - make deps builds a virtual environment under build/venv, and every make step and CI's benches run its python.
      - .ci/run on a clean clone with an empty HOME and /usr/bin/python3 first on PATH (the run above): make deps built build/venv and every check ran.
 
+Found after the third landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Closed by
+   * - Y1
+     - With no IF pin load the common-mode loop had 18 to 39 degrees.
+     - high
+     - A common-mode lag at SENSE, split between the rails.
+     - cmfb at 0, 0.25 and 0.5 pF a pin, CI on 6aabf43: at least 59.4 degrees.

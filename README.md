@@ -39,25 +39,26 @@ The frequency search and its prescaler run on a switched rail behind a pfet_01v8
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3c315f6 with an empty HOME and /usr/bin/python3 first on PATH (2026-12-25, 2329 s on 8 cores), that is `signoff run` on each of the five configurations in signoff/: watnap (the whole macro) and the four drawn cells, mixer_core, lo_trim_dac, lo_ring and lo_buffer, each on its own rows. watnap ended SIGNOFF OPEN: everything that failed stands on the pending list; the four cells ended SIGNOFF PASS. The mixer core and the three cells of the LO path are drawn in Magic (layout/), and every bench that holds them simulates their extracted netlists (capacitance only); bias, if_load, if_amp, lo_prescaler and search_supply are simulated from their schematics, and the Netlist column says which. tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; rows judged at both temperature ends show -40 C / 85 C. The datasheet (doc/datasheet.md) has every row, the design review's rows beside them, and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6aabf43 with an empty HOME and /usr/bin/python3 first on PATH (2026-12-26, 2727 s on 8 cores), that is `signoff run` on each of the five configurations in signoff/: watnap (the whole macro) and the four drawn cells, mixer_core, lo_trim_dac, lo_ring and lo_buffer, each on its own rows. watnap ended SIGNOFF OPEN: everything that failed stands on the pending list; the four cells ended SIGNOFF PASS. The mixer core and the three cells of the LO path are drawn in Magic (layout/), and every bench that holds them simulates their extracted netlists (capacitance only); bias, if_load, if_amp, lo_prescaler and search_supply are simulated from their schematics, and the Netlist column says which. tt is 1.8 V and 27 C, ss is 1.5 V and -40 C, ff is 1.98 V and 85 C; rows judged at both temperature ends show -40 C / 85 C. The datasheet (doc/datasheet.md) has every row, the design review's rows beside them, and the plots.
 
 | Figure | Bench | Netlist | Limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | Transducer gain (dB) | rf | core and LO path extracted | at least -9, stretch -7 | -5.34 | -5.43 | -5.37 |
 | S11 (dB) | rf | core and LO path extracted | at most -8; -10 at ss (review) | -21.1 | -12.5 | -24.5 |
-| Conversion gain, EMF to IF output (dB) | rf | core and LO path extracted | at least 10 at tt, 6 elsewhere | 16.0 | 16.8 | 14.8 |
+| Conversion gain, EMF to IF output (dB) | rf | core and LO path extracted | at least 10 at tt, 6 elsewhere | 16.7 | 17.6 | 15.5 |
 | Active power (mW) | rf | core and LO path extracted | at most 3 at tt | 2.93 | | |
 | LO at the best code (MHz) | lo_trim | core and LO path extracted | 902 to 928 | 918.0 / 912.1 | 911.3 / 916.2 | 911.5 / 908.9 |
 | LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core and LO path extracted | at least 928 | | 980.8 / 954.2 | |
-| Wake-up from EN, worse of code 0 and 63 (ns) | wake | core and LO path extracted | at most 1000 | 228.6 | 162.7 | 339.6 |
+| Wake-up from EN, worse of code 0 and 63 (ns) | wake | core and LO path extracted | at most 1000 | 237.2 | 288.1 | 342.0 |
 | Power-down current (uA) | pd | LO path extracted, with the search's header | at most 1 at ff | | | 0.288 |
 | Model transducer gain against the transistors (dB) | model | model, core and LO path extracted | at most 1.5 | 0.065 | 0.037 | 0.067 |
+| IF amplifier's common-mode loop, phase margin, worst of 0, 0.25 and 0.5 pF a pin (degrees) | cmfb | schematic | at least 45 | 67.1 | 76.2 | 59.4 |
 | Double-sideband noise figure, estimate (dB) | noise | model and .noise | stretch, at most 12 | 27.1 | 26.6 | 28.2 |
 | Prescaler output periods that are not eight LO periods, code 63 | lo_prescaler | core and LO path extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Frequency search: failed checks; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
 | Frequency search: worst slack, slow and fast Liberty (ns); route violations | logic_flow | routed | at least 0; 0 | 0.144, 0.157; 0 | | |
 
-Every binding row of the specification is met. Two rows stand in `signoff/pending`, the list of what is not met, which CI prints. The LO duty at the buffer, a row of the design review, is 47.65% at ss, -40 C against 48 to 52%: the switch that now keeps the ring's NMOS branch from leaking in power-down (4.9 uA before it) costs that branch a few percent of its current at 1.5 V (doc/design-notes.md, LO layout). The noise figure, a stretch row that gates nothing, is 27 to 28 dB against 12 dB: without an LNA, the IF amplifier's input noise follows a passive gain of about -5 dB, and its tail now runs at 120 uA instead of 180 uA so that the drawn LO path fits the 3 mW row (doc/design-notes.md, if_amp and Noise). The thinnest margins are the largest trim step at tt, -40 C (19.1 MHz against 20 MHz), the active power (2.93 mW against 3 mW) and S11 at ss (-12.5 dB against the review's -10 dB). All four planted faults were caught in the same run. The crossings that the specification asks for are in doc/crossings.md; they were run before the LO path was drawn and were not rerun.
+Every binding row of the specification is met. Two rows stand in `signoff/pending`, the list of what is not met, which CI prints. The LO duty at the buffer, a row of the design review, is 47.65% at ss, -40 C against 48 to 52%: the switch that now keeps the ring's NMOS branch from leaking in power-down (4.9 uA before it) costs that branch a few percent of its current at 1.5 V (doc/design-notes.md, LO layout). The noise figure, a stretch row that gates nothing, is 27 to 28 dB against 12 dB: without an LNA, the IF amplifier's input noise follows a passive gain of about -5 dB, and its tail now runs at 120 uA instead of 180 uA so that the drawn LO path fits the 3 mW row (doc/design-notes.md, if_amp and Noise). The thinnest margins are the largest trim step at tt, -40 C (19.1 MHz against 20 MHz), the active power (2.93 mW against 3 mW) and S11 at ss (-12.5 dB against the review's -10 dB). All four planted faults were caught in the same run. The crossings that the specification asks for are in doc/crossings.md; they were run before the LO path was drawn and were not rerun, except the common-mode loop's, which holds at least 61.9 degrees at each of them over the same loads (`signoff sim` of cmfb at each crossing on 6aabf43, doc/design-notes.md, if_amp).
 
 | Cell | Size | Drawing |
 |---|---|---|
@@ -76,7 +77,7 @@ Each is clean in DRC (Magic and the kit's KLayout deck) and in LVS (netgen), in 
 
 The project needs the tools of an open analog flow on its PATH: ngspice 45, xschem and Magic with the SKY130 kit under `$PDK_ROOT`, KLayout and netgen (which signoff calls for the core's DRC and LVS), Python 3 with the packages in `requirements.txt`, Icarus Verilog, Yosys and OpenROAD with the ORFS flow in `$FLOW_HOME` (for the frequency search's logic), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
-On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the four cells and runs the main job, the rf bench at the typical corner, with the drawn cells extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row. In the CI run above the rf bench took 20 minutes at tt, sharing 8 cores with the other benches; it was not timed alone on one core since the LO path was drawn. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) `make model-records` (the block-LO model's GT and S11 against RF, IF, switch width and R_L, in doc/model_records.md) and `make lo-settle` (the LO's settling after a trim step in a running ring, in doc/freq_search.md). `make logic` runs the frequency search's Icarus bench and its OpenROAD flow, each judged on its rows. `make plots` draws the datasheet's plots from the run folders that a whole `signoff run` of watnap and mixer_core leaves in build/signoff. To place the macro in an xschem schematic, use xschem/watnap.sym: it netlists the `watnap` subcircuit and includes build/netlist/watnap_macro.spice, which `make macro` writes.
+On a fresh machine, `make rf` installs the Python packages, netlists the schematics, draws the four cells and runs the main job, the rf bench at the typical corner, with the drawn cells extracted. It prints its progress as it goes (each trim code as the search measures it, then the whole-circuit runs) and ends with the transducer gain, S11, conversion gain, active power and best trim code, and signoff's verdict on each row. In the CI run above the rf bench took 21 minutes at tt and 22 at ss, sharing 8 cores with the other benches; it was not timed alone on one core since the LO path was drawn. `make test` does the same set-up and runs the tests of the measurement code. CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`. Longer runs outside CI: `make crossings` (each block's shortest bench at the specification's crossings, written to doc/crossings.md), `make ring-sweep` (ring frequency against starving current, in the design notes) `make model-records` (the block-LO model's GT and S11 against RF, IF, switch width and R_L, in doc/model_records.md) and `make lo-settle` (the LO's settling after a trim step in a running ring, in doc/freq_search.md). `make logic` runs the frequency search's Icarus bench and its OpenROAD flow, each judged on its rows. `make plots` draws the datasheet's plots from the run folders that a whole `signoff run` of watnap and mixer_core leaves in build/signoff. To place the macro in an xschem schematic, use xschem/watnap.sym: it netlists the `watnap` subcircuit and includes build/netlist/watnap_macro.spice, which `make macro` writes.
 
 | Folder | Contents |
 |---|---|

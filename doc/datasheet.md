@@ -26,7 +26,7 @@ Every figure in this datasheet comes from simulation, on the schematics of the b
 |---|---|
 | mixer_core | four nfet_01v8_lvt switches of 36 um and their final LO inverters, skewed so that each phase turns off before the other turns on; drawn in Magic |
 | if_load | R_L of about 144 ohm differential in res_high_po, split at a centre tap that sets the switch common mode, and C_L of about 10 pF |
-| if_amp | MIM-coupled NMOS pair with PMOS loads and a common-mode loop, about 26 dB at 10 MHz into 0.5 pF a side |
+| if_amp | MIM-coupled NMOS pair with PMOS loads and a common-mode loop compensated at its sense node, about 26 to 27 dB at 10 MHz into 0.5 pF a side |
 | lo_ring, lo_trim_dac | four pseudo-differential current-starved stages with cross-coupled latches; a six-bit current DAC sets the starving current |
 | lo_buffer | one inverter chain a phase with a cross-coupled pair that centres the phases |
 | bias | mirrors IBIAS, makes V_MCM through a source follower and every other bias, and parks every node in power-down |
@@ -58,14 +58,14 @@ The SPICE subcircuit `watnap` in spice/watnap.spice takes its pins in the order 
 | Bias current into IBIAS | 20 uA from a current source tied to VDD |
 | RF source | 100 ohm differential, coupled through at most 22 pF a pin |
 | RF frequency | 902 to 928 MHz, with the LO at the best trim code and the IF at 10 MHz |
-| IF load | at most 0.5 pF a pin |
+| IF load | 0 to 0.5 pF a pin |
 | REFCLK | 32 MHz, needed only while CAL is high |
 
 The corners of the tables below are tt (typical devices, 1.8 V, 27 C), ss (slow devices, high resistors and capacitors, 1.5 V, -40 C) and ff (fast devices, low resistors and capacitors, 1.98 V, 85 C). The trim and IBIAS figures are given at both temperature ends of each process corner.
 
 ## Characteristics
 
-Every figure in this section comes from one CI run (`.ci/run`, that is `signoff run` on every configuration in signoff/) on a clean clone of commit 3c315f6, 2026-12-25. The mixer core and the LO path (lo_trim_dac, lo_ring, lo_buffer) are drawn, and every bench that holds them simulates their extracted netlists; the Netlist column says which blocks were extracted and which ran from their schematics; model marks the block-LO model. Gain, S11 and the model's agreement are at the best trim code with the IF at 10 MHz. Where a row is judged at both temperature ends, the two figures are given as -40 C / 85 C.
+Every figure in this section comes from one CI run (`.ci/run`, that is `signoff run` on every configuration in signoff/) on a clean clone of commit 6aabf43, 2026-12-26. The mixer core and the LO path (lo_trim_dac, lo_ring, lo_buffer) are drawn, and every bench that holds them simulates their extracted netlists; the Netlist column says which blocks were extracted and which ran from their schematics; model marks the block-LO model. Gain, S11 and the model's agreement are at the best trim code with the IF at 10 MHz. Where a row is judged at both temperature ends, the two figures are given as -40 C / 85 C.
 
 ### Specification
 
@@ -76,13 +76,13 @@ Every figure in this section comes from one CI run (`.ci/run`, that is `signoff 
 | S11 against 100 ohm (dB) | rf | core and LO extracted | at most -8 | -21.1 | -12.5 | -24.5 |
 | LO at the best code (MHz) | lo_trim | core and LO extracted | 902 to 928 | 918.0 / 912.1 | 911.3 / 916.2 | 911.5 / 908.9 |
 | LO at code 63, 40 mismatch samples, lowest (MHz) | lo_max | core and LO extracted | at least 928 | | 980.8 / 954.2 | |
-| Wake-up from EN, worse of codes 0 and 63 (ns) | wake | core and LO extracted | at most 1000 | 228.6 | 162.7 | 339.6 |
+| Wake-up from EN, worse of codes 0 and 63 (ns) | wake | core and LO extracted | at most 1000 | 237.2 | 288.1 | 342.0 |
 | Power-down current (uA) | pd | LO extracted | at most 1 at ff | | | 0.288 |
 | Active power (mW) | rf | core and LO extracted | at most 3 at tt | 2.93 | 1.99 | 3.72 |
 | Model transducer gain against the transistors (dB) | model | model, core and LO extracted | at most 1.5 | 0.065 | 0.037 | 0.067 |
 | Double-sideband noise figure, estimate, stretch (dB) | noise | model and .noise | at most 12 | 27.1 | 26.6 | 28.2 |
-| Conversion gain, EMF to IF output (dB) | rf | core and LO extracted | at least 10 at tt, 6 elsewhere | 16.0 | 16.8 | 14.8 |
-| Common-mode loop phase margin (degrees) | cmfb | schematic | at least 45 | 59.8 | 68.3 | 57.8 |
+| Conversion gain, EMF to IF output (dB) | rf | core and LO extracted | at least 10 at tt, 6 elsewhere | 16.7 | 17.6 | 15.5 |
+| Common-mode loop phase margin, worst of 0, 0.25 and 0.5 pF a pin (degrees) | cmfb | schematic | at least 45 | 67.1 | 76.2 | 59.4 |
 | Search bench failures; unknown outputs after reset | logic_sim | RTL | 0; 0 | 0; 0 | | |
 | Worst slack at the slow and fast Liberty corners (ns); route violations | logic_flow | routed | at least 0; 0 | 0.144, 0.157; 0 | | |
 
@@ -96,7 +96,7 @@ Every figure in this section comes from one CI run (`.ci/run`, that is `signoff 
 | Both switch gates above threshold, real LO at the band code, 40 samples (ps) | overlap | core and LO extracted | at most 5 | 0 | 0 | 0 |
 | Time from EN to the first full-swing LO period, code 0, 40 samples, greatest (ns) | ring_start | core and LO extracted | at most 50 | 85 C: 4.50 | 85 C: 9.71 | -40 C: 3.18 |
 | S11 at ss, with 2 dB of margin (dB) | rf | core and LO extracted | at most -10 | | -12.5 | |
-| Conversion gain at tt, with margin (dB) | rf | core and LO extracted | at least 11.5 | 16.0 | | |
+| Conversion gain at tt, with margin (dB) | rf | core and LO extracted | at least 11.5 | 16.7 | | |
 | LO at code 0 (MHz) | lo_trim | core and LO extracted | at most 880 | 537 / 631 | 346 / 456 | 728 / 808 |
 | LO at code 63 (MHz) | lo_trim | core and LO extracted | at least 960 | 1463 / 1336 | 1028 / 972 | 1809 / 1626 |
 | LO at mid code 32, reported (MHz) | lo_trim | core and LO extracted | | 947 / 957 | 648 / 714 | 1207 / 1170 |
@@ -105,10 +105,10 @@ Every figure in this section comes from one CI run (`.ci/run`, that is `signoff 
 | DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | DAC extracted | 0.1 to 2 | 0.58 to 1.34 | | |
 | Prescaler output periods not exactly 8 LO periods, code 63 | lo_prescaler | core and LO extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | IBIAS headroom below VDD (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
-| IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 25.9 | 26.4 | 25.3 |
+| IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 26.7 | 27.2 | 26.0 |
 | IF amplifier low-frequency gain (dB) | ifamp | schematic | at least 30 | 33.4 | 32.9 | 33.4 |
 
-The LO duty at ss, -40 C (bold) misses its row and stands in signoff/pending; the design notes give the cause. Active power at ss and ff is given for reference; the specification sets it at tt alone. The prescaler divides code 63's LO of 972 to 1809 MHz down to a frequency eight times lower. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run: a dropped digit in an IF coupling capacitor (if_amp_gain), C_L of the IF load at a hundredth of its value (core_s11), one switch's gate on the wrong phase in the layout (LVS), and the search without its comparison with the next code up (logic_bench).
+The LO duty at ss, -40 C (bold) misses its row and stands in signoff/pending; the design notes give the cause. Active power at ss and ff is given for reference; the specification sets it at tt alone. The common-mode loop is run with no load, 0.25 pF and 0.5 pF on each IF pin, each beside the pin's 15 fF of wiring, and its row gives the worst; at every corner that is 0.5 pF, and with no load the margin is 71.6, 85.7 and 66.4 degrees. The prescaler divides code 63's LO of 972 to 1809 MHz down to a frequency eight times lower. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run: a dropped digit in an IF coupling capacitor (if_amp_gain), C_L of the IF load at a hundredth of its value (core_s11), one switch's gate on the wrong phase in the layout (LVS), and the search without its comparison with the next code up (logic_bench).
 
 ### Other figures
 
@@ -120,7 +120,7 @@ The LO duty at ss, -40 C (bold) misses its row and stands in signoff/pending; th
 | Switch on-resistance, gate at VDD (ohm) | model | 23.3 | 26.7 | 22.3 |
 | Switch common mode V_MCM (V) | model | 0.252 | 0.224 | 0.256 |
 | Input impedance, transistors (ohm) | model | 112.7 - j13.2 | 157.9 - j20.9 | 100.7 - j11.7 |
-| Wake-up at code 0: tap, IF common mode, LO (ns) | wake | 228.6, 158.2, 72.8 | 148.3, 162.7, 76.1 | 339.6, 142.4, 70.5 |
+| Wake-up at code 0: tap, IF common mode, LO (ns) | wake | 201.8, 237.2, 76.2 | 148.5, 288.1, 82.0 | 342.0, 268.9, 73.0 |
 | Search rail within 5% of VDD after CAL; rail reset released (ns), -40 C / 85 C | lo_prescaler | 0.72, 11.2 / 0.80, 13.8 | 1.27, 29.7 / 1.27, 28.1 | 0.58, 7.5 / 0.64, 9.6 |
 | LO period jitter, estimate (fs) | noise | 1834 | 2845 | 1405 |
 
@@ -142,13 +142,13 @@ To find the code, raise EN and then CAL with REFCLK running. The header opens th
 
 ![Wake-up from EN at tt](wake.png)
 
-With EN low, the IBIAS current gated off and CAL low, every node is parked at a rail: the switch common mode at VSS, the IF outputs at VDD, every ring node at VDD. When EN and IBIAS rise, the bias settles first, the LO is within 1% of its frequency 63 to 69 ns after EN, and the follower charges the tap and both 22 pF coupling capacitors. The macro is awake when the LO is within 1% of its settled frequency and the IF common mode within 20 mV of its final value; the figure is the later of the two, at the worse of codes 0 and 63. The switch common mode, which charges the coupling capacitors through the follower, settles last and sets the figure at every corner.
+With EN low, the IBIAS current gated off and CAL low, every node is parked at a rail: the switch common mode at VSS, the IF outputs at VDD, every ring node at VDD. When EN and IBIAS rise, the bias settles first, the LO is within 1% of its frequency 73.0 to 82.0 ns after EN at code 0 and 45.8 to 46.8 ns at code 63, and the follower charges the tap and both 22 pF coupling capacitors. The macro is awake when the LO is within 1% of its settled frequency and the IF common mode within 20 mV of its final value; the figure is the later of the two, at the worse of codes 0 and 63. At tt and ss the IF common mode settles last and sets the figure: the common-mode loop's sense node carries 0.67 pF of compensation, parked at VDD with the outputs, which the 270 kohm of sense resistance takes to V_OCM, so the IF outputs dip to 0.12 to 0.21 V about 140 ns after EN before they settle. At ff the switch common mode, which charges the coupling capacitors through the follower, settles last.
 
 | Corner | Wake-up, code 0 / code 63 (ns) | Power-down current (uA) |
 |---|---|---|
-| tt | 228.6 / 176.2 | |
-| ss | 162.7 / 161.8 | |
-| ff | 339.6 / 224.9 | 0.288 |
+| tt | 237.2 / 235.4 | |
+| ss | 288.1 / 286.7 | |
+| ff | 342.0 / 266.7 | 0.288 |
 
 The power-down current is the supply current with EN, CAL and IBIAS low, taken from a transient, at ff, 1.98 V, 85 C. Off-state leakage of the 1.8 V devices sets it. A 0.15 um pfet_01v8 that is off with VDD across it leaks about 44 nA/um at that corner, so the wide PMOS devices that are, the final LO drivers and the gates of the search rail on VDD, are pfet_01v8_hvt. The search logic sits on its own rail behind a 200 um pfet_01v8_hvt header, so its 4.1 uA of leakage at the fast Liberty corner never reaches VDD: the header adds 1.9 nA, and the rail rests at 7 uV. CAL_DONE and CODE are held low by gates on VDD while the header is off.
 

@@ -28,6 +28,8 @@ Each entry is a failure met while designing, its cause and its fix. Figures name
 
 **The drawn LO path took the active power over 3 mW at tt (rf).** With the LO cells extracted the rf bench gave 3.087 mW at tt (CI on a clean clone of a1d9e9f), against 2.74 mW with the LO cells on their schematics. The supply split, from the same rf settling deck with a 0 V source in each block's supply pin (tt, 200 to 250 ns, scratch): ring 374 uA, buffer 555 uA, mixer core 482 uA, IF amplifier 207 uA, bias 77 uA and IBIAS 20 uA. The ring draws 23 IDAC (five a stage on each rail, IDAC in MPD and two in MPB), and with its drawn wiring it runs 27% slower at one code than its schematic (code 32 at tt: 977 and 972 MHz at -40 and 85 C in lo_trim, against 1342 MHz at 27 C on the schematic in `make lo-settle`), so the band needs more current. Most of the buffer's current charges the core's final drivers, and its cross-coupled pair, which pulls the phases to 50% against the ring's 40.8% duty at VDD/2, costs about 93 uA: without it the buffer drew 464 uA, and at three quarters of its width LOA's duty rose from 50.9 to 52.0% at tt (overlap deck, nominal, scratch), so the pair stays. The IF amplifier's tail is now 6 units of 20 uA instead of 9, with 9 fixed load units a side instead of 15: 151 uA at tt, gain at 10 MHz 25.9, 26.4 and 25.3 dB at tt, ss and ff (27.6, 27.9 and 27.1 dB before), phase margin 57.8 to 68.3 degrees (`signoff sim -j 3 signoff/watnap.toml ifamp` and `cmfb` on a copy of the tree with the new counts). 7 units gave 26.6 dB and 170 uA, which left too little of the power row. The NMOS branch of the ring is back to one IDAC (lo_ring, below).
 
+**Common-mode loop phase margin of 18 to 39 degrees with no IF pin load (cmfb).** The output nodes carried the common-mode loop's only dominant pole, so the pin load was its whole compensation, and the cmfb bench loaded each output with 0.5 pF, the most that the pins allow, where it gave 57.8 to 68.3 degrees. With the pins' 15 fF of wiring alone the loop crossed at 93.6 to 101 MHz, where the LOAD mirror's pole (the loop's phase from SENSE to LOAD is -47 degrees at 40 MHz at ff) and the sense network add their phase: 24.3, 39.4 and 18.4 degrees at tt, ss and ff, and 21.9 to 37.1 degrees at the five crossings (cmfb at no load, 0.25 and 0.5 pF, `signoff sim` on commit de48e6b, each corner and crossing). A 50 mV step of V_OCM made the output common mode overshoot 54.6% at tt and 66.7% at ff with no load (scratch, bias and if_amp). Tried, each in scratch decks of bias and if_amp under the cmfb bench's loop at tt, ss, ff and the crossings: CMFB load units 2 or 1 um wide instead of 4, to raise the mirror's pole: 24.2 and 30.0 degrees at ff. The mirror at a ratio of 0.5 (4 diode units, 2 control units a side, 11 fixed): 56.6 degrees, but 14 to 17 dB of loop gain left the output common mode 68 mV above V_OCM at ff (26 mV before) with the CMFB pair near the end of its range; at a ratio of 1, 32.0 degrees. 0.52 pF from SENSE to VSS with C3 and C4 at 133 fF: 54.4 degrees, but SENSE, parked at VDD, then discharged through R3 and R4 so slowly that the IF common mode took 454 ns to wake at ss with 0.5 pF a pin (144 ns before). The lag from SENSE to V_OCM: V_OCM is a 55 kohm divider, and the capacitor opened a second path through the CMFB pair's reference input, in phase with the output (the return ratio's phase passed 180 degrees); to V_ICM: the IF common mode crept for 790 ns after EN. The fix is a lag in the common-mode loop alone, at SENSE, which the differential mode leaves still: C5 (206 fF) to VSS and C6 (295 fF) to VDD, with C3 and C4 down from 133 to 53 fF. By hand SENSE sees (C3 + C4) / 0.67 pF = 0.16 of the output common mode above 0.88 MHz, the zero of R3 with C3 is at 5.6 MHz, and the loop's 14 dB at 40 MHz with no load becomes -2 dB, so that it crosses near 32 MHz. In the CI run on a clean clone of 6aabf43 it crosses at 24.7 to 28.5 MHz with no load, a little lower because C3 and C4 now load the outputs' common mode through C5 and C6, and the phase margin is 71.6, 85.7 and 66.4 degrees with no load and 67.1, 76.2 and 59.4 degrees at 0.5 pF at tt, ss and ff; the worst is now the heaviest load, where the crossing (6.6 to 7.4 MHz) sits near the lag's zero and the lag costs about 30 degrees. At the five crossings the worst is 61.9 degrees, at fast, 1.5 V, 85 C with 0.5 pF (`signoff sim` cmfb on 6aabf43, the crossings of `make crossings`). The split between the rails is for the supply: V_OCM is VDD/2 from its divider, and with all of the lag on VSS the loop saw VDD's ripple at its reference input and not at SENSE, so the output common mode followed VDD at up to +9.3 dB above 3 MHz; with C6 / 0.67 pF = 0.44 of the ripple reaching SENSE, VDD reaches the output common mode at -4.5 dB at most from 0.1 to 100 MHz at tt and ff, with no load or 0.5 pF (against -5.5 dB at low frequency and a peak of +2.0 dB at ff with no load before; scratch AC deck). A step of V_OCM alone still shows the lag: it overshoots 230 to 378% and settles to 10% in 102 to 166 ns (scratch), but V_OCM moves only with VDD. The smaller C3 and C4 load the differential mode less: the IF amplifier gives 26.69, 27.22 and 26.04 dB at 10 MHz into 0.5 pF at tt, ss and ff (25.9, 26.4 and 25.3 dB before; ifamp) and the conversion gain is 16.7, 17.6 and 15.5 dB (rf), at the same 151 uA. The cost is at wake-up: SENSE holds 0.67 pF that R3 and R4 take from VDD to V_OCM, so the IF common mode falls to 0.12 to 0.21 V about 140 ns after EN and is within 20 mV of final 237.2, 288.1 and 268.9 ns after EN at tt, ss and ff at code 0 (158.2, 162.7 and 142.4 ns before). It now sets the wake-up at tt and ss: 237.2, 288.1 and 342.0 ns against the 1 us row (wake, CI on 6aabf43). In the same run the LO's settling after EN moved from 72.8, 76.1 and 70.5 ns to 76.2, 82.0 and 73.0 ns and the tap's at tt from 228.6 to 201.8 ns, with no change to the LO path or the tap; the coupling that moved them was not traced.
+
 ## lo_trim_dac, lo_ring, lo_buffer
 
 **The first ring reached 821 MHz at code 63 at ss, 1.5 V, -40 C.** The first cut (starving devices 8/0.5 PMOS and 4/0.5 NMOS, DAC base 40 uA, stand-in bias and load) gave 821 MHz at ss, -40 C, code 63, and 702 and 680 MHz at ff, 1.98 V, code 0, at -40 and 85 C (scratch). Doubling the DAC current gave only 880 MHz, because at 1.5 V the starving devices' saturation voltage took the stages' headroom, not the current. Doubling the starving devices instead gave 1057 MHz. lvt NMOS in the starved rails added 10% at ss but pushed ff, 85 C, code 0 to 952 MHz, above the band, and pfet_01v8_lvt has no device below L = 0.35 um, so the ring stays standard-threshold. At ss the stages are short of headroom rather than starved (the frequency rises only as I^0.22), so the ss-to-ff ratio at code 0 is 0.73, not the 1.35 that a starved ring would give; only the six corner pairs bound the trim range.
