@@ -20,7 +20,7 @@ Watnap is the 915 MHz front end of a battery sensor radio's wake-up receiver, a 
 
 The switches sit at a common mode of about 0.25 V, set by the centre tap of the shunt res_high_po load and driven by a source follower in the bias block. That low common mode gives the switches about 0.4 V more gate overdrive than a quad DC-coupled to the IF pair could have, which holds their conductance at the slow corner without more LO drive. The switch conductance and the load are sized together from the block-LO analysis of "Analytical passive mixer power gain models" (section V) for transducer power gain rather than voltage gain.
 
-The frequency search and its prescaler run on a switched rail behind a pfet_01v8_hvt header, which is open only while EN and CAL are both high. The search then drives the trim DAC through the code mux in place of TRIM and leaves its result on CODE[5:0] with CAL_DONE high. The radio reads and stores the code while CAL_DONE is high, and drives it back on TRIM. When CAL falls the rail is discharged, CODE and CAL_DONE are held low by gates on the unswitched supply, and the DAC takes TRIM again. The prescaler's input is a small inverter on LOA, matched by a dummy on LOB, so that the LO sees the same load with the header on or off.
+The frequency search and its prescaler run on a switched rail behind a pfet_01v8_hvt header, which is open only while EN and CAL are both high. The search then drives the trim DAC through the code mux in place of TRIM and leaves its result on CODE[5:0] with CAL_DONE high. The radio reads and stores the code while CAL_DONE is high, and drives it on TRIM. The stored code holds the LO near 915 MHz only at the supply and temperature at which the search ran, so the radio runs CAL again whenever either has moved since: over -40 to 85 C a held code moves the LO by up to 46 MHz (the datasheet, Trim and the frequency search). When CAL falls the rail is discharged, CODE and CAL_DONE are held low by gates on the unswitched supply, and the DAC takes TRIM again. The prescaler's input is a small inverter on LOA, matched by a dummy on LOB, so that the LO sees the same load with the header on or off.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Watnap: 915 MHz wake-up receiver front end
 
-Watnap is a hard macro on SKY130 that converts a 915 MHz signal from a 100 ohm differential port to a differential IF near 10 MHz. It has no LNA: the RF port drives a passive double-balanced NMOS quad directly, and the quad is switched by a 50% block LO from a trimmed current-starved ring oscillator. The quad works into a shunt res_high_po load whose centre tap holds the switches at about 0.25 V, and an AC-coupled IF amplifier drives the IF pins. The macro is meant to be strobed: EN wakes it in under 0.4 us, and with EN low it draws under 0.2 uA at the fast corner. A start-up frequency search, run once with CAL against the radio's reference clock, finds the trim code nearest 915 MHz.
+Watnap is a hard macro on SKY130 that converts a 915 MHz signal from a 100 ohm differential port to a differential IF near 10 MHz. It has no LNA: the RF port drives a passive double-balanced NMOS quad directly, and the quad is switched by a 50% block LO from a trimmed current-starved ring oscillator. The quad works into a shunt res_high_po load whose centre tap holds the switches at about 0.25 V, and an AC-coupled IF amplifier drives the IF pins. The macro is meant to be strobed: EN wakes it in under 0.4 us, and with EN low it draws 0.288 uA at the fast corner, 1.98 V and 85 C. A frequency search, run with CAL against the radio's reference clock, finds the trim code nearest 915 MHz at the supply and temperature of the moment; CAL is run again whenever either has moved since.
 
 Every figure in this datasheet comes from simulation, on the schematics of the blocks and the extracted netlist of the drawn mixer core, or from the block-LO model where so marked. Nothing has been measured on silicon.
 
@@ -102,7 +102,7 @@ Every figure in this section comes from one CI run (`.ci/run`, that is `signoff 
 | LO at mid code 32, reported (MHz) | lo_trim | core and LO extracted | | 947 / 957 | 648 / 714 | 1207 / 1170 |
 | Largest step between codes in 880 to 960 MHz (MHz) | lo_trim | core and LO extracted | at most 20 | 19.1 / 14.6 | 11.3 / 7.7 | 16.9 / 13.3 |
 | LO duty at the buffer (%) | lo_trim | core and LO extracted | 48 to 52 | 50.4 / 50.8 | **47.6** / 49.8 | 50.2 / 50.9 |
-| DAC step from code 31 to 32, 40 samples (LSB) | dac_carry | DAC extracted | 0.1 to 2 | 0.58 to 1.34 | | |
+| DAC step from code 31 to 32, 40 samples (LSB: the span over 63, 2u) | dac_carry | DAC extracted | 0.1 to 2 | 0.58 to 1.34 | | |
 | Prescaler output periods not exactly 8 LO periods, code 63 | lo_prescaler | core and LO extracted | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | IBIAS headroom below VDD (V) | ibias | schematic | at least 0.5 | 1.00 / 1.03 | 0.68 / 0.72 | 1.20 / 1.23 |
 | IF amplifier gain at 10 MHz into 0.5 pF (dB) | ifamp | schematic | at least 24 at tt, 21 elsewhere | 26.7 | 27.2 | 26.0 |
@@ -136,7 +136,15 @@ The transducer gain is nearly flat over the corners because the switch conductan
 
 The LO frequency rises monotonically with the trim code. At every process corner and both temperature ends, code 0 lies below 880 MHz and code 63 above 960 MHz, and adjacent codes near the band are at most 19.1 MHz apart, so that some code lies in 902 to 928 MHz. The DAC is segmented: a step of u below code 32 and of 3u above it, with the base current at code 0 (doc/lo_trim_dac_layout.md), since the band lies near code 10 at ff and near code 50 at ss.
 
-To find the code, raise EN and then CAL with REFCLK running. The header opens the search's rail within 1.3 ns, the rail reset releases the logic 7.5 to 30 ns after CAL, and the logic holds its own reset for four REFCLK edges more. It bisects the trim word from code 32 and then compares the last code below 915 MHz with the next one up, counting the prescaled LO for 8 us after a wait of 1.25 us at each code, so that the starving bias has settled (on the schematics it settled to 0.1% within 25 ns of a code step; `make lo-settle` now runs the drawn cells and was not rerun since they were drawn). CAL_DONE rises 56 to 74 us after CAL, with CODE holding the code whose LO is nearest 915 MHz; where two codes lie within 2 MHz of the same distance from 915 MHz, the count's resolution, either may be reported. Store CODE while CAL_DONE is high, drop CAL, and drive the code on TRIM from then on; CODE and CAL_DONE fall about 10 ns after CAL (at ss, the slowest case). The search's details are in doc/freq_search.md.
+To find the code, raise EN and then CAL with REFCLK running. The header opens the search's rail within 1.3 ns, the rail reset releases the logic 7.5 to 30 ns after CAL, and the logic holds its own reset for four REFCLK edges more. It bisects the trim word from code 32 and then compares the last code below 915 MHz with the next one up, counting the prescaled LO for 8 us after a wait of 1.25 us at each code, so that the starving bias has settled (on the schematics it settled to 0.1% within 25 ns of a code step; `make lo-settle` now runs the drawn cells and was not rerun since they were drawn). CAL_DONE rises 56 to 74 us after CAL, with CODE holding the code whose LO is nearest 915 MHz; where two codes lie within 2 MHz of the same distance from 915 MHz, the count's resolution, either may be reported. Store CODE while CAL_DONE is high, drop CAL, and drive the code on TRIM; CODE and CAL_DONE fall about 10 ns after CAL (at ss, the slowest case). The search's details are in doc/freq_search.md.
+
+The stored code holds the LO near 915 MHz only at the supply and temperature at which the search ran: at a fixed code the ring's frequency follows both. Run CAL again whenever the supply or the temperature has moved since the last search. Over the temperature range a code found at one end and held at the other moves the LO by up to 46 MHz, several times the 10 MHz IF: code 7, the best at ff and 85 C, runs at 863.1 MHz at -40 C (lo_trim in the CI run on 6aabf43; 'about' marks a frequency read between the two nearest codes that lo_trim measured at that temperature):
+
+| Corner | Best code at -40 C: LO there, and at 85 C (MHz) | Best code at 85 C: LO there, and at -40 C (MHz) |
+|---|---|---|
+| tt | 30: 918.0, about 935 | 27: 912.1, 888.3 |
+| ss | 50: 911.3, about 902 | 52: 916.2, about 931 |
+| ff | 10: 911.5, about 946 | 7: 908.9, 863.1 |
 
 ## Wake-up and power-down
 
