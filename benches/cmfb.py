@@ -12,7 +12,7 @@ on top, and the worst phase margin is the figure, pm_deg.
 import re
 import sys
 
-from watnap import spice
+from watnap import measure, spice
 
 # load on each IF pin beyond its wiring (F): none, the middle and the most that
 # the pins are documented for
@@ -117,26 +117,24 @@ def main():
     with open(corner.netlist) as handle:
         copy.write_text(broken_copy(handle.read()))
     wiring = pin_wiring()
-    worst = None
+    runs = {}
     for load in LOADS:
         tag = "%dff" % round(load * 1e15)
         cload = load + wiring
         print("load %s on each IF pin, %.1f fF with its wiring" % (tag, cload * 1e15))
-        figures = spice.run(corner, "cmfb_%s" % tag, BODY.replace("{cload}", "%.4gf" % (cload * 1e15)),
-                            expect=["pm_deg", "ugf_mhz", "loop_dc_db"], netlist=copy)
+        runs[tag] = spice.run(corner, "cmfb_%s" % tag, BODY.replace("{cload}", "%.4gf" % (cload * 1e15)),
+                              expect=["pm_deg", "ugf_mhz", "loop_dc_db"], netlist=copy)
         for name in ("pm_deg", "ugf_mhz", "loop_dc_db"):
-            print("%s_%s = %.3f" % (name, tag, figures[name]))
-        if worst is None or figures["pm_deg"] < worst[1]["pm_deg"]:
-            worst = (tag, figures)
-    tag, figures = worst
+            print("%s_%s = %.3f" % (name, tag, runs[tag][name]))
+    tag, _ = measure.worst({tag: figures["pm_deg"] for tag, figures in runs.items()}, pick=min)
     print("worst phase margin at load %s" % tag)
     for name in ("pm_deg", "ugf_mhz", "loop_dc_db"):
-        print("%s = %.3f" % (name, figures[name]))
+        print("%s = %.3f" % (name, runs[tag][name]))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasureError) as error:
         print("cmfb: %s" % error, file=sys.stderr)
         sys.exit(1)
